@@ -1,0 +1,36 @@
+* cpr_dsc: differential to single-ended stage and its inverter
+.subckt cpr_dsc INP INN OUT IB PDA PDB VDDA VSS
+
+* mirror load
+XMP1 MIRROR MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=16 ad=11.8 as=13.1 pd=89 ps=94
+XMP2 SWING MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=16 ad=11.8 as=13.1 pd=89 ps=94
+
+* input pair
+* INP on the output side, so that SWING falls and OUT rises when INP is above INN
+XM1 MIRROR INN TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4 ad=2.6 as=3.5 pd=17 ps=21
+XM2 SWING INP TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4 ad=2.6 as=3.5 pd=17 ps=21
+
+* tail mirror, 1:14
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.7 as=9.7 pd=68 ps=75
+
+* output inverter
+XMIN OUT SWING FOOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMIF FOOT PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMIP OUT SWING VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* replica load
+* A half-size copy of the inverter with its input tied to its output sits on SWING. It acts as
+* a diode load that carries no current at the inverter trip point, so SWING rests exactly where
+* the inverter switches at every corner. The mirror alone rests at VDDA minus one Vsg, which
+* drifts some 40 mV (input-referred) away from the trip point at the corners.
+XMRN SWING SWING RFOOT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=2 ps=2
+XMRF RFOOT PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMRP SWING SWING VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* power-down parking
+* SWING goes to VDDA, so OUT rests low, and the feet cut both inverters
+XMS1 SWING PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMS2 MIRROR PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMS3 IB PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+.ends cpr_dsc

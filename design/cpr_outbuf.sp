@@ -1,0 +1,29 @@
+* cpr_outbuf: squelch gate and DOUT driver on VDDD
+.subckt cpr_outbuf DIN PD READY DOUT VDDD VSS
+
+* squelch = PD or not READY
+XMA1 AWAKE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMA2 AWAKE PD VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XMQ1 SQUELCH AWAKE STACK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XMQ2 STACK READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XMQ3 SQUELCH AWAKE VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XMQ4 SQUELCH READY VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.3 ps=2.3
+
+* data inversion
+XMD1 DATAB DIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.9 ps=1.9
+XMD2 DATAB DIN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.38 as=0.38 pd=3.2 ps=3.2
+
+* NOR of data and squelch
+* PMOS stack doubled to balance the rise against the fall
+XMN1 GATED DATAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.9 ps=1.9
+XMN2 GATED SQUELCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.9 ps=1.9
+XMN3 NORSTACK SQUELCH VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 ad=0.38 as=0.75 pd=3.5 ps=6.4
+XMN4 GATED DATAB NORSTACK VDDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 ad=0.38 as=0.75 pd=3.5 ps=6.4
+
+* driver
+* two inverters keep the polarity. About 40 fF load (inv_2 input and wire).
+XMB1 DOUTB GATED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMB2 DOUTB GATED VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMB3 DOUT DOUTB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2 ad=0.36 as=0.73 pd=3.4 ps=6.2
+XMB4 DOUT DOUTB VDDD VDDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.73 as=1.45 pd=5.9 ps=11.6
+.ends cpr_outbuf
