@@ -13,7 +13,7 @@ XIP3 PDB PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 * nfet L=1 near gm/ID 14, pfet L=1 in 5 um units of 5 uA
 XMN1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 VP VN RSN VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XRS RSN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=33
+XRS RSN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XMP1 VN VP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMP2 VP VP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 

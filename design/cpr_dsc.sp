@@ -2,6 +2,8 @@
 .subckt cpr_dsc INP INN OUT IB PDA PDB VDDA VSS
 
 * mirror load
+* wide L 0.3 devices in weak inversion lift the rest level at ss_cold, where a narrow mirror
+* pushes the pair into triode and halves the gain
 XMP1 MIRROR MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=16 ad=11.8 as=13.1 pd=89 ps=94
 XMP2 SWING MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=16 ad=11.8 as=13.1 pd=89 ps=94
 

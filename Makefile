@@ -1,0 +1,39 @@
+PYTHON ?= python3
+KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CONFIG := signoff/receiver.toml
+
+.PHONY: all logic tables light test demo signoff clean
+
+all: logic
+
+logic: build/logic/cpr_wake_seq.spice
+
+build/logic/sc_hd_tt.lib: $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	mkdir -p build/logic
+	cp $< $@
+
+build/logic/cpr_wake_seq.v: logic/cpr_wake_seq.sv logic/synth.ys build/logic/sc_hd_tt.lib
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log logic/synth.ys
+
+build/logic/cpr_wake_seq.spice: build/logic/cpr_wake_seq.v logic/netlist_to_spice.py
+	$(PYTHON) logic/netlist_to_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
+
+tables:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/inverter_delay.py
+
+# The light stimulus is committed; this target writes it again.
+light:
+	$(PYTHON) tools/prbs.py benches/lib/prbs7_light.sp
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+demo: all
+	signoff sim $(CONFIG) wake --corner tt --at ipp=1e-5
+
+clean:
+	rm -rf build
