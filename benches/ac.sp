@@ -3,6 +3,7 @@
 .include $ROOT/design/cpr_la.sp
 .include $ROOT/design/cpr_rx.sp
 .param ipp=1e-5
+.csparam ipp_a={ipp}
 
 * supplies
 Vdda vdda_src 0 {vdd}
@@ -34,7 +35,7 @@ Cwire dout 0 30f
 set num_threads=1
 save v(xdut.tiap) v(xdut.tian)
 ac dec 100 1meg 3g
-let zt = abs(v(xdut.tiap) - v(xdut.tian)) / {ipp}
+let zt = abs(v(xdut.tiap) - v(xdut.tian)) / ipp_a
 let zt_db = db(zt)
 meas ac zt_10meg_dbohm find zt_db at=10meg
 let zt_edge = zt_10meg_dbohm - 3

@@ -39,6 +39,6 @@ meas tran idda avg i(Vdda) from=330n to=660n
 meas tran iddd avg i(Vddd) from=330n to=660n
 let idd_ma = -(idda + iddd) * 1000
 print idd_ma
-wrdata $SIGNOFF_DIR/dout.txt v(dout)
+wrdata dout.txt v(dout)
 .endc
 .end

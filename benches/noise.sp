@@ -3,6 +3,7 @@
 .include $ROOT/design/cpr_la.sp
 .include $ROOT/design/cpr_rx.sp
 .param ipp=1e-5
+.csparam ipp_a={ipp}
 
 * supplies
 Vdda vdda_src 0 {vdd}
@@ -32,11 +33,11 @@ Cwire dout 0 30f
 .control
 set num_threads=1
 ac lin 1 10meg 10meg
-let zt_mid = abs(v(xdut.tiap) - v(xdut.tian)) / {ipp}
-let zt_mid_value = zt_mid[0]
+let zt_mid = abs(v(xdut.tiap) - v(xdut.tian)) / ipp_a
+let zt_mid_value = zt_mid
 noise v(xdut.tiap, xdut.tian) Vlight dec 40 1meg 400meg
 setplot noise2
-let in_rms_ua = onoise_total / zt_mid_value * 1e6
+let in_rms_ua = onoise_total / ac1.zt_mid_value * 1e6
 print in_rms_ua
 .endc
 .end

@@ -35,7 +35,7 @@ Cwire dout 0 30f
 .control
 set num_threads=1
 save v(dout) v(ready) v(pd)
-tran 10p 2.7u
-wrdata $SIGNOFF_DIR/wake.txt v(dout) v(ready) v(pd)
+tran 10p 2.7u 0 0.5n
+wrdata wake.txt v(dout) v(ready) v(pd)
 .endc
 .end

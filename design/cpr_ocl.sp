@@ -14,6 +14,10 @@ XMTT TAILT IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 nf=1 ad=0.12 as=0.12 
 XRT1 LAP SP VSS sky130_fd_pr__res_high_po w=0.35 l=410
 XRT2 SP SN VSS sky130_fd_pr__res_high_po w=0.35 l=43
 XRT3 LAN SN VSS sky130_fd_pr__res_high_po w=0.35 l=410
+* The taps also go to VSS, so that their common mode sits near 0.8 V: the pair's tail then
+* stays near 0.4 V and VINT can fall below the V-to-I threshold (zero correction).
+XRG1 SP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRG2 SN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=530
 XCT SP SN sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * acquisition pre-filter, 2 x 20 kOhm and 0.5 pF, 8 MHz
@@ -43,9 +47,9 @@ XM6 VINT MIR VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 * integrator, 10 pF
 XCI VINT VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* V-to-I, 5 kOhm degeneration, 130 uA at VINT of about 1.35 V
+* V-to-I, 4 kOhm degeneration, 130 uA at VINT of about 1.3 V, 100 uA still reached at ss_cold
 XMV CD VINT SV VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XRV SV VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRV SV VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16.4
 XMD CD CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * correction outputs, long devices keep their noise low
