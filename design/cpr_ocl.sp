@@ -16,8 +16,10 @@ XRT2 SP SN VSS sky130_fd_pr__res_high_po w=0.35 l=43
 XRT3 LAN SN VSS sky130_fd_pr__res_high_po w=0.35 l=410
 * The taps also go to VSS, so that their common mode sits near 0.8 V: the pair's tail then
 * stays near 0.4 V and VINT can fall below the V-to-I threshold (zero correction).
-XRG1 SP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=530
-XRG2 SN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=530
+* Their foot opens while asleep, when the limiter outputs sit at VDDA.
+XRG1 SP RGB VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRG2 SN RGB VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XMG RGB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCT SP SN sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * acquisition pre-filter, 2 x 20 kOhm and 0.5 pF, 8 MHz
@@ -41,8 +43,11 @@ XMAG3 AQ_GB AQ_G VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as
 XMAG4 AQ_GB AQ_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * shared mirror load, pfet L=1 for 20 uA at gm/ID 10
-XM5 MIR MIR VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6 VINT MIR VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The head switch opens while asleep: the pair's gates then sit near VDDA and VINT at VSS,
+* and the mirror must not feed that short.
+XMH VDT PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5 MIR MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6 VINT MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrator, 10 pF
 XCI VINT VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -77,5 +82,5 @@ XMP2 IB PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMP3 CD PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4 ND PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP5 QP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP6 MIR PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP6 MIR PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cpr_ocl
