@@ -1,8 +1,9 @@
 PYTHON ?= python3
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/receiver.toml
+RUNS := signoff/runs.toml
 
-.PHONY: all logic tables light test demo signoff clean
+.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock
 
 all: logic
 
@@ -22,9 +23,10 @@ tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/inverter_delay.py
 
-# The light stimulus is committed; this target writes it again.
+# The light stimuli are committed; this target writes them again.
 light:
 	$(PYTHON) tools/prbs.py benches/lib/prbs7_light.sp
+	$(PYTHON) tools/prbs.py benches/lib/prbs7_light_long.sp --periods 24
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +36,16 @@ test: all
 
 demo: all
 	signoff sim $(CONFIG) wake --corner tt --at ipp=1e-5
+
+# design runs at tt, recorded in doc/design_runs.rst
+run-overload: all
+	signoff sim $(RUNS) overload --corner tt --out build/signoff/run-overload
+
+run-wake-long: all
+	signoff sim $(RUNS) wake_long --corner tt --at ipp=1e-5,2e-4 --out build/signoff/run-wake-long
+
+run-clock: all
+	signoff sim $(RUNS) clock --corner tt --at ipp=1e-5,2e-4 --at tclk=2.5e-8,1.818e-8 --out build/signoff/run-clock
 
 clean:
 	rm -rf build

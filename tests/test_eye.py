@@ -140,3 +140,18 @@ def test_truncated_waveform_fails():
     result = run_cli("eye", str(CASES / "short_waveform.txt"), "--threshold", "0.9")
     assert result.returncode != 0
     assert "eye:" in result.stderr
+
+
+def test_differential_waveform_with_prefix(tmp_path):
+    bits = prbs.prbs7(300)
+    single = waveform(bits, rise_shift=0.04)
+    differential = single.copy()
+    differential[:, 1] = (single[:, 1] - VDD / 2) / 3
+    path = write(tmp_path / "tia.txt", differential)
+    result = run_cli("eye", str(path), "--threshold", "0", "--settle-ns", "5", "--prefix", "late_")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"late_eye_h_ui", "late_pwd_ui", "late_pwd_signed_ui", "late_bit_errors"}
+    assert float(figures["late_pwd_ui"]) == pytest.approx(0.04, abs=0.003)
+    assert float(figures["late_pwd_signed_ui"]) < 0
+    assert float(figures["late_bit_errors"]) == 0

@@ -146,6 +146,7 @@ def main():
     parser.add_argument("--unit-ps", type=float, default=2500.0)
     parser.add_argument("--threshold", type=float, default=None, help="default: half the supply in SIGNOFF_VDD")
     parser.add_argument("--settle-ns", type=float, default=0.0)
+    parser.add_argument("--prefix", default="", help="put before each figure's name")
     args = parser.parse_args()
     threshold = args.threshold
     if threshold is None:
@@ -162,7 +163,7 @@ def main():
     except WaveformError as error:
         sys.exit(f"eye: {error}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{args.prefix}{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each failure met while designing the receiver, with its cause and the fix that is in the design
+now. Figures are from schematic runs of ``signoff sim`` at the corner named.
+
+DSC trip point with a plain mirror load
+---------------------------------------
+The differential-to-single-ended stage with a minimum-length pair and a small mirror load moved
+its input-referred trip point by up to 43 mV over the corners. Cause: the mirror's drain voltages
+differ by about half a volt at the trip point, and short devices turn that into current error.
+Fix: a pair at L = 0.3 um and a wide mirror in weak inversion (80/0.3); the trip error is now
+-27.7 mV at ss_cold and within 7 mV elsewhere (stage bench at each corner).
+
+Replica-inverter load on the DSC
+--------------------------------
+Biasing the DSC loads from a replica of the output inverter, as the plan proposed, did not remove
+the trip error above: the replica tracks the supply but not the mirror's own drain mismatch. The
+replica was dropped.
+
+Offset loop could not reach zero correction
+-------------------------------------------
+The first receiver eye at tt showed DOUT stuck at 0. The tracking pair's tail sat at 0.72 V, and
+VINT could not go below it, while the V-to-I converter already gave 12 uA there against the
+8 uA needed; the loop sat on its rail with the limiter saturated. Fix: resistor ladders from the
+limiter outputs to VSS put the pair's input common mode near 0.8 V, so VINT reaches below the
+V-to-I threshold at every corner.
+
+Offset loop drew 39 uA while asleep
+-----------------------------------
+The pd bench read 39 uA at tt against the 2 uA limit. Cause: with the limiter outputs at VDDA the
+tracking pair was on, and current ran from the mirror (parked at VDDA) through both devices into
+VINT (parked at VSS); the new ladders also ran from VDDA to VSS. Fix: a head switch on the
+tracking mirror, its diode node parked low, and the ladders' foot opened by PD. Now 0.18 uA at
+tt and 0.92 uA at ff_hot.
+
+Lit photodiodes while asleep
+----------------------------
+The wake bench, which holds the light on during power-down, stopped with "timestep too small".
+Cause: with the TIA off, 10 to 200 uA of photocurrent pulled INP below VSS until its diode
+conducted, and pushed INN above VDDA. Fix: PD parks INP and INN at VSS through switches sized for
+200 uA.
+
+Offset loop out of range at ss_cold
+-----------------------------------
+At ss_cold and 200 uA pp the eye closed (0.49 UI, PWD 0.37 UI, 479 bit errors in wake). Cause:
+the V-to-I stack (pfet diode, nfet follower, 4 kOhm) ran out of headroom at 1.62 V and -40 C: the
+pfet diode needed 1.3 V of Vsg, and the loop stopped at about 85 uA of the 100 uA average. Fix:
+2.5 kOhm degeneration, a wider follower and 60/0.5 mirrors; at ss_cold the correction now
+reaches 100 uA with VINT at 1.26 V, and the eye there is 0.93 UI.
+
+Idle acquisition pair leaked into the integrator
+------------------------------------------------
+At ff_hot and 10 uA pp the limiter output stood 0.29 V off zero. Cause: with ACQ at 0 and its
+tail switched off, the LVT acquisition pair leaked from the mirror to VINT through its floating
+tail, several times the tracking current. Fix: a transmission gate between the acquisition output
+and VINT.
+
+Tracking divider multiplied the pair's offset
+---------------------------------------------
+The tracking pre-filter first divided the limited swing by 20 to hold the dark crossover down.
+That multiplied the tracking pair's input offset by 21 at the sense point, so the mirror's
+systematic error alone left 0.1 V at the limiter output at ff_hot, far past the 6 mV budget at
+the sense point. Fix: the divider was removed (the ladders keep 0.56 of the swing), and the
+crossover is held down by a long pair at gm/ID near 10 and a 25 pF integrator.
+
+Operating point failed at ss_cold
+---------------------------------
+With a switched acquisition tail, and with a 0.1 uA tracking tail, ngspice found no operating
+point at ss_cold: nodes held only by leakage at -40 C. Fix: the acquisition tail stays on while
+awake (its output is switched instead), and the tracking tail is 0.5 uA.
