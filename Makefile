@@ -3,7 +3,7 @@ KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/receiver.toml
 RUNS := signoff/runs.toml
 
-.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock
+.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup
 
 all: logic
 
@@ -46,6 +46,9 @@ run-wake-long: all
 
 run-clock: all
 	signoff sim $(RUNS) clock --corner tt --at ipp=1e-5,2e-4 --at tclk=2.5e-8,1.818e-8 --out build/signoff/run-clock
+
+run-powerup: all
+	signoff sim $(RUNS) powerup --corner tt --at ipp=1e-5 --out build/signoff/run-powerup
 
 clean:
 	rm -rf build

@@ -35,9 +35,11 @@ XM5 VDDA CMS CTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=2.9 as=2.9
 XM6 CMO VMID CTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XM7 CMO CMO VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.5 l=0.3 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
-* feedback resistors, 5 kOhm
-XRF1 OUTP FBP VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRF2 OUTN FBN VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
+* feedback resistors, 4.4 kOhm
+* 5 kOhm left ss_hot at 237 MHz; 4.4 kOhm trades 1.1 dB of Zt (ff_hot keeps 1.3 dB of margin)
+* for the bandwidth.
+XRF1 OUTP FBP VSS sky130_fd_pr__res_high_po w=1.41 l=18
+XRF2 OUTN FBN VSS sky130_fd_pr__res_high_po w=1.41 l=18
 
 * gain-reduction shunt
 * The LVT switch sees about VMID on its channel, so it stays off until AGC passes about

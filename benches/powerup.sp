@@ -1,0 +1,44 @@
+* power-up of cpr_top: supplies ramp over 1 us with PD at 1, PD falls at 1.5 us, light on throughout
+.include $ROOT/benches/lib/photodiode.sp
+.include $ROOT/benches/lib/prbs7_light_long.sp
+.include $ROOT/design/cpr_la.sp
+.include $ROOT/design/cpr_rx.sp
+.include $ROOT/design/cpr_top.sp
+.param ipp=1e-5
+
+* supplies
+Vdda vdda_src 0 pwl(0 0 1u {vdd})
+Vddd vddd_src 0 pwl(0 0 1u {vdd})
+Vpd vpd_src 0 pwl(0 0 1u {vdd})
+Vbench vbench 0 pwl(0 0 1u {vdd})
+Rdda vdda_src vdda 0.5
+Rddd vddd_src vddd 0.5
+Rpd vpd_src vpd 0.5
+
+* light and photodiodes
+Xlight light 0 cpr_prbs7_light
+XD1 inp 0 light cpr_photodiode ipp={ipp}
+XD2 vpd inn light cpr_photodiode ipp={ipp}
+
+* 50 MHz clock from the start; PD follows the supply up and falls at 1.5 us
+Vclk clk_src 0 pulse(0 {vdd} 3n 300p 300p 9.7n 20n)
+Vpdn pd_src 0 pwl(0 0 1u {vdd} 1.5u {vdd} 1.5003u 0)
+Rclk clk_src clk_in 100
+Rpdn pd_src pd_in 100
+Xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+Xbpd pd_in 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
+
+Xdut inp inn dout ready pd clk vdda vddd 0 cpr_top
+Xload dout 0 0 vddd vddd dout_load sky130_fd_sc_hd__inv_2
+Cwire dout 0 30f
+
+.control
+set num_threads=1
+save v(dout) v(ready) v(pd)
+tran 10p 4.2u 0 0.5n
+* DOUT and READY must stay low from the start until 2 us after PD falls
+meas tran dout_pre_v max v(dout) from=0 to=3.5u
+meas tran ready_pre_v max v(ready) from=0 to=3.5u
+wrdata wake.txt v(dout) v(ready) v(pd)
+.endc
+.end

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the plan;
+a second reading of the plan added cases S1 to S4. Each row gives the failing case as found, its
+severity, the fix in the design, and the run that covers it. Figures are schematic runs of
+``signoff sim`` unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One offset-loop crossover could not serve dark, 10 uA and 200 uA pp: about 20 MHz in the
+       dark (Zt at 10 MHz low at ff_hot), and only half of the 100 uA average cancelled by READY
+       at 200 uA pp.
+     - serious
+     - Tracking path sized in the dark; a second acquisition path from the TIA output runs while
+       ACQ is 1 on the same integrator (``design/cpr_ocl.sp``).
+     - ``ocl_loop`` (both paths, lower margin), ``ac`` at ff_hot (zt_10meg), ``wake`` and
+       ``function`` at both light levels and every corner, ``make run-wake-long``.
+   * - R2
+     - READY came before the analog was ready at the slow corners: worst bias start-up not
+       budgeted, no clock tolerance.
+     - serious
+     - ACQ for 80 clocks, READY at 110; CLK from 40 to 55 MHz.
+     - ``wake`` and ``function`` at every corner, ``make run-clock`` (40 and 55 MHz).
+   * - R3
+     - The PWD budget used the clock-pattern factor 2 instead of 127/32 for PRBS7.
+     - serious
+     - Loop residual duty error at most 0.006; limited swing at the sense point at least 1.0 V pp;
+       offset at the sense point at most 6 mV.
+     - ``pwd_10u_mismatch`` over 20 samples; ``tests/test_eye.py`` (PRBS7 with the ones stretched
+       by 0.04 UI reads 0.040 UI).
+   * - R4
+     - TIA overload at 200 uA pp: 0.5 to 0.9 UI of crossing spread at the slow corners.
+     - serious
+     - Gain-reduction shunt across each Rf, driven by the AGC level of ``cpr_ocl``, fully off
+       below 20 uA average.
+     - ``eye_h_200u`` and ``pwd_200u`` at every corner, ``tia_pm`` and ``cmfb_pm`` with the
+       shunt fully on, ``make run-overload``.
+   * - R5
+     - DSC output level and inverter trip point drift apart over the supply range (about 0.05 UI).
+     - minor
+     - Longer DSC pair and a wide weak-inversion mirror; the replica-biased load was tried and
+       dropped (``doc/design_failures.rst``).
+     - ``run-dsc-trip``: not yet run. The stage bench used while sizing read -27.7 mV at ss_cold.
+   * - R6
+     - DOUT could pulse when PD rises, squelched only through READY's reset.
+     - minor
+     - ``cpr_outbuf`` forms squelch = PD or not READY itself.
+     - ``run-pd-glitch``: not yet run.
+   * - R7
+     - Opening and PWD budgets used different PWD figures.
+     - minor
+     - One PWD figure, 0.11 UI, feeds both.
+     - The eye rows.
+   * - S1
+     - At 10 uA pp the tracking path is too slow to remove a 10 mV limiter offset between ACQ and
+       READY; the acquisition path cannot see it. Wake judged only time and bit errors.
+     - serious
+     - The tracking path no longer divides the limited swing by 20, so its crossover in the dark
+       is near 0.3 MHz rather than near 0.1 MHz, and the pair's own offset counts 1.8 times, not
+       21 times. The wake bench judges the eye opening and PWD right after READY
+       (``wake_eye_h_ui``, ``wake_pwd_ui``).
+     - ``wake`` prints the eye after READY at every corner; a wake run with a 10 mV limiter
+       offset and mismatch samples is not built yet (``signoff/pending``).
+   * - S2
+     - The eye bench starts from the operating point with the limiter linear, so it hides the
+       loop's steady duty-cycle error with data; the 6 mV budget at the sense point is not
+       checked by any run.
+     - serious
+     - None yet.
+     - Open, in ``signoff/pending``.
+   * - S3
+     - The acquisition loop follows the PRBS7 disparity; releasing ACQ holds that error.
+     - serious
+     - None yet; the acquisition crossover is now 1.4 MHz at tt, below the 2 MHz of the plan.
+     - Open, in ``signoff/pending``: wake with ACQ falling at the pattern's disparity extremes.
+   * - S4
+     - Power-up with PD low leaves the sequencer without a reset; READY could rise before the
+       bias settles.
+     - serious
+     - PD must be 1 until VDDA and VDDD are in range (README, pin rules).
+     - ``make run-powerup``: supplies ramp with PD at 1, then PD falls.
