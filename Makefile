@@ -3,7 +3,7 @@ KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/receiver.toml
 RUNS := signoff/runs.toml
 
-.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup
+.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake
 
 all: logic
 
@@ -49,6 +49,9 @@ run-clock: all
 
 run-powerup: all
 	signoff sim $(RUNS) powerup --corner tt --at ipp=1e-5 --out build/signoff/run-powerup
+
+run-offset-wake: all
+	signoff sim $(RUNS) wake_offset --corner tt --at ipp=1e-5 --at vos=10m,-10m --out build/signoff/run-offset-wake
 
 clean:
 	rm -rf build

@@ -27,8 +27,9 @@ XRA2 TIAN AN VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
 XCA AP AN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * tracking OTA, 0.25 uA a side
-* The pair is long and narrow, at gm/ID near 10, so that its gm and the 25 pF integrator hold the
-* dark crossover near 0.3 MHz; 16 um2 of gate and the long mirror keep its offset near 1 mV.
+* The pair is long and narrow, at gm/ID 11 (L=2 table at the same current per square, 2 uA/um),
+* so that its gm and the 25 pF integrator hold the dark crossover near 0.3 MHz; 16 um2 of gate
+* and the long mirror keep its offset near 1 mV.
 XM1 MIR SP TAILT VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 VINT SN TAILT VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The head switch opens while asleep: the pair's gates then sit near VDDA and VINT at VSS,
@@ -37,12 +38,13 @@ XMH VDT PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XM5 MIR MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6 VINT MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* acquisition OTA, LVT pair at 25 uA a side for the 0.78 V common mode at ss_cold
+* acquisition OTA, LVT pair at 25 uA a side, gm/ID 16 (L=0.5 table, 2.5 uA/um), for the 0.78 V
+* common mode at ss_cold
 * Its tail stays on while awake: a switched tail leaves TAILA, MIRA and AOUT held only by
 * leakage, and the operating point then fails at ss_cold.
 XM3 MIRA AP TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XM4 AOUT AN TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* wide short mirror, so that VINT still reaches 1.35 V at ss_cold
+* wide short mirror at gm/ID 12 (pfet L=0.5, 1.25 uA/um), so that VINT still reaches 1.35 V at ss_cold
 XMA5 MIRA MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMA6 AOUT MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * output switch
@@ -65,7 +67,8 @@ XMV CD VINT SV VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 
 XRV SV VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.25
 XMD CD CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
 
-* correction outputs, L=0.5 and wide: 130 uA with about 1 V of Vsg at ss_cold, -40 C
+* correction outputs at gm/ID 10 for 130 uA (pfet L=0.5, 2.2 uA/um), wide enough to carry it
+* with about 1.2 V of Vsg at ss_cold and -40 C
 XMOP INP CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
 XMCP ND CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
 XMND ND ND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
