@@ -3,7 +3,7 @@ KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/receiver.toml
 RUNS := signoff/runs.toml
 
-.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake
+.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase
 
 all: logic
 
@@ -51,7 +51,11 @@ run-powerup: all
 	signoff sim $(RUNS) powerup --corner tt --at ipp=1e-5 --out build/signoff/run-powerup
 
 run-offset-wake: all
-	signoff sim $(RUNS) wake_offset --corner tt --at ipp=1e-5 --at vos=10m,-10m --out build/signoff/run-offset-wake
+	signoff sim $(RUNS) wake_stress --corner tt --at ipp=1e-5 --at vos=10m,-10m --out build/signoff/run-offset-wake
+
+# PD released at four points a quarter of the PRBS7 period apart
+run-acq-phase: all
+	signoff sim $(RUNS) wake_stress --corner tt --at ipp=1e-5,2e-4 --at trel=50n,130n,210n,290n --out build/signoff/run-acq-phase
 
 clean:
 	rm -rf build

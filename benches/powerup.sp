@@ -35,7 +35,9 @@ Cwire dout 0 30f
 .control
 set num_threads=1
 save v(dout) v(ready) v(pd)
-tran 10p 4.2u 0 0.5n
+* A 0.5 ns step ceiling read 0.06 UI more PWD at 10 uA pp than 100 ps does; 100 ps agrees
+* with the eye bench's 5 ps within 0.01 UI.
+tran 10p 4.2u 0 100p
 * DOUT and READY must stay low from the start until 2 us after PD falls
 meas tran dout_pre_v max v(dout) from=0 to=3.5u
 meas tran ready_pre_v max v(ready) from=0 to=3.5u

@@ -35,7 +35,9 @@ Cwire dout 0 30f
 .control
 set num_threads=1
 save v(dout) v(ready) v(pd)
-tran 10p 7.5u 0 0.5n
+* A 0.5 ns step ceiling read 0.06 UI more PWD at 10 uA pp than 100 ps does; 100 ps agrees
+* with the eye bench's 5 ps within 0.01 UI.
+tran 10p 7.5u 0 100p
 wrdata wake.txt v(dout) v(ready) v(pd)
 wrdata dout.txt v(dout)
 .endc

@@ -14,9 +14,19 @@ Fix: a pair at L = 0.3 um and a wide mirror in weak inversion (80/0.3); the trip
 
 Replica-inverter load on the DSC
 --------------------------------
-Biasing the DSC loads from a replica of the output inverter, as the plan proposed, did not remove
-the trip error above: the replica tracks the supply but not the mirror's own drain mismatch. The
-replica was dropped.
+A half-size copy of the output inverter, input tied to output, was put on the DSC output so that
+its rest level would follow the inverter's trip point. It did not remove the trip error above:
+the copy tracks the supply but not the mirror's own drain mismatch. It stays as a diode load
+that limits the swing, and its comment says only that.
+
+DSC edges left the ones short
+-----------------------------
+With the loop holding the limiter output centred, DOUT still read -0.05 UI of PWD at tt and
+10 uA pp, and the eye bench traced it to the DSC (limiter output +0.004 UI, DSC output
+-0.048 UI). Cause: the mirror pulls the DSC output up more slowly than the pair pulls it down,
+and the inverter tripped at the rest level. Fix: the inverter's pfet is 6/1 of its nfet, which
+moves the trip point up by the right amount; the PWD is now within 0.021 UI at the four corners
+(eye bench at a 100 ps step ceiling).
 
 Offset loop could not reach zero correction
 -------------------------------------------

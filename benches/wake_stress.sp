@@ -1,10 +1,12 @@
-* wake-up with a limiter input offset of {vos}: cpr_top rebuilt from its leaves with a bench
-* source between the TIA output and the limiter, which the acquisition path cannot see
+* wake-up under stress: a limiter input offset vos, which the acquisition path cannot see, and
+* PD released at trel, which moves the fall of ACQ along the PRBS7 pattern. cpr_top is rebuilt
+* from its leaves with a bench source between the TIA output and the limiter.
 .include $ROOT/benches/lib/photodiode.sp
 .include $ROOT/benches/lib/prbs7_light.sp
 .include $ROOT/design/cpr_la.sp
 .param ipp=1e-5
-.param vos=10m
+.param vos=0
+.param trel=50n
 
 * cpr_rx with the offset source, otherwise as design/cpr_rx.sp
 .subckt rx_offset INP INN DOUT READY ACQ PD VDDA VDDD VSS
@@ -59,9 +61,9 @@ Xlight light 0 cpr_prbs7_light
 XD1 inp 0 light cpr_photodiode ipp={ipp}
 XD2 vpd inn light cpr_photodiode ipp={ipp}
 
-* 50 MHz clock and PD release at 50 ns, through kit buffers
+* 50 MHz clock and PD release at trel, through kit buffers
 Vclk clk_src 0 pulse(0 {vdd} 3n 300p 300p 9.7n 20n)
-Vpdn pd_src 0 pwl(0 {vdd} 50n {vdd} 50.3n 0)
+Vpdn pd_src 0 pwl(0 {vdd} {trel} {vdd} {trel+0.3e-9} 0)
 Rclk clk_src clk_in 100
 Rpdn pd_src pd_in 100
 Xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
@@ -74,7 +76,9 @@ Cwire dout 0 30f
 .control
 set num_threads=1
 save v(dout) v(ready) v(pd)
-tran 10p 2.7u 0 0.5n
+* A 0.5 ns step ceiling read 0.06 UI more PWD at 10 uA pp than 100 ps does; 100 ps agrees
+* with the eye bench's 5 ps within 0.01 UI.
+tran 10p 3.0u 0 100p
 wrdata wake.txt v(dout) v(ready) v(pd)
 .endc
 .end
