@@ -33,6 +33,11 @@ Cwire dout 0 30f
 
 .control
 set num_threads=1
+* offset at the tracking sense point: with the loop closed and the limiter linear, the loop
+* holds the limiter output at the tracking path's own input offset
+op
+let sense_offset_mv = abs(v(xdut.lap) - v(xdut.lan)) * 1000
+print sense_offset_mv
 save v(xdut.tiap) v(xdut.tian)
 ac dec 100 1meg 3g
 let zt = abs(v(xdut.tiap) - v(xdut.tian)) / ipp_a

@@ -12,14 +12,16 @@ XMTT TAILT IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 nf=1 ad=0.12 as=0.12 
 * tracking pre-filter
 * The ladders only shift the common mode to about 0.8 V, where VINT can fall below the V-to-I
 * threshold; the differential signal keeps 0.56 of the limited swing, so the pair's offset counts
-* only 1.8 times at the sense point. 211 kOhm per side and CT put the pole at 2 MHz.
-XRT1 LAP SP VSS sky130_fd_pr__res_high_po w=0.35 l=410
-XRT3 LAN SN VSS sky130_fd_pr__res_high_po w=0.35 l=410
+* only 1.8 times at the sense point. 211 kOhm per side, the ladders' own capacitance, the pair's
+* gates and CT put the pole near 2 MHz. The ladders are 1.41 um wide because their mismatch
+* moves the sense point: at 0.35 um, 20 mismatch samples reached 6.3 mV against the 6 mV budget.
+XRT1 LAP SP VSS sky130_fd_pr__res_high_po w=1.41 l=1652
+XRT3 LAN SN VSS sky130_fd_pr__res_high_po w=1.41 l=1652
 * Their foot opens while asleep, when the limiter outputs sit at VDDA.
-XRG1 SP RGB VSS sky130_fd_pr__res_high_po w=0.35 l=530
-XRG2 SN RGB VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRG1 SP RGB VSS sky130_fd_pr__res_high_po w=1.41 l=2135
+XRG2 SN RGB VSS sky130_fd_pr__res_high_po w=1.41 l=2135
 XMG RGB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT SP SN sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+XCT SP SN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * acquisition pre-filter, 2 x 20 kOhm and 0.5 pF, 8 MHz
 XRA1 TIAP AP VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
@@ -28,15 +30,16 @@ XCA AP AN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * tracking OTA, 0.25 uA a side
 * The pair is long and narrow, at gm/ID 11 (L=2 table at the same current per square, 2 uA/um),
-* so that its gm and the 25 pF integrator hold the dark crossover near 0.3 MHz; 16 um2 of gate
-* and the long mirror keep its offset near 1 mV.
-XM1 MIR SP TAILT VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 VINT SN TAILT VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* so that its gm and the 25 pF integrator hold the dark crossover near 0.3 MHz. 30 um2 of gate
+* in the pair and 64 um2 in each mirror device keep the offset at the sense point within
+* 4.8 mV over 20 mismatch samples (ac bench, tt).
+XM1 MIR SP TAILT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XM2 VINT SN TAILT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * The head switch opens while asleep: the pair's gates then sit near VDDA and VINT at VSS,
 * and the mirror must not feed that short.
 XMH VDT PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM5 MIR MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6 VINT MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5 MIR MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6 VINT MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * acquisition OTA, LVT pair at 25 uA a side, gm/ID 16 (L=0.5 table, 2.5 uA/um), for the 0.78 V
 * common mode at ss_cold

@@ -79,3 +79,11 @@ Operating point failed at ss_cold
 With a switched acquisition tail, and with a 0.1 uA tracking tail, ngspice found no operating
 point at ss_cold: nodes held only by leakage at -40 C. Fix: the acquisition tail stays on while
 awake (its output is switched instead), and the tracking tail is 0.5 uA.
+
+Offset at the tracking sense point over mismatch
+------------------------------------------------
+A row was added to the ac bench for the plan's 6 mV budget at the sense point. Over 20 mismatch
+samples at tt it read up to 11.5 mV (sigma 2.8 mV). Cause: the tracking pair and its mirror were
+small (16 um2) and the ladders 0.35 um wide. Fix: pair 1.5/20, mirror 4/16, ladders 1.41 um wide;
+now at most 4.75 mV (sigma 1.4 mV). The ladders' own capacitance then took the tracking margin
+at ff_hot from 72 to 57 degrees; CT shrank from 0.19 pF to 33 fF, which gives 62 degrees back.
