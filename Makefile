@@ -3,7 +3,7 @@ KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/receiver.toml
 RUNS := signoff/runs.toml
 
-.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase
+.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase plots
 
 all: logic
 
@@ -56,6 +56,14 @@ run-offset-wake: all
 # PD released at four points a quarter of the PRBS7 period apart
 run-acq-phase: all
 	signoff sim $(RUNS) wake_stress --corner tt --at ipp=1e-5,2e-4 --at trel=50n,130n,210n,290n --out build/signoff/run-acq-phase
+
+# The eye diagrams in doc/ are written by this target (matplotlib), from eye runs at tt.
+plots: all
+	signoff sim $(CONFIG) eye --corner tt --at ipp=1e-5,2e-4 --samples 0 --out build/signoff/plots
+	$(PYTHON) tools/plot_eye.py build/signoff/plots/spec/eye/tt_ipp_1e-05/dout.txt doc/eye_tt_10u.png \
+		--threshold 0.9 --title "eye bench, tt, 10 uA pp, schematic"
+	$(PYTHON) tools/plot_eye.py build/signoff/plots/spec/eye/tt_ipp_0.0002/dout.txt doc/eye_tt_200u.png \
+		--threshold 0.9 --title "eye bench, tt, 200 uA pp, schematic"
 
 clean:
 	rm -rf build

@@ -64,27 +64,33 @@ severity, the fix in the design, and the run that covers it. Figures are schemat
      - At 10 uA pp the tracking path is too slow to remove a 10 mV limiter offset between ACQ and
        READY; the acquisition path cannot see it. Wake judged only time and bit errors.
      - serious
-     - The tracking path no longer divides the limited swing by 20, so its crossover in the dark
-       is near 0.3 MHz rather than near 0.1 MHz, and the pair's own offset counts 1.8 times, not
-       21 times. The wake bench judges the eye opening and PWD right after READY
-       (``wake_eye_h_ui``, ``wake_pwd_ui``).
-     - ``wake`` prints the eye after READY at every corner; a wake run with a 10 mV limiter
-       offset and mismatch samples is not built yet (``signoff/pending``).
+     - The tracking path no longer divides the limited swing by 20 (its dark crossover is
+       0.26 MHz at tt), and the DSC no longer adds 0.05 UI of its own PWD. The wake bench's
+       opening and PWD right after READY are now rows (wake_eye_h, wake_pwd at every corner and
+       both light levels, wake_pwd_10u_mismatch over 5 samples).
+     - ``make run-offset-wake`` (10 mV either sign at tt, 10 uA pp; ``doc/design_runs.rst``) and
+       the three wake rows.
    * - S2
      - The eye bench starts from the operating point with the limiter linear, so it hides the
-       loop's steady duty-cycle error with data; the 6 mV budget at the sense point is not
-       checked by any run.
+       loop's steady duty-cycle error with data; no run checked the 6 mV budget at the sense
+       point, and a 25 mV sample would pass the mismatch PWD row.
      - serious
-     - None yet.
-     - Open, in ``signoff/pending``.
+     - The budget is now a row: sense_offset_mismatch reads the offset at the sense point over
+       20 mismatch samples (at most 6 mV; 4.75 mV worst after resizing the tracking pair, mirror
+       and ladders). The eye bench still starts from the operating point, so its mismatch PWD
+       can read up to 0.024 UI (3.97 x 6 mV / 1 V) below the steady state with data.
+     - sense_offset_mismatch (ac bench, 20 samples).
    * - S3
      - The acquisition loop follows the PRBS7 disparity; releasing ACQ holds that error.
      - serious
-     - None yet; the acquisition crossover is now 1.4 MHz at tt, below the 2 MHz of the plan.
-     - Open, in ``signoff/pending``: wake with ACQ falling at the pattern's disparity extremes.
+     - No change was needed in the design as built: its acquisition crossover is 1.2 MHz at tt
+       (0.5 to 1.9 MHz over the corners), not 2 MHz, and the PWD right after READY stays within
+       0.086 UI at the four release points (tt only).
+     - ``make run-acq-phase`` (PD released at four points a quarter pattern apart, both light
+       levels; ``doc/design_runs.rst``).
    * - S4
      - Power-up with PD low leaves the sequencer without a reset; READY could rise before the
        bias settles.
      - serious
-     - PD must be 1 until VDDA and VDDD are in range (README, pin rules).
-     - ``make run-powerup``: supplies ramp with PD at 1, then PD falls.
+     - PD must be 1 until VDDA and VDDD are in range (README, using the macro).
+     - ``make run-powerup``: supplies ramp with PD at 1, then PD falls; DOUT and READY stay low.

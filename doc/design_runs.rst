@@ -2,8 +2,14 @@ Design runs
 ===========
 
 Runs that no row of the specification judges, each made once at tt (1.8 V, 27 C) on the
-schematic with ``signoff sim signoff/runs.toml``, through the make target named. Figures are
-copied from the run's printout; the decks are in ``benches/``.
+schematic with ``signoff sim signoff/runs.toml``, through the make target named, on the design
+as committed with this file. Figures are copied from the run's printout; the decks are in
+``benches/``. "After READY" figures are the eye of DOUT from READY to the end of the run.
+
+The wake-type decks run with a 100 ps ceiling on the time step. An earlier set of these runs
+used 0.5 ns and read 0.06 UI more PWD at 10 uA pp, a numerical error: the eye bench with the
+same ceiling read 0.119 UI against 0.045 UI at 100 ps and 0.052 UI at its own 5 ps. Those
+figures were discarded and every run below was made again.
 
 run-overload
 ------------
@@ -26,68 +32,76 @@ run-clock
 ---------
 ``clock.sp``: the wake bench with CLK at 40 MHz (25 ns) and 55 MHz (18.18 ns).
 
-=========  ========  =========  ===========  =============  =========================
-CLK        Light     wake_us    bit_errors   eye after      PWD after READY
-                                             READY (UI)     (UI)
-=========  ========  =========  ===========  =============  =========================
-40 MHz     10 uA     2.778      0            0.832          0.104
-55 MHz     10 uA     2.026      0            0.776          0.140
-40 MHz     200 uA    2.778      0            0.933          0.053
-55 MHz     200 uA    2.026      0            0.890          0.085
-=========  ========  =========  ===========  =============  =========================
+=========  ========  =========  ===========  =============  =============
+CLK        Light     wake_us    bit_errors   eye after      PWD after
+                                             READY (UI)     READY (UI)
+=========  ========  =========  ===========  =============  =============
+40 MHz     10 uA     2.778      0            0.977          0.016
+55 MHz     10 uA     2.026      0            0.932          0.044
+40 MHz     200 uA    2.778      0            0.981          0.015
+55 MHz     200 uA    2.026      0            0.958          0.028
+=========  ========  =========  ===========  =============  =============
 
-Both ends of the clock range meet the 3 us wake-up limit. At 55 MHz and 10 uA pp the PWD right
-after READY is 0.140 UI, close to the 0.15 UI limit of the eye rows; see run-offset-wake.
+Both ends of the clock range meet the 3 us wake-up limit and open the eye at READY. At 55 MHz
+the window from the fall of ACQ to READY is shortest, and the PWD after READY is highest.
 
 run-offset-wake
 ---------------
-``wake_offset.sp``: the wake bench with a bench source of 10 mV, either sign, between the TIA
-output and the limiter input; the acquisition path, which senses the TIA output, cannot see it.
+``wake_stress.sp`` with vos: a bench source of 10 mV, either sign, between the TIA output and the
+limiter input. The acquisition path, which senses the TIA output, cannot see it.
 
-=========  ========  =========  ===========  =============  =========================
-Offset     Light     wake_us    bit_errors   eye after      PWD after READY
-                                             READY (UI)     (UI)
-=========  ========  =========  ===========  =============  =========================
-+10 mV     10 uA     2.213      0            0.762          0.190
--10 mV     10 uA     2.213      0            0.863          0.037
-=========  ========  =========  ===========  =============  =========================
+=========  ========  =========  ===========  =============  =============
+Offset     Light     wake_us    bit_errors   eye after      PWD after
+                                             READY (UI)     READY (UI)
+=========  ========  =========  ===========  =============  =============
++10 mV     10 uA     2.213      0            0.882          0.102
+-10 mV     10 uA     2.213      0            0.898          0.083
+=========  ========  =========  ===========  =============  =============
 
-With +10 mV the PWD right after READY is 0.19 UI, over the 0.15 UI limit: the tracking path
-does not remove the offset between the fall of ACQ and READY. This case stays open in
-``signoff/pending``.
+Both are within the 0.15 UI of the eye rows.
 
-run-wake-long
+run-acq-phase
 -------------
-``wake_long.sp``: the wake bench run to 7.5 us on 24 periods of PRBS7, so that the tracking
-path has about 5 us after READY. ``late_`` figures are the eye from 5 us on.
+``wake_stress.sp`` with trel: PD released at 50, 130, 210 and 290 ns, a quarter of the PRBS7
+period apart, so that ACQ falls at four points of the pattern's running disparity.
 
-========  =========  ===========  =============  ==============  ===========  ============
-Light     wake_us    bit_errors   eye after      PWD after       late eye     late PWD
-                                  READY (UI)     READY (UI)      (UI)         (UI)
-========  =========  ===========  =============  ==============  ===========  ============
-10 uA     2.213      0            0.812          0.110           0.816        0.111
-200 uA    2.213      0            0.922          0.063           0.922        0.063
-========  =========  ===========  =============  ==============  ===========  ============
+=========  ========  =========  ===========  =============  =============
+Release    Light     wake_us    bit_errors   eye after      PWD after
+                                             READY (UI)     READY (UI)
+=========  ========  =========  ===========  =============  =============
+50 ns      10 uA     2.213      0            0.980          0.014
+130 ns     10 uA     2.213      0            0.958          0.027
+210 ns     10 uA     2.213      0            0.974          0.019
+290 ns     10 uA     2.213      0            0.905          0.086
+50 ns      200 uA    2.213      0            0.989          0.002
+130 ns     200 uA    2.213      0            0.944          0.034
+210 ns     200 uA    2.213      0            0.933          0.017
+290 ns     200 uA    2.213      0            0.902          0.051
+=========  ========  =========  ===========  =============  =============
 
-No bit errors over 5 us after READY. The PWD does not change between READY and 7.5 us, so the
-0.11 UI at 10 uA pp is a standing figure of the whole receiver with its sequencer, not an error
-that the loop leaves at READY; the eye bench of cpr_rx alone reads 0.05 UI at tt.
+The correction that ACQ holds does depend on where in the pattern it falls: the PWD after
+READY moves from 0.014 to 0.086 UI at 10 uA pp. The worst of the four is within 0.15 UI. Only
+tt was run.
 
 run-powerup
 -----------
 ``powerup.sp``: cpr_top with VDDA, VDDD and the diode supply ramped from 0 to 1.8 V over 1 us
-while PD follows the supply at 1, PD falling at 1.5 us, PRBS7 light on from 10 ns.
+while PD follows the supply at 1, PD falling at 1.5 us, PRBS7 light at 10 uA pp on throughout.
 
 ==================================  ==========
 Figure                              Result
 ==================================  ==========
-DOUT, highest before 3.5 us         66 mV
+DOUT, highest before 3.5 us         68 mV
 READY, highest before 3.5 us        58 mV
-wake_us from PD release             2.224
+wake_us from PD release             2.223
 bit_errors after READY              0
-eye after READY                     0.786 UI
-PWD after READY                     0.149 UI
+eye after READY                     0.928 UI
+PWD after READY                     0.053 UI
 ==================================  ==========
 
-With PD held at 1 through the ramp, DOUT and READY stay low until the full count and the
-receiver then works. The PWD after READY is again close to the 0.15 UI limit.
+With PD held at 1 through the ramp, DOUT and READY stay low until the full count, and the
+receiver then works.
+
+run-wake-long
+-------------
+WAKE_LONG

@@ -2,7 +2,6 @@
 """gm/ID tables of the SKY130 1.8 V devices, built in ngspice (make tables)."""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -63,12 +62,7 @@ def main():
             rows = table(device, polarity, length, args.process, args.temp)
             if not rows:
                 sys.exit(f"no current in the {device} sweep at L={length}")
-            name = out / f"gmid_{device}_L{length}_{args.process}.csv"
-            with open(name, "w", newline="") as handle:
-                writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-                writer.writeheader()
-                writer.writerows(rows)
-            print(f"wrote {name}")
+            kit.write_table(out / f"gmid_{device}_L{length}_{args.process}.csv", rows)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 """Delay table of a plain CMOS inverter against size and load, built in ngspice (make tables)."""
 
 import argparse
-import csv
 from pathlib import Path
 
 import kit
@@ -49,12 +48,7 @@ def main():
                 raise RuntimeError(f"no delay measured for wn={width_n} cl={load}f")
             rows.append({"wn_um": width_n, "wp_um": PN_RATIO * width_n, "load_ff": load,
                          "tphl_ps": float(fields[1]) * 1e12, "tplh_ps": float(fields[2]) * 1e12})
-    name = out / f"inverter_delay_{args.process}.csv"
-    with open(name, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
-    print(f"wrote {name}")
+    kit.write_table(out / f"inverter_delay_{args.process}.csv", rows)
 
 
 if __name__ == "__main__":

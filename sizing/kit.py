@@ -1,5 +1,6 @@
 """Corner headers and an ngspice runner for the sizing scripts."""
 
+import csv
 import os
 import subprocess
 import tempfile
@@ -48,3 +49,12 @@ def run(deck, timeout=600):
         if result.returncode != 0 or errors:
             raise RuntimeError(f"ngspice failed:\n{log[-3000:]}")
         return log, {p.name: p.read_text() for p in Path(work).iterdir() if p.suffix == ".txt"}
+
+
+def write_table(name, rows):
+    """Write rows of equal keys as a CSV table and say so."""
+    with open(name, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"wrote {name}")
