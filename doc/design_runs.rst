@@ -104,4 +104,16 @@ receiver then works.
 
 run-wake-long
 -------------
-WAKE_LONG
+``wake_long.sp``: the wake bench run to 7.5 us on 24 periods of PRBS7, so that the tracking
+path has about 5 us after READY. ``late`` figures are the eye from 5 us on.
+
+========  =========  ===========  =============  ==============  ===========  ============
+Light     wake_us    bit_errors   eye after      PWD after       late eye     late PWD
+                                  READY (UI)     READY (UI)      (UI)         (UI)
+========  =========  ===========  =============  ==============  ===========  ============
+10 uA     2.213      0            0.975          0.016           0.975        0.017
+200 uA    2.213      0            0.989          0.0015          0.993        0.0014
+========  =========  ===========  =============  ==============  ===========  ============
+
+No bit errors over 5 us after READY, and the eye does not drift as the tracking path takes over
+from the held acquisition.
