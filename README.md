@@ -36,7 +36,53 @@ INP, INN, DOUT, READY, PD, CLK, VDDA, VDDD and VSS.
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures, from the whole sign-off run `signoff run signoff/receiver.toml` that `.ci/run`
+made on a clean clone of commit 3a7c75f: every block simulated from its SPICE netlist with
+junction areas and estimated wire loads, at tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and
+ff_hot (1.98 V, 85 C), with mismatch samples at tt where a row asks for them (20, or 5 for the
+wake row). No figure comes
+from a layout or from the model yet: the rows that name the extracted TIA core are judged on its
+schematic. The last four rows are the project's own, with the limits of the specification's eye
+rows and the plan's 6 mV budget at the offset loop's sense point.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 77.368 | dBohm | ff_hot | 77.368 | 79.674 | met on the schematic |
+| -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 260.96 | MHz | ss_hot | 260.96 | 336.31 | met on the schematic |
+| Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.076079 | uA | ff_hot | 0.057174 | 0.076079 | met on the schematic |
+| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.95055 | UI | ss_cold ipp=1e-05 | 0.95055 | 0.99691 | met on the schematic |
+| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.045391 | UI | ss_cold ipp=1e-05 | 0.00023155 | 0.045391 | met on the schematic |
+| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.95768 | UI | ss_cold ipp=0.0002 | 0.95768 | 0.99821 | met on the schematic |
+| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.041307 | UI | ss_cold ipp=0.0002 | 0.00051282 | 0.041307 | met on the schematic |
+| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.98365 | UI | tt ipp=1e-05 sample 20 | 0.98365 | 0.99687 | met on the schematic |
+| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.013933 | UI | tt ipp=1e-05 sample 20 | 0.00070864 | 0.013933 | met on the schematic |
+| Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.4573 | uA | ff_hot | 0.4948 | 1.4573 | met on the schematic |
+| PD release, light applied, to READY with an open eye | at most 3 | 2.2137 | us | ss_cold ipp=1e-05 | 2.2133 | 2.2137 | met on the schematic |
+| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.0658 | mA | tt ipp=0.0002 | 3.0658 | 3.0658 | met on the schematic |
+| Sensitivity per photodiode, OMA at BER 1e-12, from the model (stretch) | at most -12 |  | dBm |  |  |  | not measured (stretch) |
+| Bit errors after READY, whole circuit from PD release, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
+| Bit errors after READY, whole circuit from PD release, every corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
+| Phase margin of the TIA's differential feedback loop | at least 45 | 70.52 | deg | ss_cold | 70.52 | 74.051 | met on the schematic |
+| Phase margin of the TIA's common-mode feedback loop | at least 45 | 53.721 | deg | ff_hot | 53.721 | 63.197 | met on the schematic |
+| Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 62.371 | deg | ff_hot | 62.371 | 71.557 | met on the schematic |
+| Bias start-up to within 2% of final, after PD release and after a supply ramp | at most 500 | 128.8 | ns | ss_cold | 81.799 | 128.8 | met on the schematic |
+| \|model -3 dB bandwidth / transistor -3 dB bandwidth - 1\|, same corner | at most 15 |  | % |  |  |  | not measured |
+| Failed checks of the sequencer bench, including any unknown output after reset | at most 0 |  | checks |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Violations left after detailed routing | at most 0 |  | violations |  |  |  | not measured |
+| Horizontal eye opening at DOUT from READY to the end of the wake run | at least 0.6 | 0.9106 | UI | ss_cold ipp=1e-05 | 0.9106 | 0.99286 | met on the schematic |
+| Pulse-width distortion at DOUT from READY to the end of the wake run | at most 0.15 | 0.081772 | UI | ss_cold ipp=1e-05 | 0.0014714 | 0.081772 | met on the schematic |
+| Pulse-width distortion right after READY, 10 uA pp, mismatch samples, untrimmed | at most 0.15 | 0.060273 | UI | tt ipp=1e-05 sample 4 | 0.0036604 | 0.060273 | met on the schematic |
+| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 4.7451 | mV | tt sample 10 | 0.18546 | 4.7451 | met on the schematic |
+
+Not met, and in `signoff/pending`: the model rows, the sequencer's bench and flow rows, the drawn
+core and the planted faults, none of them built yet. The verdict of that run was SIGNOFF OPEN.
+
+![eye at tt, 10 uA pp](doc/eye_tt_10u.png) ![eye at tt, 200 uA pp](doc/eye_tt_200u.png)
+
+DOUT eyes of the eye bench at tt from the same run (`tools/plot_eye.py`; `make plots` draws them
+again from fresh eye runs).
 
 ## Using the macro
 
@@ -71,7 +117,10 @@ at tt, recorded in `doc/design_runs.rst`.
 
 ## Run time
 
-CPU_TIMES
+The sign-off run above took 16 min 33 s of wall time and 122 CPU minutes on 8 cores (`.ci/run`
+prints both). One wake run of the whole receiver, 2.7 us at a 100 ps step ceiling with the
+sequencer as transistors, took 3 min 55 s of CPU at tt and 10 uA pp (measured with `time` around
+one `signoff sim` run).
 
 ## Layout of the repository
 
