@@ -45,7 +45,7 @@ run-wake-long: all
 	signoff sim $(RUNS) wake_long --corner tt --at ipp=1e-5,2e-4 --out build/signoff/run-wake-long
 
 run-clock: all
-	signoff sim $(RUNS) clock --corner tt --at ipp=1e-5,2e-4 --at tclk=2.5e-8,1.818e-8 --out build/signoff/run-clock
+	signoff sim $(RUNS) wake_stress --corner tt --at ipp=1e-5,2e-4 --at tclk=2.5e-8,1.818e-8 --out build/signoff/run-clock
 
 run-powerup: all
 	signoff sim $(RUNS) powerup --corner tt --at ipp=1e-5 --out build/signoff/run-powerup

@@ -32,6 +32,8 @@ VPDA PDA 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 XREL SUPA PDA VMIDA IBA start_front
 
 * supply ramps over 1 us from 100 ns with PD low
+* The macro's pins ask for PD at 1 during a ramp, for the sequencer's sake; the reference must
+* still start by itself when PD is already low as the supply rises.
 VSB SUPB 0 pwl(0 0 100n 0 1.1u {vdd})
 VPDB PDB 0 0
 XRMP SUPB PDB VMIDB IBB start_front

@@ -1,12 +1,13 @@
-* wake-up under stress: a limiter input offset vos, which the acquisition path cannot see, and
-* PD released at trel, which moves the fall of ACQ along the PRBS7 pattern. cpr_top is rebuilt
-* from its leaves with a bench source between the TIA output and the limiter.
+* wake-up under stress: a limiter input offset vos, which the acquisition path cannot see; PD
+* released at trel, which moves the fall of ACQ along the PRBS7 pattern; and a clock period tclk.
+* cpr_top is rebuilt from its leaves with a bench source between the TIA output and the limiter.
 .include $ROOT/benches/lib/photodiode.sp
 .include $ROOT/benches/lib/prbs7_light.sp
 .include $ROOT/design/cpr_la.sp
 .param ipp=1e-5
 .param vos=0
 .param trel=50n
+.param tclk=20n
 
 * cpr_rx with the offset source, otherwise as design/cpr_rx.sp
 .subckt rx_offset INP INN DOUT READY ACQ PD VDDA VDDD VSS
@@ -61,8 +62,8 @@ Xlight light 0 cpr_prbs7_light
 XD1 inp 0 light cpr_photodiode ipp={ipp}
 XD2 vpd inn light cpr_photodiode ipp={ipp}
 
-* 50 MHz clock and PD release at trel, through kit buffers
-Vclk clk_src 0 pulse(0 {vdd} 3n 300p 300p 9.7n 20n)
+* clock of period tclk and PD release at trel, through kit buffers
+Vclk clk_src 0 pulse(0 {vdd} 3n 300p 300p {tclk/2-0.3e-9} {tclk})
 Vpdn pd_src 0 pwl(0 {vdd} {trel} {vdd} {trel+0.3e-9} 0)
 Rclk clk_src clk_in 100
 Rpdn pd_src pd_in 100
@@ -78,7 +79,7 @@ set num_threads=1
 save v(dout) v(ready) v(pd)
 * A 0.5 ns step ceiling read 0.06 UI more PWD at 10 uA pp than 100 ps does; 100 ps agrees
 * with the eye bench's 5 ps within 0.01 UI.
-tran 10p 3.0u 0 100p
+tran 10p 3.4u 0 100p
 wrdata wake.txt v(dout) v(ready) v(pd)
 .endc
 .end

@@ -87,3 +87,19 @@ samples at tt it read up to 11.5 mV (sigma 2.8 mV). Cause: the tracking pair and
 small (16 um2) and the ladders 0.35 um wide. Fix: pair 1.5/20, mirror 4/16, ladders 1.41 um wide;
 now at most 4.75 mV (sigma 1.4 mV). The ladders' own capacitance then took the tracking margin
 at ff_hot from 72 to 57 degrees; CT shrank from 0.19 pF to 33 fF, which gives 62 degrees back.
+
+Sequencer counter bit flipped at ss_cold
+----------------------------------------
+In the whole-receiver wake run at ss_cold and 10 uA pp, READY rose 78 clocks after the release,
+fell again 60 ns later, and the run read 204 bit errors; the sequencer alone at ss_cold counted
+correctly. Cause: synthesis gave the gated clock a nor2b_1 that drives all eleven flops, and its
+rising edge took 840 ps at 1.62 V and -40 C, so that count[5] was disturbed on one edge. Fix:
+the synthesis script takes that gate to nor2b_4 and stops if it cannot find it; the wake run at
+ss_cold then reads READY at 2.214 us and no bit errors.
+
+Bandwidth at the slow corners
+-----------------------------
+With 5 kOhm feedback resistors the ac bench read 237 MHz at ss_hot and 249.8 MHz at ss_cold,
+against at least 250 MHz. Cause: the input node carries the 1.48 pF photodiode, the wide input
+pair and the correction devices, and Rf set too low a pole. Fix: Rf of 4.4 kOhm; the bandwidth
+is now 261 MHz at ss_hot, and the transimpedance at ff_hot is 77.4 dBohm against 76.

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan;
-a second reading of the plan added cases S1 to S4. Each row gives the failing case as found, its
-severity, the fix in the design, and the run that covers it. Figures are schematic runs of
-``signoff sim`` unless a row says otherwise.
+The review of the plan before design found R1 to R7; a second reading of the plan added cases
+S1 to S4. Each row gives the failing case as found, its severity, the fix in the design, and the
+run that covers it. Figures are schematic runs of ``signoff sim`` unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +84,7 @@ severity, the fix in the design, and the run that covers it. Figures are schemat
      - serious
      - No change was needed in the design as built: its acquisition crossover is 1.2 MHz at tt
        (0.5 to 1.9 MHz over the corners), not 2 MHz, and the PWD right after READY stays within
-       0.086 UI at the four release points (tt only).
+       0.084 UI at the four release points (tt only).
      - ``make run-acq-phase`` (PD released at four points a quarter pattern apart, both light
        levels; ``doc/design_runs.rst``).
    * - S4

@@ -30,7 +30,7 @@ the crossing spread it causes is the 0.0013 UI above.
 
 run-clock
 ---------
-``clock.sp``: the wake bench with CLK at 40 MHz (25 ns) and 55 MHz (18.18 ns).
+``wake_stress.sp`` with tclk: the wake bench with CLK at 40 MHz (25 ns) and 55 MHz (18.18 ns).
 
 =========  ========  =========  ===========  =============  =============
 CLK        Light     wake_us    bit_errors   eye after      PWD after
@@ -54,8 +54,8 @@ limiter input. The acquisition path, which senses the TIA output, cannot see it.
 Offset     Light     wake_us    bit_errors   eye after      PWD after
                                              READY (UI)     READY (UI)
 =========  ========  =========  ===========  =============  =============
-+10 mV     10 uA     2.213      0            0.882          0.102
--10 mV     10 uA     2.213      0            0.898          0.083
++10 mV     10 uA     2.213      0            0.882          0.100
+-10 mV     10 uA     2.213      0            0.898          0.078
 =========  ========  =========  ===========  =============  =============
 
 Both are within the 0.15 UI of the eye rows.
@@ -69,18 +69,18 @@ period apart, so that ACQ falls at four points of the pattern's running disparit
 Release    Light     wake_us    bit_errors   eye after      PWD after
                                              READY (UI)     READY (UI)
 =========  ========  =========  ===========  =============  =============
-50 ns      10 uA     2.213      0            0.980          0.014
-130 ns     10 uA     2.213      0            0.958          0.027
+50 ns      10 uA     2.213      0            0.978          0.014
+130 ns     10 uA     2.213      0            0.958          0.024
 210 ns     10 uA     2.213      0            0.974          0.019
-290 ns     10 uA     2.213      0            0.905          0.086
+290 ns     10 uA     2.213      0            0.905          0.084
 50 ns      200 uA    2.213      0            0.989          0.002
-130 ns     200 uA    2.213      0            0.944          0.034
+130 ns     200 uA    2.213      0            0.944          0.035
 210 ns     200 uA    2.213      0            0.933          0.017
 290 ns     200 uA    2.213      0            0.902          0.051
 =========  ========  =========  ===========  =============  =============
 
 The correction that ACQ holds does depend on where in the pattern it falls: the PWD after
-READY moves from 0.014 to 0.086 UI at 10 uA pp. The worst of the four is within 0.15 UI. Only
+READY moves from 0.014 to 0.084 UI at 10 uA pp. The worst of the four is within 0.15 UI. Only
 tt was run.
 
 run-powerup

@@ -40,10 +40,9 @@ Schematic figures, from the whole sign-off run `signoff run signoff/receiver.tom
 made on a clean clone of commit 3a7c75f: every block simulated from its SPICE netlist with
 junction areas and estimated wire loads, at tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and
 ff_hot (1.98 V, 85 C), with mismatch samples at tt where a row asks for them (20, or 5 for the
-wake row). No figure comes
-from a layout or from the model yet: the rows that name the extracted TIA core are judged on its
-schematic. The last four rows are the project's own, with the limits of the specification's eye
-rows and the plan's 6 mV budget at the offset loop's sense point.
+wake row). No figure comes from a layout or from the model yet: the rows that name the extracted
+TIA core are judged on its schematic. The last four rows are the project's own, with the limits
+of the specification's eye rows and the plan's 6 mV budget at the offset loop's sense point.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
