@@ -23,10 +23,10 @@ tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/inverter_delay.py
 
-# The light stimuli are committed; this target writes them again.
+# The light stimulus is committed; this target writes it again. Its 24 periods (7.6 us) cover
+# the longest deck; a shorter run uses the same file.
 light:
 	$(PYTHON) tools/prbs.py benches/lib/prbs7_light.sp
-	$(PYTHON) tools/prbs.py benches/lib/prbs7_light_long.sp --periods 24
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,6 @@
 * power-up of cpr_top: supplies ramp over 1 us with PD at 1, PD falls at 1.5 us, light on throughout
 .include $ROOT/benches/lib/photodiode.sp
-.include $ROOT/benches/lib/prbs7_light_long.sp
+.include $ROOT/benches/lib/prbs7_light.sp
 .include $ROOT/design/cpr_la.sp
 .include $ROOT/design/cpr_rx.sp
 .include $ROOT/design/cpr_top.sp

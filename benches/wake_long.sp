@@ -1,6 +1,6 @@
 * long wake-up of cpr_top: PD release, then 7 us of PRBS7 while the tracking path takes over
 .include $ROOT/benches/lib/photodiode.sp
-.include $ROOT/benches/lib/prbs7_light_long.sp
+.include $ROOT/benches/lib/prbs7_light.sp
 .include $ROOT/design/cpr_la.sp
 .include $ROOT/design/cpr_rx.sp
 .include $ROOT/design/cpr_top.sp

@@ -57,7 +57,7 @@ def write_light(path, periods, start, unit, edge):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
-    parser.add_argument("--periods", type=int, default=12)
+    parser.add_argument("--periods", type=int, default=24)
     parser.add_argument("--start-ns", type=float, default=10.0)
     parser.add_argument("--unit-ps", type=float, default=2500.0)
     parser.add_argument("--edge-ps", type=float, default=250.0)
