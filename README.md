@@ -127,7 +127,7 @@ one `signoff sim` run).
 |---|---|
 | `design/` | one SPICE subcircuit a block, with the reason for each size beside the device |
 | `logic/` | the wake-up sequencer in SystemVerilog, its synthesis script, the netlist converter |
-| `benches/` | ngspice decks, the photodiode model and the PRBS7 light stimuli |
+| `benches/` | ngspice decks, the photodiode model and the PRBS7 light stimulus |
 | `sizing/` | scripts that build the gm/ID and inverter-delay tables in ngspice |
 | `tools/` | PRBS7 generator and the eye, PWD, bit-error and wake-up measurement |
 | `tests/` | tests of the measurement code; inputs in `tests/cases/` |
