@@ -1,28 +1,30 @@
 * cpr_tia: fully differential shunt-feedback TIA with continuous-time CMFB
 .subckt cpr_tia INP INN OUTP OUTN FBP FBN CMO CMG VMID AGC IB PDA PDB VDDA VSS
 
-* tail bias, 50 uA in, 1.1 mA tail (x22), 100 uA CMFB tail (x2), 50 uA fixed-load reference
-* nfet L=0.5 at gm/ID 16 (2.9 uA/um), so the tail stays saturated with 150 mV at ss_cold
-XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=17.2 l=0.5 nf=4 ad=4.988 as=4.988 pd=36.72 ps=36.72
-XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=378.4 l=0.5 nf=88 ad=109.7 as=109.7 pd=807.8 ps=807.8
-XMTC CTAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=34.4 l=0.5 nf=8 ad=9.976 as=9.976 pd=73.44 ps=73.44
+* tail bias, 50 uA in, 1.98 mA tail (x39.5), 100 uA CMFB tail (x2), 50 uA fixed-load reference
+* nfet L=0.5 at 1.45 uA/um (gm/ID about 18), so the tail keeps saturating with the 80 mV that
+* the faster pair leaves it at ss, 1.62 V, -40 C; fingers of 8.6 um in every mirrored device
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=34.4 l=0.5 nf=4 ad=9.976 as=9.976 pd=71.12 ps=71.12
+XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=1358.8 l=0.5 nf=158 ad=394.052 as=394.052 pd=2809.24 ps=2809.24
+XMTC CTAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=68.8 l=0.5 nf=8 ad=19.952 as=19.952 pd=142.24 ps=142.24
 
 * input pair
-* LVT L=0.3 at gm/ID 16 (about 3.4 uA/um), gm 8.5 mS per side; L=0.3 gives gm/gds near 65
-* and a gate-source voltage that leaves the tail its headroom with the inputs at 0.81 V
-XM1 OUTP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
-XM2 OUTN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
+* LVT L=0.3 at 12 uA/um (gm/ID 11.5), gm 11 mS per side. Half the width of a gm/ID-16 pair: its Cgs
+* adds to the diode's 1.48 pF and its Cgd sits across Rf, so a wider pair lost bandwidth.
+* 5 um fingers keep the gate resistance low.
+XM1 OUTP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+XM2 OUTN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
-* PMOS loads, 550 uA each
-* Only 200 uA of each load follows CMG. The fixed 350 uA part keeps the gate capacitance
+* PMOS loads, 990 uA each
+* Only 250 uA of each load follows CMG. The fixed 740 uA part keeps the gate capacitance
 * on CMO small, so the CMO pole stays well above the common-mode crossover.
 * pfet L=0.3 at gm/ID 6.5, so their gm and drain noise stay below the pair's
-XMF PF IB VSS VSS sky130_fd_pr__nfet_01v8 w=17.2 l=0.5 nf=4 ad=4.988 as=4.988 pd=36.72 ps=36.72
+XMF PF IB VSS VSS sky130_fd_pr__nfet_01v8 w=34.4 l=0.5 nf=4 ad=9.976 as=9.976 pd=71.12 ps=71.12
 XMPF PF PF VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.5 l=0.3 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
-XM3F OUTP PF VDDA VDDA sky130_fd_pr__pfet_01v8 w=38.5 l=0.3 nf=7 ad=11.16 as=11.16 pd=81.06 ps=81.06
-XM4F OUTN PF VDDA VDDA sky130_fd_pr__pfet_01v8 w=38.5 l=0.3 nf=7 ad=11.16 as=11.16 pd=81.06 ps=81.06
-XM3 OUTP CMG VDDA VDDA sky130_fd_pr__pfet_01v8 w=22 l=0.3 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
-XM4 OUTN CMG VDDA VDDA sky130_fd_pr__pfet_01v8 w=22 l=0.3 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+XM3F OUTP PF VDDA VDDA sky130_fd_pr__pfet_01v8 w=81.1 l=0.3 nf=15 ad=23.519 as=23.519 pd=170.9 ps=170.9
+XM4F OUTN PF VDDA VDDA sky130_fd_pr__pfet_01v8 w=81.1 l=0.3 nf=15 ad=23.519 as=23.519 pd=170.9 ps=170.9
+XM3 OUTP CMG VDDA VDDA sky130_fd_pr__pfet_01v8 w=27.5 l=0.3 nf=5 ad=7.975 as=7.975 pd=57.9 ps=57.9
+XM4 OUTN CMG VDDA VDDA sky130_fd_pr__pfet_01v8 w=27.5 l=0.3 nf=5 ad=7.975 as=7.975 pd=57.9 ps=57.9
 
 * centre-tapped common-mode sense, 2 x 10 kOhm
 XRL1 OUTP CMS VSS sky130_fd_pr__res_high_po w=1.41 l=42
@@ -35,11 +37,10 @@ XM5 VDDA CMS CTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=2.9 as=2.9
 XM6 CMO VMID CTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XM7 CMO CMO VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.5 l=0.3 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
-* feedback resistors, 4.4 kOhm
-* 5 kOhm left ss_hot at 237 MHz; 4.4 kOhm trades 1.1 dB of Zt (ff_hot keeps 1.3 dB of margin)
-* for the bandwidth.
-XRF1 OUTP FBP VSS sky130_fd_pr__res_high_po w=1.41 l=18
-XRF2 OUTN FBN VSS sky130_fd_pr__res_high_po w=1.41 l=18
+* feedback resistors, 4.7 kOhm
+* Zt is lowest with low resistors at ss, 1.62 V, -40 C; 4.7 kOhm leaves it 0.28 dB above 77 dBOhm.
+XRF1 OUTP FBP VSS sky130_fd_pr__res_high_po w=1.41 l=19.3
+XRF2 OUTN FBN VSS sky130_fd_pr__res_high_po w=1.41 l=19.3
 
 * gain-reduction shunt
 * The LVT switch sees about VMID on its channel, so it stays off until AGC passes about
