@@ -103,3 +103,22 @@ With 5 kOhm feedback resistors the ac bench read 237 MHz at ss_hot and 249.8 MHz
 against at least 250 MHz. Cause: the input node carries the 1.48 pF photodiode, the wide input
 pair and the correction devices, and Rf set too low a pole. Fix: Rf of 4.4 kOhm; the bandwidth
 is now 261 MHz at ss_hot, and the transimpedance at ff_hot is 77.4 dBohm against 76.
+
+Bandwidth at the fast, low-supply crossing
+------------------------------------------
+With the core's wiring budgets in ``cpr_rx`` (25 fF on each input, 30 fF on each output) the ac
+bench read 244.5 MHz at ff, 1.62 V, 85 C with high passives, and 76.69 dBohm at ss, 1.62 V,
+-40 C with low passives. Scaling the whole TIA up made it worse (1.5 times: 224 MHz, twice:
+199 MHz). Cause: the pair's Cgs adds to the diode's 1.48 pF and its Cgd sits across Rf, so a
+wider pair costs more than its gm gives. Fix: half the pair width at 1.8 times the current, Rf
+of 4.7 kOhm, and a tail twice as wide for its reference current so that it still saturates; the
+bandwidth is now at least 285.7 MHz and Zt at least 77.28 dBohm at the six corners and crossings
+(``signoff sim`` of the ac bench, schematic with the budgets).
+
+CMFB margin with larger loads
+-----------------------------
+When the CMG-driven loads grew with the tail current, cmfb_loop read 46.2 degrees at tt and 47.8
+at ff_hot. Cause: their gate capacitance sits on CMO, whose only conductance is the diode M7, and
+that pole came down to the common-mode crossover. Fix: the CMG-driven part stays at 250 uA per
+side and the fixed part carries the rest; the margin is now 64 to 84 degrees over the six corners
+and crossings, with the output common mode within 26 mV of VMID.
