@@ -28,9 +28,12 @@ tables:
 light:
 	$(PYTHON) tools/prbs.py benches/lib/prbs7_light.sp
 
+# every configuration in signoff/, each to its own verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
