@@ -3,9 +3,9 @@ KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/receiver.toml
 RUNS := signoff/runs.toml
 
-.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase plots
+.PHONY: all logic layout tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase plots
 
-all: logic
+all: logic layout
 
 logic: build/logic/cpr_wake_seq.spice
 
@@ -67,3 +67,21 @@ plots: all
 
 clean:
 	rm -rf build
+
+# TIA core layout: the kit's Magic generators write the devices, layout/cpr_tia.py places and wires them
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cpr_tia.gds
+
+build/layout/devices.txt: design/cpr_tia.sp layout/cpr_tia.py
+	$(PYTHON) layout/cpr_tia.py --list
+
+build/layout/cells.stamp: build/layout/devices.txt layout/devices.tcl
+	rm -rf build/layout/magic build/layout/cells
+	mkdir -p build/layout/magic build/layout/cells
+	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/devices.tcl > ../magic.log 2>&1
+	! grep -i "error\|fail" build/layout/magic.log
+	touch $@
+
+build/layout/cpr_tia.gds: build/layout/cells.stamp layout/cpr_tia.py design/cpr_tia.sp
+	$(PYTHON) layout/cpr_tia.py
