@@ -35,7 +35,7 @@ MET4_LABEL = (71, 5)
 
 PAIR_FINGER_MAX = 5.0       # um, gate resistance (R11)
 RES_SEGMENT_MAX = 10.0      # um of body per resistor segment
-GROUP_GAP = 1.6             # between device groups in a row
+GROUP_GAP = 2.4             # between device groups in a row
 SEGMENT_PITCH = 2.4         # resistor segments
 RING_MARGIN = 1.0           # rows to the inner edge of a tap ring
 RING_WIDTH = 0.41
@@ -44,6 +44,7 @@ TRUNK_WIDTH = 0.5
 WIRE3 = 0.4                 # metal3 verticals
 WIRE3_PITCH = 0.75
 CHANNEL_MARGIN = 0.9
+SIGNAL_NETS = ("INP", "INN", "OUTP", "OUTN")
 
 
 def snap(value):
@@ -189,6 +190,7 @@ class Group:
         self.style = style
         self.nets = nets
         self.dummy = dummy
+        self.flip = False
         top = style in ("pair", "below")
         bottom = style in ("pair", "above")
         self.cell_name = library.mosfet(self.model, width, self.length, fingers, top, bottom)
@@ -259,26 +261,34 @@ def draw_group(drawing, group, x, y, pins, row_index):
     if group.bottom_pads:
         pad = group.bottom_pads
         bars.append(("bottom", pad[0][1], pad[0][3], x + pad[0][0], x + pad[-1][2]))
-    gate_pins = []
+    end = right + GROUP_GAP / 2
+    if group.style == "pair":
+        # the two pair rows put their gate wires on either side of the gap's centre
+        end += 0.4 if group.flip else -0.4
     for side, py0, py1, bx0, bx1 in bars:
-        ycentre = y + (py0 + py1) / 2
-        if group.style == "pair" and side == "bottom":
-            end = left - GROUP_GAP / 2
-            drawing.rect(MET1, end - 0.16, y + py0, bx1, y + py1, nets["G"])
-            direction = "down"
-        else:
-            end = right + GROUP_GAP / 2
-            drawing.rect(MET1, bx0, y + py0, end + 0.16, y + py1, nets["G"])
-            direction = "up" if side == "top" else "down"
-        drawing.via1(end, ycentre, nets["G"])
-        gate_pins.append(Pin(nets["G"], [snap(end)], snap(ycentre), direction, row_index))
-    pins.extend(gate_pins)
+        drawing.rect(MET1, bx0, y + py0, end + 0.16, y + py1, nets["G"])
+        drawing.via1(end, y + (py0 + py1) / 2, nets["G"])
+    if group.style == "pair":
+        # both bars meet on one metal3 wire in the gap, which runs on to the channel
+        # between the two pair rows
+        ytop = y + (bars[0][1] + bars[0][2]) / 2
+        ybottom = y + (bars[1][1] + bars[1][2]) / 2
+        near, far = (ybottom, ytop) if group.flip else (ytop, ybottom)
+        drawing.via2(end, far, nets["G"])
+        drawing.rect(MET3, end - WIRE3 / 2, ybottom, end + WIRE3 / 2, ytop, nets["G"])
+        pins.append(Pin(nets["G"], [snap(end)], snap(near),
+                        "down" if group.flip else "up", row_index))
+    else:
+        side, py0, py1 = bars[0][:3]
+        pins.append(Pin(nets["G"], [snap(end)], snap(y + (py0 + py1) / 2),
+                        "up" if side == "top" else "down", row_index))
 
     if group.style == "pair":
-        # buses over the fingers: drain above the centre line, source below
+        # buses over the fingers, the drain bus on the side of the middle channel
+        sign = -1 if group.flip else 1
         for net_key, columns_used, ybus, direction in (
-                ("D", drain_columns, y + half / 2, "up"),
-                ("S", source_columns, y - half / 2, "down")):
+                ("D", drain_columns, y + sign * half / 2, "down" if group.flip else "up"),
+                ("S", source_columns, y - sign * half / 2, "up" if group.flip else "down")):
             bus_half = max(0.2, min(0.5, half / 2 - 0.25))
             for column in columns_used:
                 drawing.via1(column, ybus, nets[net_key])
@@ -358,6 +368,18 @@ def plan(ports, devices, library):
             items.append(Group(device, library, size, width, "pair", nets_of(device)))
         items.append(dummy_of(m1, "pair", "VSS"))
         pair_rows.append(items)
+    # input parking switches at the left end of the pair rows, beside their own inputs
+    for items, net in zip(pair_rows, ("INP", "INN")):
+        for device in devices:
+            if device["name"] not in used and device["nodes"][0] == net \
+                    and device["model"].startswith("nfet"):
+                take(device["name"])
+                items.insert(0, Group(device, library, int(device["params"]["nf"]),
+                                      finger_width(device), "pair", nets_of(device)))
+
+    # the upper row faces the lower one, so that drains and gates meet between them
+    for group in pair_rows[1]:
+        group.flip = True
 
     # tail row: MB in the middle of MT, MTC and MF beside
     tail = take("XMT")
@@ -592,11 +614,24 @@ def channel_of(pin):
     return pin.row + (1 if pin.direction == "up" else 0)
 
 
-def trunk_order(members):
+def trunk_order(members, reverse=False):
+    """Nets reached only from below lowest, only from above highest; names order the rest,
+    backwards on the second try."""
     nets_up = {p.net for p in members if p.direction == "up"}
     nets_down = {p.net for p in members if p.direction == "down"}
-    return sorted(nets_up | nets_down, key=lambda n: (
-        0 if n not in nets_down else (2 if n not in nets_up else 1), n))
+    nets = sorted(nets_up | nets_down, reverse=reverse)
+    return sorted(nets, key=lambda n: 0 if n not in nets_down else (2 if n not in nets_up else 1))
+
+
+def trunk_offsets(nets):
+    """Trunk positions in a channel, with double spacing beside the signal nets."""
+    offsets, y = [], 0.0
+    for k, net in enumerate(nets):
+        if k:
+            wide = net in SIGNAL_NETS or nets[k - 1] in SIGNAL_NETS
+            y += TRUNK_PITCH * (2 if wide else 1)
+        offsets.append(y)
+    return offsets
 
 
 def channel_needs(pins, row_count):
@@ -604,7 +639,8 @@ def channel_needs(pins, row_count):
     for k in range(row_count + 1):
         members = [p for p in pins if channel_of(p) == k]
         nets = trunk_order(members)
-        needs.append(2 * CHANNEL_MARGIN + TRUNK_PITCH * max(0, len(nets) - 1) + TRUNK_WIDTH)
+        span = trunk_offsets(nets)[-1] if nets else 0
+        needs.append(2 * CHANNEL_MARGIN + span + TRUNK_WIDTH)
     return needs
 
 
@@ -751,10 +787,13 @@ def route(drawing, pins, row_boxes, layout_rows, ports, gaps):
         low = row_boxes[names[index - 1]][3] if index > 0 else row_boxes[names[0]][1] - gaps[0]
         high = row_boxes[names[index]][1] if index < len(names) else \
             row_boxes[names[-1]][3] + gaps[-1]
-        nets = trunk_order(members)
-        start = (low + high) / 2 - TRUNK_PITCH * (len(nets) - 1) / 2
-        ys = {net: snap(start + k * TRUNK_PITCH) for k, net in enumerate(nets)}
-        place_pins(members, ys, index)
+        for reverse in (False, True):
+            nets = trunk_order(members, reverse)
+            offsets = trunk_offsets(nets)
+            start = (low + high) / 2 - offsets[-1] / 2
+            ys = {net: snap(start + offset) for net, offset in zip(nets, offsets)}
+            if place_pins(members, ys, index, final=reverse):
+                break
         for pin in members:
             y_trunk = ys[pin.net]
             if getattr(pin, "ring", False):
@@ -777,13 +816,15 @@ def route(drawing, pins, row_boxes, layout_rows, ports, gaps):
     # risers join the trunks of one net in different channels
     ring_left = min(r[0] for r in drawing.rings.values())
     xrise = ring_left - RING_WIDTH - 0.4 - 1.2
-    count = 0
-    for net in sorted(trunks, key=lambda n: -len(trunks[n])):
+    # the signal risers come first, nearest the rows, with a free track between them
+    rx = xrise
+    order = sorted(trunks, key=lambda n: (n not in SIGNAL_NETS, -len(trunks[n]), n))
+    for net in order:
         spots = trunks[net]
         if len(spots) < 2:
             continue
-        rx = snap(xrise - count * WIRE3_PITCH)
-        count += 1
+        step = 2 * WIRE3_PITCH if net in SIGNAL_NETS else WIRE3_PITCH
+        rx = snap(rx - step)
         ys = [s[1] for s in spots]
         drawing.rect(MET3, rx - WIRE3 / 2, min(ys), rx + WIRE3 / 2, max(ys), net)
         for spot in spots:
@@ -802,7 +843,7 @@ def route(drawing, pins, row_boxes, layout_rows, ports, gaps):
     drawing.trunks = trunks
 
 
-def place_pins(members, ys, index):
+def place_pins(members, ys, index, final):
     """Chooses each pin's x among its bus columns so that no two metal3 wires of
     different nets come closer than their spacing."""
     placed = []
@@ -827,8 +868,13 @@ def place_pins(members, ys, index):
                 placed.append((pin, x, low, high))
                 break
         else:
-            sys.exit(f"channel {index}: no room for the wire of {pin.net} "
-                     f"(row {pin.row}, y {pin.y})")
+            if final:
+                sys.exit(f"channel {index}: no room for the wire of {pin.net} "
+                         f"(row {pin.row}, y {pin.y})")
+            for pin in members:
+                pin.x, pin.join = None, None
+            return False
+    return True
 
 
 def main():
