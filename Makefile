@@ -31,6 +31,7 @@ light:
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/tia_core.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -59,6 +60,8 @@ run-acq-phase: all
 
 # The eye diagrams in doc/ are written by this target (matplotlib), from eye runs at tt.
 plots: all
+	$(PYTHON) tools/plot_layout.py build/layout/cpr_tia.gds doc/cpr_tia_layout.png \
+		--title "cpr_tia layout (build/layout/cpr_tia.gds)"
 	signoff sim $(CONFIG) eye --corner tt --at ipp=1e-5,2e-4 --samples 0 --out build/signoff/plots
 	$(PYTHON) tools/plot_eye.py build/signoff/plots/spec/eye/tt_ipp_1e-05/dout.txt doc/eye_tt_10u.png \
 		--threshold 0.9 --title "eye bench, tt, 10 uA pp, schematic"

@@ -1,5 +1,7 @@
 * TIA core alone: both photodiodes, bias from cpr_bias, one limiter stage as load
 .include $ROOT/benches/lib/photodiode.sp
+.include $ROOT/design/cpr_bias.sp
+.include $ROOT/design/cpr_la_stage.sp
 .param ipp=1e-5
 .csparam ipp_a={ipp}
 
