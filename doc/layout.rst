@@ -1,0 +1,172 @@
+TIA core layout
+===============
+
+``cpr_tia`` is drawn by ``layout/cpr_tia.py`` with gdstk. Every transistor and resistor segment
+is the kit's own Magic generator output: ``make layout`` lists the devices that the netlist
+needs (``build/layout/devices.txt``), ``layout/devices.tcl`` writes each one with
+``magic::gencell`` into ``build/layout/cells/``, and the script places them and draws every
+wire into ``build/layout/cpr_tia.gds``. Sizes are read from ``design/cpr_tia.sp`` on every
+build, so a resize never needs a coordinate typed in. Nothing under ``build/`` is committed.
+
+.. image:: cpr_tia_layout.png
+
+The plot is written by ``tools/plot_layout.py`` (``make plots``).
+
+Floorplan
+---------
+
+The cell is a stack of rows, 123 x 109 um (13,400 um2) as committed. From the bottom:
+
+==========  ==============================================================================
+Row         Contents
+==========  ==============================================================================
+tail        dummy, MTC, MT (first half), MB, MF, MT (second half), dummy
+pair 1      MP7, dummy, M1 M2 M2 M1, dummy
+pair 2      MP8, dummy, M2 M1 M1 M2, dummy (drawn upside down, facing pair 1)
+small       MS1, MP1, MP4, M5 M6 M6 M5, MS2, MP5
+PMOS        MP2, dummy, M3F M4F M3 M4, M7 MPF, M4 M3 M4F M3F, dummy, MP6, MP3
+resistors   RS, Rf and RL groups, each with a dummy segment at both ends
+==========  ==============================================================================
+
+The NMOS rows and the resistors sit in substrate tie rings (the two pair rows share one), and
+the PMOS row has its own n-well with an n-tap ring. The macro keeps one VSS, and every ring
+reaches VSS or VDDA through the routing.
+
+Each device group carries its own metal2 buses. The pair groups have gate contacts at both
+ends, with their drain and source buses over the fingers. The other devices have their gate
+contacts on one side and the source and drain strips run on past the diffusion to two buses
+beside the device. A metal3 wire drops from each bus, and each gate bar, to a metal4 trunk in
+the channel between two rows. A net that reaches more than one channel joins its trunks on a
+metal3 riser left of the rings. The channel heights follow from the number of trunks that the
+pins need.
+
+Matched groups
+--------------
+
+The input pair is split into four groups per device, with fingers of at most 5 um (the 160 um
+devices are drawn as 32 fingers of 5 um each). Pair 1 reads A B B A and pair 2 reads B A A B,
+which gives a common centroid in both axes. A dummy finger with every terminal on VSS ends
+each row. The sources of all groups in a row share one metal2 strip. The two rows face each
+other, so the drains and both gate bars of every group reach the channel between them, and
+INP, INN, OUTP (pair side) and OUTN (pair side) each get one trunk there. The top and bottom
+gate bars of a group meet on one metal3 wire in the gap beside it. The input parking switches
+(MP7, MP8) sit at the left end of the pair rows on the inputs that they park.
+
+The PMOS loads are mirrored about M7 and MPF, so each device of a side pair has one group on
+either side of the centre. An odd finger count (M3F and M4F have 7) puts one finger more in the
+left group of both sides. M5 and M6 are interdigitated (M5 M6 M6 M5) at the centre of the row
+under M7.
+
+Each resistor is split into equal segments in series: Rf into 2 of 9 um, RS into 4 of
+7.25 um and RL into 6 of 7 um (1.41 um wide). The two sides alternate A B B A (A B B A A B B A
+for four), and every segment of a group is parallel and of the same length. Links between the
+segments of a string run on metal2 over the heads, alternating top and bottom, so that both
+ends of a string land on the bottom heads. The dummy segments have both heads shorted and tied
+to VSS.
+
+The segment count is worked out from the length (at most 10 um of body per segment), and LVS
+requires the segments to add up to the schematic's length within 1%. Note that every extra
+segment adds one more head to the kit model (about 220 ohm plus 0.25 um of body, 277 ohm in
+all at tt), so the drawn Rf is 6.4% above the 4.33 kOhm of the single schematic device. On the
+schematic alone, with Rf split the same way, core_ac at ss_hot drops from 284 to 273 MHz and
+Zt rises by 0.5 dB.
+
+Gate resistance of the input devices
+------------------------------------
+
+The gate resistance of M1 (and M2) follows from the drawn geometry and the kit's poly figures
+(``libs.tech/ngspice/r+c``): poly sheet resistance 48.2 ohm/sq typical and 55.8 ohm/sq in the
+high-resistance corner, one poly contact per finger end at 145 ohm typical and 243 ohm high, and
+one li-to-metal1 contact at 9.3 and 22.6 ohm.
+
+=====================================================  ===========  ===========
+Part, per finger                                        typical      high
+=====================================================  ===========  ===========
+Gate poly, 5 um by 0.3 um, contacted at both ends       67 ohm       77 ohm
+(R/12 of 803 and 930 ohm end to end)
+Poly from the diffusion edge to the contact (0.87 sq)   42 ohm       49 ohm
+per end
+Poly contact and li contact, per end                    155 ohm      266 ohm
+Both ends in parallel                                   98 ohm       157 ohm
+Finger total                                            165 ohm      235 ohm
+Device, 32 fingers in parallel                          5.2 ohm      7.3 ohm
+=====================================================  ===========  ===========
+
+The metal1 gate bars and the metal3 wire that joins them add well under 1 ohm. The device
+stays below the 20 ohm limit of review finding R11 with a margin of about 2.7 at the high
+corner. A wider resize keeps the fingers at 5 um or less (a 240 um device at 32 fingers is
+drawn as 64 fingers of 3.75 um), which only lowers the figure.
+
+Wiring capacitance
+------------------
+
+The extraction is capacitance only (``signoff extract signoff/tia_core.toml cpr_tia``). The
+figures below add every capacitor that Magic puts on the port net in
+``build/extracted/cpr_tia.spice``, to ground and to other nets, for the layout as committed.
+They include the coupling between the source and drain strips inside the fingered devices,
+which is most of what OUTP and OUTN carry (24 fF from OUTP to the tail node alone).
+
+=======  ===========  ===========  ===========
+Net      Total (fF)   To VSS (fF)  Budget (fF)
+=======  ===========  ===========  ===========
+INP      31.7         12.1         25
+INN      31.3         13.6         25
+OUTP     91.5         19.3         30
+OUTN     89.8         20.5         30
+FBP      35.2         5.4
+FBN      40.0         4.1
+CMO      34.8         3.6
+CMG      36.8         3.2
+VMID     2.5          1.1
+AGC      8.2          5.0
+IB       104.3        72.1
+PDA      26.5         12.9
+PDB      14.4         1.0
+=======  ===========  ===========  ===========
+
+INP, INN, OUTP and OUTN are all over their budgets in this first cut. The whole cell carries
+775 fF of wiring (``cpr_tia.wiring_fF``).
+
+What was run
+------------
+
+All runs below are on the extracted layout as committed, unless marked as schematic.
+
+``signoff run signoff/tia_core.toml`` ends SIGNOFF FAIL: lock, DRC (KLayout deck and Magic
+full rules, zero errors), LVS (matched), extraction and the planted fault pass, and the
+bandwidth row misses at ss_hot.
+
+=========  ==================  ================
+Corner     bw_3db_mhz          offset_dark_mv
+=========  ==================  ================
+tt         294.1               0.00001
+ss_cold    258.6               0.00001
+ss_hot     247.0 (limit 250)   0.00003
+ff_hot     329.1               0.00002
+=========  ==================  ================
+
+The same bench on the schematic at ss_hot reads 284.4 MHz. The offset row reads the DC
+operating point, where a capacitance-only extraction changes nothing, so it only shows that the
+drawn devices match the schematic's.
+
+The planted fault (``tests/faults/rf_on_other_output.patch``) lands the first end of each
+resistor string on the other side's node, and LVS reports the mismatch.
+
+A copy of ``signoff/receiver.toml`` with the layout of ``cpr_tia`` added was run once at tt
+with ``signoff sim``:
+
+==========  =========================================  =====================
+Bench       Extracted core                              Schematic
+==========  =========================================  =====================
+ac          78.95 dBohm, 275.3 MHz                      (not run here)
+tia_loop    64.5 deg                                    (not run here)
+cmfb_loop   47.9 deg (crossover 301 and 284 MHz)        54.7 deg
+==========  =========================================  =====================
+
+The CMFB margin after extraction is below the 50 degrees that the architecture asks for. CMO
+and CMG are joined in cpr_rx and carry about 72 fF of wiring together, because M7 (PMOS row)
+and M6 (small row) reach their trunks in two channels joined by a riser.
+
+Two resized copies of the netlist were built and passed DRC and LVS (pair and tail 1.5 times
+wider with Rf 10% longer, and pair at 48 fingers, tail at 132, loads at 11 and 6 fingers with
+Rf 10% longer). They were not simulated.
