@@ -3,9 +3,10 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
+
+import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "design" / "cpr_tia.sp"
@@ -129,16 +130,12 @@ def fmt(value):
 class Drawing:
     def __init__(self, cell):
         self.cell = cell
-        self.shapes = []        # (layer, net, x0, y0, x1, y1) of routing metal, for checks
         self.vias3 = set()
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
-        import gdstk
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-        if net is not None:
-            self.shapes.append((layer, net, x0, y0, x1, y1))
 
     def square(self, layer, x, y, size, net=None):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
@@ -230,7 +227,6 @@ class Group:
 
 def draw_group(drawing, group, x, y, pins, row_index):
     """Places one device and draws its gate bars, buses and pins."""
-    import gdstk
     cells = drawing.library_cells
     x, y = snap(x), snap(y)
     drawing.cell.add(gdstk.Reference(cells[group.cell_name],
@@ -358,13 +354,12 @@ def plan(ports, devices, library):
     width = snap(m1["params"]["w"] / layout_fingers)
     groups = split(layout_fingers, 4)
     pair_rows = []
+    sizes = {"A": iter(groups), "B": iter(groups)}
     for pattern in (("A", "B", "B", "A"), ("B", "A", "A", "B")):
         items = [dummy_of(m1, "pair", "VSS")]
-        counts = {"A": 0, "B": 0}
         for letter in pattern:
             device = m1 if letter == "A" else m2
-            size = groups[counts[letter] + (0 if pattern[0] == "A" else 2)]
-            counts[letter] += 1
+            size = next(sizes[letter])
             items.append(Group(device, library, size, width, "pair", nets_of(device)))
         items.append(dummy_of(m1, "pair", "VSS"))
         pair_rows.append(items)
@@ -383,7 +378,6 @@ def plan(ports, devices, library):
 
     # tail row: MB in the middle of MT, MTC and MF beside
     tail = take("XMT")
-    items = []
     halves = split(int(tail["params"]["nf"]), 2)
     centre = [take(n) for n in ("XMB", "XMF") if n in by_name]
     side = [take(n) for n in ("XMTC",) if n in by_name]
@@ -506,7 +500,6 @@ RING_PIN_SIDE = {"A": "bottom", "P": "bottom", "S": "bottom", "N": "bottom", "R"
 
 
 def build(output, netlist, list_only):
-    import gdstk
     ports, devices = parse_netlist(netlist)
     library = CellLibrary()
     floor = plan(ports, devices, library)
@@ -654,7 +647,6 @@ def draw_implants(drawing, items, x0, x1, centre, kind):
 
 def draw_resistors(drawing, resistor_cells, cells, centre, pins, row_index):
     """Segments of each resistor pair in A B B A order, a dummy at both ends of a group."""
-    import gdstk
     total = sum((count + 2) * SEGMENT_PITCH for _, count, _, _ in resistor_cells)
     total += GROUP_GAP * (len(resistor_cells) - 1)
     x = -total / 2
@@ -744,8 +736,6 @@ def draw_rings(drawing, row_boxes, pins, layout_rows):
         # one pin on the bottom side, into the channel below the lowest row
         ypin = snap(y0 - RING_WIDTH / 2)
         candidates = [snap(x0 + 0.6 + 0.5 * i) for i in range(int((x1 - x0 - 1.2) / 0.5))]
-        for cx in candidates:
-            pass
         pin = Pin(net, candidates, ypin, "down", members[0][0])
         pin.ring = True
         pins.append(pin)
@@ -777,7 +767,6 @@ def draw_ring(drawing, x0, y0, x1, y1, kind, net):
 def route(drawing, pins, row_boxes, layout_rows, ports, gaps):
     """Each net gets one metal4 trunk in every channel that its pins reach. Metal3 wires
     join the pins to the trunks, and metal3 risers left of the rings join the trunks."""
-    import gdstk
     names = [name for name, _, _ in layout_rows]
     trunks = {}
     for index in range(len(names) + 1):
