@@ -45,7 +45,7 @@ TRUNK_WIDTH = 0.5
 WIRE3 = 0.4                 # metal3 verticals
 WIRE3_PITCH = 0.75
 CHANNEL_MARGIN = 0.9
-SIGNAL_NETS = ("INP", "INN", "OUTP", "OUTN")
+SIGNAL_NETS = ("INP", "INN", "OUTP", "OUTN", "FBP", "FBN", "CMO", "CMG")
 
 
 def snap(value):
@@ -285,7 +285,7 @@ def draw_group(drawing, group, x, y, pins, row_index):
         for net_key, columns_used, ybus, direction in (
                 ("D", drain_columns, y + sign * half / 2, "down" if group.flip else "up"),
                 ("S", source_columns, y - sign * half / 2, "up" if group.flip else "down")):
-            bus_half = max(0.2, min(0.5, half / 2 - 0.25))
+            bus_half = 0.2
             for column in columns_used:
                 drawing.via1(column, ybus, nets[net_key])
             drawing.rect(MET2, columns_used[0] - 0.16, ybus - bus_half,
@@ -802,23 +802,46 @@ def route(drawing, pins, row_boxes, layout_rows, ports, gaps):
             xs = [p.x for p in members if p.net == net]
             trunks.setdefault(net, []).append([index, ys[net], min(xs), max(xs)])
 
-    # risers join the trunks of one net in different channels
-    ring_left = min(r[0] for r in drawing.rings.values())
-    xrise = ring_left - RING_WIDTH - 0.4 - 1.2
-    # the signal risers come first, nearest the rows, with a free track between them
-    rx = xrise
+    # risers join the trunks of one net in different channels. Each stands just outside the
+    # rings of the rows beside the channels that it joins, the P side of a differential net on
+    # the left and the N side on the right, signal nets nearest.
+    placed = {"left": [], "right": []}
+    balance = 0
     order = sorted(trunks, key=lambda n: (n not in SIGNAL_NETS, -len(trunks[n]), n))
     for net in order:
         spots = trunks[net]
         if len(spots) < 2:
             continue
+        channels = [spot[0] for spot in spots]
+        first_row = max(min(channels) - 1, 0)
+        last_row = min(max(channels), len(names) - 1)
+        rings = [drawing.rings[RING_OF[names[k]]] for k in range(first_row, last_row + 1)]
+        if net.endswith("P") and net[:-1] + "N" in trunks:
+            side = "left"
+        elif net.endswith("N") and net[:-1] + "P" in trunks:
+            side = "right"
+        else:
+            side = "left" if balance <= 0 else "right"
+            balance += 1 if side == "left" else -1
         step = 2 * WIRE3_PITCH if net in SIGNAL_NETS else WIRE3_PITCH
-        rx = snap(rx - step)
-        ys = [s[1] for s in spots]
-        drawing.rect(MET3, rx - WIRE3 / 2, min(ys), rx + WIRE3 / 2, max(ys), net)
+        clearance = RING_WIDTH + 0.4 + 1.2
+        if side == "left":
+            rx = min(r[0] for r in rings) - clearance
+        else:
+            rx = max(r[2] for r in rings) + clearance
+        ys = [spot[1] for spot in spots]
+        low, high = min(ys), max(ys)
+        while any(abs(ox - rx) < ostep - 1e-6 and olow < high + 1 and low < ohigh + 1
+                  for ox, olow, ohigh, ostep in
+                  [(o[0], o[1], o[2], max(step, o[3])) for o in placed[side]]):
+            rx += -WIRE3_PITCH if side == "left" else WIRE3_PITCH
+        rx = snap(rx)
+        placed[side].append((rx, low, high, step))
+        drawing.rect(MET3, rx - WIRE3 / 2, low, rx + WIRE3 / 2, high, net)
         for spot in spots:
             drawing.via3(rx, spot[1], net)
             spot[2] = min(spot[2], rx)
+            spot[3] = max(spot[3], rx)
     for net, spots in trunks.items():
         for index, y, x0, x1 in spots:
             drawing.rect(MET4, x0 - 0.2, y - TRUNK_WIDTH / 2, x1 + 0.2, y + TRUNK_WIDTH / 2, net)
