@@ -407,22 +407,27 @@ def plan(ports, devices, library):
     for device in pmos_switches:
         used.add(device["name"])
     first = next(d for d, _ in left + centre)
+    # Loads, M7 and MPF have gate contacts at both ends and face the row below, so that
+    # CMO, CMG, PF and the outputs reach the channel under the row alone. The switches keep
+    # their buses below the device.
     pmos_row = []
     half = len(pmos_switches) // 2
     for device in pmos_switches[:half]:
         pmos_row.append(Group(device, library, int(device["params"]["nf"]),
-                              finger_width(device), "above", nets_of(device)))
-    pmos_row.append(dummy_of(first, "above", "VDDA"))
+                              finger_width(device), "below", nets_of(device)))
+    pmos_row.append(dummy_of(first, "pair", "VDDA"))
     for device, size in left + centre + right:
         size = size if size is not None else int(device["params"]["nf"])
         if size == 0:
             continue
-        pmos_row.append(Group(device, library, size, finger_width(device), "above",
+        pmos_row.append(Group(device, library, size, finger_width(device), "pair",
                               nets_of(device)))
-    pmos_row.append(dummy_of(first, "above", "VDDA"))
+    pmos_row.append(dummy_of(first, "pair", "VDDA"))
     for device in pmos_switches[half:]:
         pmos_row.append(Group(device, library, int(device["params"]["nf"]),
-                              finger_width(device), "above", nets_of(device)))
+                              finger_width(device), "below", nets_of(device)))
+    for group in pmos_row:
+        group.flip = group.style == "pair"
 
     # CMFB pair interdigitated at the centre, NMOS switches at the ends
     cmfb = []
