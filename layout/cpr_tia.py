@@ -138,6 +138,7 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, x, y, size, net=None):
+        x, y = snap(x), snap(y)
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
     def via1(self, x, y, net=None):
@@ -146,12 +147,14 @@ class Drawing:
         self.square(MET2, x, y, 0.32, net)
 
     def via2(self, x, y, net=None):
+        x, y = snap(x), snap(y)
         self.square(VIA2, x, y, 0.2)
         self.rect(MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14, net)
         self.square(MET3, x, y, WIRE3, net)
 
     def via3(self, x, y, net=None):
-        key = (snap(x), snap(y))
+        x, y = snap(x), snap(y)
+        key = (x, y)
         if key in self.vias3:
             return
         self.vias3.add(key)
