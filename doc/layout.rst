@@ -15,7 +15,7 @@ The plot is written by ``tools/plot_layout.py`` (``make plots``).
 Floorplan
 ---------
 
-The cell is a stack of rows, 123 x 109 um (13,400 um2) as committed. From the bottom:
+The cell is a stack of rows, 117.7 x 112.5 um (13,243 um2) as committed. From the bottom:
 
 ==========  ==============================================================================
 Row         Contents
@@ -32,13 +32,18 @@ The NMOS rows and the resistors sit in substrate tie rings (the two pair rows sh
 the PMOS row has its own n-well with an n-tap ring. The macro keeps one VSS, and every ring
 reaches VSS or VDDA through the routing.
 
-Each device group carries its own metal2 buses. The pair groups have gate contacts at both
-ends, with their drain and source buses over the fingers. The other devices have their gate
-contacts on one side and the source and drain strips run on past the diffusion to two buses
-beside the device. A metal3 wire drops from each bus, and each gate bar, to a metal4 trunk in
-the channel between two rows. A net that reaches more than one channel joins its trunks on a
-metal3 riser left of the rings. The channel heights follow from the number of trunks that the
-pins need.
+Each device group carries its own metal2 buses. The input pair, the PMOS loads, M7 and MPF
+have gate contacts at both ends, with their drain and source buses over the fingers. The other
+devices have their gate contacts on one side, and their source and drain strips run on past the
+diffusion to two buses beside the device. A metal3 wire drops from each bus, and from each gate
+bar, to a metal4 trunk in the channel between two rows. A net that reaches more than one channel
+joins its trunks on a metal3 riser just outside the rings of the rows that it passes. The P side
+of a differential net rises on the left and the N side on the right, so the two never run side
+by side. The channel heights follow from the number of trunks that the pins need, and the
+trunks of INP, INN, OUTP, OUTN, FBP, FBN, CMO and CMG keep a free track on either side.
+
+The PMOS loads, M7 and MPF face the small row, so their drains and gates reach the channel
+below the n-well alone. CMO and CMG then need no riser at all.
 
 Matched groups
 --------------
@@ -109,64 +114,71 @@ which is most of what OUTP and OUTN carry (24 fF from OUTP to the tail node alon
 =======  ===========  ===========  ===========
 Net      Total (fF)   To VSS (fF)  Budget (fF)
 =======  ===========  ===========  ===========
-INP      31.7         12.1         25
-INN      31.3         13.6         25
-OUTP     91.5         19.3         30
-OUTN     89.8         20.5         30
-FBP      35.2         5.4
-FBN      40.0         4.1
-CMO      34.8         3.6
-CMG      36.8         3.2
-VMID     2.5          1.1
-AGC      8.2          5.0
-IB       104.3        72.1
-PDA      26.5         12.9
-PDB      14.4         1.0
+INP      30.8         11.8         25
+INN      30.4         13.3         25
+OUTP     77.5         16.1         30
+OUTN     81.8         17.7         30
+FBP      15.3         5.4
+FBN      18.3         5.8
+CMO      13.9         3.1
+CMG      15.8         1.1
+VMID     2.4          1.0
+AGC      8.2          5.1
+IB       106.0        61.7
+PDA      15.4         10.5
+PDB      10.9         1.2
 =======  ===========  ===========  ===========
 
-INP, INN, OUTP and OUTN are all over their budgets in this first cut. The whole cell carries
-775 fF of wiring (``cpr_tia.wiring_fF``).
+INP, INN, OUTP and OUTN are over their budgets in this first cut. About 29 fF of each output
+is the coupling inside the fingered devices (22 fF to the tail node in the pair, the rest to
+VDDA in the loads), and 6.5 fF of each input is the gate-to-drain coupling of the pair's own
+strips. The whole cell carries 675 fF of wiring (``cpr_tia.wiring_fF``).
 
 What was run
 ------------
 
 All runs below are on the extracted layout as committed, unless marked as schematic.
 
-``signoff run signoff/tia_core.toml`` ends SIGNOFF FAIL: lock, DRC (KLayout deck and Magic
-full rules, zero errors), LVS (matched), extraction and the planted fault pass, and the
-bandwidth row misses at ss_hot.
+``signoff run signoff/tia_core.toml`` ends SIGNOFF PASS: lock, DRC (KLayout deck and Magic
+full rules, zero errors), LVS (matched), extraction, both rows at the four corners and the
+planted fault.
 
-=========  ==================  ================
-Corner     bw_3db_mhz          offset_dark_mv
-=========  ==================  ================
-tt         294.1               0.00001
-ss_cold    258.6               0.00001
-ss_hot     247.0 (limit 250)   0.00003
-ff_hot     329.1               0.00002
-=========  ==================  ================
+=========  ====================  ====================  ================
+Corner     bw_3db_mhz extracted  bw_3db_mhz schematic  offset_dark_mv
+=========  ====================  ====================  ================
+tt         302.8                 (not run)             0.00001
+ss_cold    268.2                 300.5                 0.00001
+ss_hot     254.9 (limit 250)     284.4                 0.00003
+ff_hot     336.2                 367.2                 0.00002
+=========  ====================  ====================  ================
 
-The same bench on the schematic at ss_hot reads 284.4 MHz. The offset row reads the DC
-operating point, where a capacitance-only extraction changes nothing, so it only shows that the
-drawn devices match the schematic's.
+Of the 10% that ss_hot loses, about 4% is the split Rf (a schematic with Rf drawn as two
+segments reads 273.2 MHz) and the rest is wiring. The offset row reads the DC operating point,
+where a capacitance-only extraction changes nothing, so it only shows that the drawn devices
+match the schematic's.
 
 The planted fault (``tests/faults/rf_on_other_output.patch``) lands the first end of each
 resistor string on the other side's node, and LVS reports the mismatch.
 
-A copy of ``signoff/receiver.toml`` with the layout of ``cpr_tia`` added was run once at tt
-with ``signoff sim``:
+A copy of ``signoff/receiver.toml`` with the layout of ``cpr_tia`` added was run once with
+``signoff sim`` (``--samples 0`` for ac), against the committed configuration on the schematic:
 
-==========  =========================================  =====================
-Bench       Extracted core                              Schematic
-==========  =========================================  =====================
-ac          78.95 dBohm, 275.3 MHz                      (not run here)
-tia_loop    64.5 deg                                    (not run here)
-cmfb_loop   47.9 deg (crossover 301 and 284 MHz)        54.7 deg
-==========  =========================================  =====================
+=====================  ==========================  ==========================
+Bench and corner       Extracted core              Schematic
+=====================  ==========================  ==========================
+ac, tt                 78.94 dBohm, 281.4 MHz      78.39 dBohm, 308.3 MHz
+tia_loop, tt           67.4 deg                    73.0 deg
+cmfb_loop, tt          51.2 deg                    54.7 deg
+cmfb_loop, ff_hot      49.5 deg                    65.7 deg
+=====================  ==========================  ==========================
 
-The CMFB margin after extraction is below the 50 degrees that the architecture asks for. CMO
-and CMG are joined in cpr_rx and carry about 72 fF of wiring together, because M7 (PMOS row)
-and M6 (small row) reach their trunks in two channels joined by a riser.
+The CMFB keeps 51.2 degrees at tt after extraction, but drops to 49.5 degrees at ff_hot,
+under the 50 degrees that the architecture asks for. Halving the wiring on CMO and CMG (from
+about 25 to 14 fF each) moved the tt margin by only 0.1 degree, so the lag sits elsewhere in
+the loop (the common-mode sense node CMS carries 30 fF and the CMFB tail CTAIL 38 fF, because
+MTC sits in the tail row).
 
-Two resized copies of the netlist were built and passed DRC and LVS (pair and tail 1.5 times
-wider with Rf 10% longer, and pair at 48 fingers, tail at 132, loads at 11 and 6 fingers with
-Rf 10% longer). They were not simulated.
+Resized copies of the netlist were built and passed DRC and LVS: the pair and tail 1.5 times
+wider with Rf 10% longer, and the pair at 48 fingers, the tail at 132, the loads at 11 and 6
+fingers with Rf 10% longer, one parking switch removed and one added. They were not
+simulated.
