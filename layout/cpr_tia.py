@@ -20,7 +20,6 @@ TAP = (65, 44)
 NWELL = (64, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
-LVTN = (125, 44)
 RPM = (86, 20)
 LICON = (66, 44)
 LI = (67, 20)
@@ -504,7 +503,6 @@ def segment_plan(length, count):
 # top level
 
 RING_OF = {"tail": "A", "pair1": "P", "pair2": "P", "small": "S", "pmos": "N", "res": "R"}
-RING_PIN_SIDE = {"A": "bottom", "P": "bottom", "S": "bottom", "N": "bottom", "R": "bottom"}
 
 
 def build(output, netlist, list_only):
@@ -774,7 +772,7 @@ def draw_ring(drawing, x0, y0, x1, y1, kind, net):
 
 def route(drawing, pins, row_boxes, layout_rows, ports, gaps):
     """Each net gets one metal4 trunk in every channel that its pins reach. Metal3 wires
-    join the pins to the trunks, and metal3 risers left of the rings join the trunks."""
+    join the pins to the trunks, and metal3 risers beside the rings join the trunks."""
     names = [name for name, _, _ in layout_rows]
     trunks = {}
     for index in range(len(names) + 1):
