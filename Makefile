@@ -3,9 +3,9 @@ KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/receiver.toml
 RUNS := signoff/runs.toml
 
-.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase plots
+.PHONY: all logic layout tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase plots
 
-all: logic
+all: logic layout
 
 logic: build/logic/cpr_wake_seq.spice
 
@@ -62,6 +62,8 @@ run-acq-phase: all
 
 # The eye diagrams in doc/ are written by this target (matplotlib), from eye runs at tt.
 plots: all
+	$(PYTHON) tools/plot_layout.py build/layout/cpr_tia.gds doc/cpr_tia_layout.png \
+		--title "cpr_tia layout (build/layout/cpr_tia.gds)"
 	signoff sim $(CONFIG) eye --corner tt --at ipp=1e-5,2e-4 --samples 0 --out build/signoff/plots
 	$(PYTHON) tools/plot_eye.py build/signoff/plots/spec/eye/tt_ipp_1e-05/dout.txt doc/eye_tt_10u.png \
 		--threshold 0.9 --title "eye bench, tt, 10 uA pp, schematic"
@@ -70,3 +72,21 @@ plots: all
 
 clean:
 	rm -rf build
+
+# TIA core layout: the kit's Magic generators write the devices, layout/cpr_tia.py places and wires them
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cpr_tia.gds
+
+build/layout/devices.txt: design/cpr_tia.sp layout/cpr_tia.py
+	$(PYTHON) layout/cpr_tia.py --list
+
+build/layout/cells.stamp: build/layout/devices.txt layout/devices.tcl
+	rm -rf build/layout/magic build/layout/cells
+	mkdir -p build/layout/magic build/layout/cells
+	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/devices.tcl > ../magic.log 2>&1
+	! grep -i "error\|fail" build/layout/magic.log
+	touch $@
+
+build/layout/cpr_tia.gds: build/layout/cells.stamp layout/cpr_tia.py design/cpr_tia.sp
+	$(PYTHON) layout/cpr_tia.py
