@@ -26,12 +26,4 @@ Cw_ib5 IB_DSC VSS 30f
 Cw_ib6 IB_OCL VSS 30f
 Cw_pda PDA VSS 30f
 Cw_pdb PDB VSS 30f
-
-* wiring budgets of the drawn TIA core
-* These stand for the core's own wiring until its layout is simulated; they must come out when
-* the extracted netlist of cpr_tia is used.
-Cb_inp INP VSS 25f
-Cb_inn INN VSS 25f
-Cb_tiap TIAP VSS 30f
-Cb_tian TIAN VSS 30f
 .ends cpr_rx

@@ -2,7 +2,8 @@ Design review
 =============
 
 The review of the plan before design found R1 to R7; a second reading of the plan added cases
-S1 to S4. Each row gives the failing case as found, its severity, the fix in the design, and the
+S1 to S4. A second round, run on the built receiver at cases that the sign-off configuration
+did not hold, found R8 to R17. Each row gives the failing case as found, its severity, the fix in the design, and the
 run that covers it. Figures are schematic runs of ``signoff sim`` unless a row says otherwise.
 
 .. list-table::
@@ -93,3 +94,59 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
      - serious
      - PD must be 1 until VDDA and VDDD are in range (README, using the macro).
      - ``make run-powerup``: supplies ramp with PD at 1, then PD falls; DOUT and READY stay low.
+   * - R8
+     - At ff, 1.62 V, 85 C with high passives the ac bench read 242 MHz (limit 250); at ss,
+       1.62 V, -40 C with low passives Zt was 76.7 dBohm, 0.7 dB above its limit. The TIA loop was
+       overdamped (70 to 76 degrees).
+     - serious
+     - Input pair at half the width and 1.8 times the current, Rf 4.7 kOhm, tail widened for its
+       headroom, the CMG-driven loads kept small. With the wiring budgets in the schematic the ac
+       bench reads at least 285.7 MHz and 77.28 dBohm at the five corners and the low-passive
+       crossing. The failing crossing is the fifth corner ``ff_lowv`` of the receiver
+       configuration.
+     - Every receiver row at ``ff_lowv``; ``make run-crossings`` for the other crossings.
+   * - R9
+     - Extraction would take the bandwidth below its limit (about 5 % from 25 fF per input and
+       30 fF per output).
+     - serious
+     - As R8. The budgets stood as capacitors in ``cpr_rx`` until the layout existed; the
+       receiver now simulates the extracted core. The outputs carry about 75 fF of extracted
+       wiring against 30 fF of budget (``doc/layout.rst``), and the rows still hold.
+     - zt_10meg and bw_3db on the extracted core at every corner; bw_3db of ``core_ac`` in
+       ``signoff/tia_core.toml``.
+   * - R11
+     - Long input fingers would hide about 530 ohm of gate resistance from a capacitance-only
+       extraction.
+     - serious
+     - Fingers of 5 um contacted at both ends, A B B A over B A A B. The gate resistance worked
+       out from the drawn geometry is 10.3 ohm per device (14.7 ohm at the high corner).
+     - ``doc/layout.rst``; LVS of the drawn core.
+   * - R12
+     - A model fitted to the figure that it is compared with cannot fail; a fault in the drawn
+       core cannot move a model figure.
+     - serious
+     - The model's parameters come from block runs and the circuit fault goes into an undrawn
+       block. The model is not built yet.
+     - Open (``signoff/pending``).
+   * - R13
+     - The loop benches must still break the drawn core's loops; the CMFB is the thinnest loop.
+     - minor
+     - FBP, FBN, CMO and CMG stay ports of the drawn cell; M5 and M6 sit under M7. The CMFB
+       keeps at least 63.8 degrees on the extracted core.
+     - tia_pm and cmfb_pm on the extracted core at every corner.
+   * - R14
+     - Mirror-image wiring is impossible with the common-centroid pair.
+     - minor
+     - Equal length and equal neighbours for the differential nets; P and N rise on opposite
+       sides.
+     - core_offset in ``signoff/tia_core.toml`` (at most 2 mV, both photodiodes dark).
+   * - R15
+     - The model's offset loop must use the tracking gain with data, or a PRBS15 run droops.
+     - minor
+     - Part of the model, which is not built yet.
+     - Open (``signoff/pending``).
+   * - R17
+     - A linear high-pass cannot stand for the tracking path in the model.
+     - serious
+     - Part of the model, which is not built yet.
+     - Open (``signoff/pending``).

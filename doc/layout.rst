@@ -15,7 +15,7 @@ The plot is written by ``tools/plot_layout.py`` (``make plots``).
 Floorplan
 ---------
 
-The cell is a stack of rows, 117.7 x 112.5 um (13,243 um2) as committed. From the bottom:
+The cell is a stack of rows, 168.9 x 117.5 um (19,842 um2) at the present sizes. From the bottom:
 
 ==========  ==============================================================================
 Row         Contents
@@ -48,8 +48,8 @@ below the n-well alone. CMO and CMG then need no riser at all.
 Matched groups
 --------------
 
-The input pair is split into four groups per device, with fingers of at most 5 um (the 160 um
-devices are drawn as 32 fingers of 5 um each). Pair 1 reads A B B A and pair 2 reads B A A B,
+The input pair is split into four groups per device, with fingers of at most 5 um (the 80 um
+devices are drawn as 16 fingers of 5 um each). Pair 1 reads A B B A and pair 2 reads B A A B,
 which gives a common centroid in both axes. A dummy finger with every terminal on VSS ends
 each row. The sources of all groups in a row share one metal2 strip. The two rows face each
 other, so the drains and both gate bars of every group reach the channel between them, and
@@ -58,11 +58,11 @@ gate bars of a group meet on one metal3 wire in the gap beside it. The input par
 (MP7, MP8) sit at the left end of the pair rows on the inputs that they park.
 
 The PMOS loads are mirrored about M7 and MPF, so each device of a side pair has one group on
-either side of the centre. An odd finger count (M3F and M4F have 7) puts one finger more in the
-left group of both sides. M5 and M6 are interdigitated (M5 M6 M6 M5) at the centre of the row
+either side of the centre. An odd finger count (M3F and M4F have 15, M3 and M4 have 5) puts one finger more in
+the left group of both sides. M5 and M6 are interdigitated (M5 M6 M6 M5) at the centre of the row
 under M7.
 
-Each resistor is split into equal segments in series: Rf into 2 of 9 um, RS into 4 of
+Each resistor is split into equal segments in series: Rf into 2 of 9.65 um, RS into 4 of
 7.25 um and RL into 6 of 7 um (1.41 um wide). The two sides alternate A B B A (A B B A A B B A
 for four), and every segment of a group is parallel and of the same length. Links between the
 segments of a string run on metal2 over the heads, alternating top and bottom, so that both
@@ -72,9 +72,9 @@ to VSS.
 The segment count is worked out from the length (at most 10 um of body per segment), and LVS
 requires the segments to add up to the schematic's length within 1%. Note that every extra
 segment adds one more head to the kit model (about 220 ohm plus 0.25 um of body, 277 ohm in
-all at tt), so the drawn Rf is 6.4% above the 4.33 kOhm of the single schematic device. On the
-schematic alone, with Rf split the same way, core_ac at ss_hot drops from 284 to 273 MHz and
-Zt rises by 0.5 dB.
+all at tt), so the drawn Rf is about 6% above the single schematic device. With the earlier 4.4 kOhm Rf
+split the same way on the schematic, core_ac at ss_hot dropped from 284 to 273 MHz and Zt rose
+by 0.5 dB.
 
 Gate resistance of the input devices
 ------------------------------------
@@ -94,45 +94,46 @@ per end
 Poly contact and li contact, per end                    155 ohm      266 ohm
 Both ends in parallel                                   98 ohm       157 ohm
 Finger total                                            165 ohm      235 ohm
-Device, 32 fingers in parallel                          5.2 ohm      7.3 ohm
+Device, 16 fingers in parallel                          10.3 ohm     14.7 ohm
 =====================================================  ===========  ===========
 
 The metal1 gate bars and the metal3 wire that joins them add well under 1 ohm. The device
-stays below the 20 ohm limit of review finding R11 with a margin of about 2.7 at the high
-corner. A wider resize keeps the fingers at 5 um or less (a 240 um device at 32 fingers is
-drawn as 64 fingers of 3.75 um), which only lowers the figure.
+stays below the 20 ohm limit of review finding R11 at the high corner. A wider resize keeps
+the fingers at 5 um or less (a 240 um device is drawn as 64 fingers of 3.75 um), which only
+lowers the figure.
 
 Wiring capacitance
 ------------------
 
 The extraction is capacitance only (``signoff extract signoff/tia_core.toml cpr_tia``). The
 figures below add every capacitor that Magic puts on the port net in
-``build/extracted/cpr_tia.spice``, to ground and to other nets, for the layout as committed.
-They include the coupling between the source and drain strips inside the fingered devices,
-which is most of what OUTP and OUTN carry (24 fF from OUTP to the tail node alone).
+``build/extracted/cpr_tia.spice``, to ground and to other nets, for the layout at the present
+sizes. They include the coupling between the source and drain strips inside the fingered
+devices, which is most of what OUTP and OUTN carry.
 
 =======  ===========  ===========  ===========
 Net      Total (fF)   To VSS (fF)  Budget (fF)
 =======  ===========  ===========  ===========
-INP      30.8         11.8         25
-INN      30.4         13.3         25
-OUTP     77.5         16.1         30
-OUTN     81.8         17.7         30
-FBP      15.3         5.4
-FBN      18.3         5.8
-CMO      13.9         3.1
-CMG      15.8         1.1
+INP      21.4         8.5          25
+INN      21.2         9.5          25
+OUTP     73.8         16.1         30
+OUTN     77.0         18.6         30
+FBP      16.0         6.0
+FBN      18.3         6.3
+CMO      14.6         3.4
+CMG      18.8         1.1
 VMID     2.4          1.0
 AGC      8.2          5.1
-IB       106.0        61.7
-PDA      15.4         10.5
-PDB      10.9         1.2
+IB       207.8        129.4
+PDA      15.0         10.3
+PDB      12.3         1.3
 =======  ===========  ===========  ===========
 
-INP, INN, OUTP and OUTN are over their budgets in this first cut. About 29 fF of each output
-is the coupling inside the fingered devices (22 fF to the tail node in the pair, the rest to
-VDDA in the loads), and 6.5 fF of each input is the gate-to-drain coupling of the pair's own
-strips. The whole cell carries 675 fF of wiring (``cpr_tia.wiring_fF``).
+The inputs are inside their budgets. OUTP and OUTN are not: about 29 fF of each output is the
+coupling inside the fingered pair and loads (mostly to the tail node and to VDDA), which the
+budget did not foresee. The receiver rows are judged on this extraction, and they hold with
+it (see the README). The whole cell carries 906 fF of wiring (``cpr_tia.wiring_fF``), most of
+it on IB, which spans the 158-finger tail.
 
 What was run
 ------------
