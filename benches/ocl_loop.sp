@@ -3,36 +3,11 @@
 * a 1 F capacitor injects the AC test voltage. Both inputs are high-impedance resistor dividers
 * or pre-filters, so the voltage break loads the driving stage by less than 1 %.
 .include $ROOT/benches/lib/photodiode.sp
+.include $ROOT/benches/lib/ocl_chain.sp
 .include $ROOT/design/cpr_la.sp
 
-* one receiver chain with its own supplies and dark photodiodes; the sense inputs of cpr_ocl
-* (SLP SLN from the limiter, STP STN from the TIA) are ports, so that the deck can break either
-.subckt loop_chain LAP LAN TIAP TIAN SLP SLN STP STN acq=0
-VSUP VSRC 0 {vdd}
-RSA VSRC VDDA 0.5
-RSP VSRC VPD 0.5
-VPD PD 0 0
-VACQ ACQ 0 {acq}
-VL LIGHT 0 0
-XBIAS VDDA 0 PD PDA PDB VMID IBT IBL1 IBL2 IBL3 IBD IBO cpr_bias
-XTIA INP INN TIAP TIAN INP INN CMO CMO VMID AGC IBT PDA PDB VDDA 0 cpr_tia
-XD1 INP 0 LIGHT cpr_photodiode ipp=1e-5
-XD2 VPD INN LIGHT cpr_photodiode ipp=1e-5
-XLA TIAP TIAN LAP LAN IBL1 IBL2 IBL3 VDDA 0 cpr_la
-XDSC LAP LAN DATA IBD PDA PDB VDDA 0 cpr_dsc
-XOCL SLP SLN STP STN ACQ IBO PDA PDB INP INN AGC VDDA 0 cpr_ocl
-* wire loads as in cpr_rx
-CWI1 INP 0 15f
-CWI2 INN 0 15f
-CWT1 TIAP 0 10f
-CWT2 TIAN 0 10f
-CWL1 LAP 0 15f
-CWL2 LAN 0 15f
-CWA AGC 0 20f
-.ends loop_chain
-
 * tracking path, ACQ at 0: broken between the limiter outputs and cpr_ocl
-XTRK LAPA LANA TIAPA TIANA SLPA SLNA TIAPA TIANA loop_chain acq=0
+XTRK LAPA LANA TIAPA TIANA SLPA SLNA TIAPA TIANA ocl_chain acq=0
 LTP LAPA SLPA 1g
 LTN LANA SLNA 1g
 CTP SLPA INJPA 1
@@ -41,7 +16,7 @@ VTP INJPA 0 dc 0 ac 0.5
 VTN INJNA 0 dc 0 ac 0.5 180
 
 * acquisition path, ACQ at 1: broken between the TIA outputs and cpr_ocl
-XACQ LAPB LANB TIAPB TIANB LAPB LANB STPB STNB loop_chain acq={vdd}
+XACQ LAPB LANB TIAPB TIANB LAPB LANB STPB STNB ocl_chain acq={vdd}
 LAP1 TIAPB STPB 1g
 LAN1 TIANB STNB 1g
 CAP1 STPB INJPB 1

@@ -34,12 +34,12 @@ XCA AP AN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * in the pair and 64 um2 in each mirror device keep the offset at the sense point within
 * 4.8 mV over 20 mismatch samples (ac bench, tt).
 XM1 MIR SP TAILT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XM2 VINT SN TAILT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XM2 VT SN TAILT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * The head switch opens while asleep: the pair's gates then sit near VDDA and VINT at VSS,
 * and the mirror must not feed that short.
 XMH VDT PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5 MIR MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6 VINT MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6 VT MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * acquisition OTA, LVT pair at 25 uA a side, gm/ID 16 (L=0.5 table, 2.5 uA/um), for the 0.78 V
 * common mode at ss_cold
@@ -62,18 +62,25 @@ XMAG4 AQ_GB AQ_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 
 * integrator, 25 pF
 XCI VINT VSS sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+* tracking zero, 5 kOhm, about 1.3 MHz with CI
+* Only the tracking output passes it, so the acquisition loop keeps its plain integrator. Under
+* constant light the V-to-I converter is three to five times steeper than at the dark bias and
+* the tracking crossover rises to about 1 MHz, where the pre-filter and the slow mirror of the
+* tracking OTA cost about 60 degrees; the zero gives about 30 back. It carries no DC current.
+XRZ VT VINT VSS sky130_fd_pr__res_high_po w=1.41 l=20
 
-* V-to-I, 2.5 kOhm degeneration
-* The stack VDDA, diode, follower, resistor must still carry 130 uA at ss_cold and 1.62 V:
-* wide devices near moderate inversion leave about 0.4 V for the resistor there.
-XMV CD VINT SV VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XRV SV VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.25
-XMD CD CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
+* V-to-I, 2 kOhm degeneration, gate at VT
+* The stack VDDA, diode, follower, resistor must carry 130 uA at ss_cold and 1.62 V. With 60 um
+* mirrors and 2.5 kOhm the follower left saturation near 112 uA there. The mirrors are now 80 um
+* (1.6 uA/um at 130 uA, gm/ID 13 and Vsg 1.23 V in the ss -40 C table for L=0.5) and the follower
+* 30 um (4.5 uA/um at 140 uA, gm/ID 11.5, L=1), which leaves about 0.3 V for the resistor.
+XMV CD VT SV VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+XRV SV VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XMD CD CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
-* correction outputs at gm/ID 10 for 130 uA (pfet L=0.5, 2.2 uA/um), wide enough to carry it
-* with about 1.2 V of Vsg at ss_cold and -40 C
-XMOP INP CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
-XMCP ND CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
+* correction outputs, 1:1 with the diode, 1.6 uA/um at 130 uA
+XMOP INP CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+XMCP ND CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 XMND ND ND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMON INN ND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
@@ -84,9 +91,9 @@ XMQD QP QP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XMQP INN QP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * AGC level
-* A quarter of the correction flows into 80 kOhm against a 5 uA sink, so AGC leaves VSS
-* at 20 uA of correction and reaches about 1.6 V at 100 uA.
-XMAR AGC CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+* A quarter of the correction (20 um against the 80 um diode) flows into 80 kOhm against a
+* 5 uA sink, so AGC leaves VSS at 20 uA of correction and reaches about 1.6 V at 100 uA.
+XMAR AGC CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMAS AGC IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRAG AGC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=86
 
