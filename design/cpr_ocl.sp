@@ -62,12 +62,15 @@ XMAG4 AQ_GB AQ_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 
 * integrator, 25 pF
 XCI VINT VSS sky130_fd_pr__cap_mim_m3_1 w=110 l=110
-* tracking zero, 5 kOhm, about 1.3 MHz with CI
-* Only the tracking output passes it, so the acquisition loop keeps its plain integrator. Under
-* constant light the V-to-I converter is three to five times steeper than at the dark bias and
-* the tracking crossover rises to about 1 MHz, where the pre-filter and the slow mirror of the
-* tracking OTA cost about 60 degrees; the zero gives about 30 back. It carries no DC current.
-XRZ VT VINT VSS sky130_fd_pr__res_high_po w=1.41 l=20
+* tracking lead, 4 kOhm and 3.3 pF: zero near 1.4 MHz with CI, pole near 12 MHz
+* Under constant light the V-to-I converter is four to six times steeper than at the dark bias,
+* and the tracking crossover rises to about 1 MHz, where the pre-filter and the slow mirror of
+* the tracking OTA cost about 60 degrees. Only the tracking current passes this branch, so the
+* acquisition loop keeps its plain integrator, and no DC current flows in it. XCP holds the lead
+* below about 12 MHz: 4 kOhm alone raised Zt at 10 MHz by 0.2 dB, which the ac bench reads as
+* 9 MHz less bandwidth at ss_hot.
+XRZ VT VINT VSS sky130_fd_pr__res_high_po w=1.41 l=16
+XCP VT VINT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * V-to-I, 2 kOhm degeneration, gate at VT
 * The stack VDDA, diode, follower, resistor must carry 130 uA at ss_cold and 1.62 V. With 60 um
