@@ -1,4 +1,4 @@
-* offset-cancellation loop gain under constant light, tracking path (path 0) or acquisition path (path 1)
+* offset-cancellation loop gain under constant light, tracking (path 0) or acquisition (path 1)
 * The light is held at half of ipp with no data, so each photodiode carries ipp/2 of average current.
 * The limiter is then linear and the V-to-I converter carries the whole correction, which is where
 * the tracking gain is highest. One chain holds both breaks of ocl_loop: the one under test has the
@@ -32,8 +32,9 @@ VAP INJAP 0 dc 0 ac 0.5
 VAN INJAN 0 dc 0 ac 0.5 180
 
 * start Newton near the working point
-* The closed loop also has a DC solution with VINT near VSS and the limiter railed, which the
-* operating point found at ss_cold without this hint. About 3 mV of VINT per uA of correction.
+* The closed loop also has a DC solution with VINT near VSS and the limiter railed, which an
+* operating point at ss_cold reached without this hint. VINT sits near 0.6 V in the dark and
+* rises by about 6 mV per uA of average current.
 .nodeset v(xrx.xocl.vint)={0.6 + 3000 * ipp} v(xrx.xocl.vt)={0.6 + 3000 * ipp}
 
 .control
