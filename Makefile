@@ -1,9 +1,12 @@
 PYTHON ?= python3
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/receiver.toml
-RUNS := signoff/runs.toml
+RUNS := runs/receiver_runs.toml
+CORNERS := tt,ss_cold,ss_hot,ff_hot
+JOBS ?= 2
+CROSSINGS := ss_cold_lowrc,ff_lowv,sf_lowv_cold,sf_highv_hot,fs_lowv_cold,fs_highv_hot
 
-.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase plots
+.PHONY: all logic tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch plots
 
 all: logic
 
@@ -37,7 +40,7 @@ test: all
 demo: all
 	signoff sim $(CONFIG) wake --corner tt --at ipp=1e-5
 
-# design runs at tt, recorded in doc/design_runs.rst
+# design runs, recorded in doc/design_runs.rst
 run-overload: all
 	signoff sim $(RUNS) overload --corner tt --out build/signoff/run-overload
 
@@ -56,6 +59,30 @@ run-offset-wake: all
 # PD released at four points a quarter of the PRBS7 period apart
 run-acq-phase: all
 	signoff sim $(RUNS) wake_stress --corner tt --at ipp=1e-5,2e-4 --at trel=50n,130n,210n,290n --out build/signoff/run-acq-phase
+
+# each block's shortest bench and the eye, once at each crossing of the supply, temperature and
+# process ranges
+# The crossings' eye is the eye bench at a 100 ps step ceiling, which agrees with its own 5 ps
+# within 0.01 UI and takes a fifth of the time.
+build/runs/eye_coarse.sp: benches/eye.sp
+	mkdir -p build/runs
+	sed 's/^tran 5p 660n$$/tran 10p 660n 0 100p/' $< > $@
+	grep -q '^tran 10p 660n 0 100p$$' $@
+
+run-crossings: all build/runs/eye_coarse.sp
+	signoff sim $(RUNS) start tia_loop cmfb_loop ocl_loop ac noise pd dsc_trip --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/signoff/run-crossings
+	signoff sim $(RUNS) eye_coarse --corner $(CROSSINGS) --at ipp=1e-5,2e-4 --samples 0 -j $(JOBS) --out build/signoff/run-crossings-eye
+	signoff sim $(RUNS) pd_glitch --corner $(CROSSINGS) --at phase=3 --at state=1 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-crossings-glitch
+
+run-dsc-trip: all
+	signoff sim $(RUNS) dsc_trip --corner $(CORNERS),$(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/run-dsc-trip
+
+# PD raised at eight phases of an isolated one and an isolated zero
+run-pd-glitch: all
+	signoff sim $(RUNS) pd_glitch --corner ss_cold,ff_hot --at phase=0,1,2,3,4,5,6,7 --at state=0,1 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-pd-glitch
 
 # The eye diagrams in doc/ are written by this target (matplotlib), from eye runs at tt.
 plots: all

@@ -2,10 +2,10 @@
 .subckt cpr_dsc INP INN OUT IB PDA PDB VDDA VSS
 
 * mirror load
-* wide L 0.3 devices in weak inversion lift the rest level at ss_cold, where a narrow mirror
-* pushes the pair into triode and halves the gain
-XMP1 MIRROR MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=16 ad=11.8 as=13.1 pd=89 ps=94
-XMP2 SWING MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=16 ad=11.8 as=13.1 pd=89 ps=94
+* LVT, because the standard pfet's threshold of about 1.1 V at sf, 1.62 V and -40 C left MIRROR at
+* 0.45 V, with the pair in triode and a trip error of -169 mV (dsc_trip bench)
+XMP1 MIRROR MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.9 as=6.6 pd=45 ps=47
+XMP2 SWING MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.9 as=6.6 pd=45 ps=47
 
 * input pair
 * INP on the output side, so that SWING falls and OUT rises when INP is above INN
@@ -25,13 +25,13 @@ XMIF FOOT PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XMIP OUT SWING VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * diode load
-* A small inverter with its input tied to its output sits on SWING as a diode load: it limits
-* the swing and holds the rest level near mid-supply. It does not make the rest level follow
-* the output inverter's trip point over the corners; the pair and mirror sizes above do most
-* of that.
+* A small inverter with its input tied to its output sits on SWING as a diode load. Its pfet is
+* 4.4 times its nfet, near the output inverter's ratio, so the rest level of SWING follows the
+* trip point over the skewed corners. A full 6:1 copy left up to 44 mV of trip error at fs,
+* 1.98 V, 85 C, since the mirror's drain voltage mismatch then lifts SWING above the trip.
 XMRN SWING SWING RFOOT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=2 ps=2
 XMRF RFOOT PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMRP SWING SWING VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMRP SWING SWING VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.64 as=0.64 pd=5 ps=5
 
 * power-down parking
 * SWING goes to VDDA, so OUT rests low, and the feet cut both inverters

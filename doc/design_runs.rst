@@ -1,10 +1,63 @@
 Design runs
 ===========
 
-Runs that no row of the specification judges, each made once at tt (1.8 V, 27 C) on the
-schematic with ``signoff sim signoff/runs.toml``, through the make target named, on the design
-as committed with this file. Figures are copied from the run's printout; the decks are in
-``benches/``. "After READY" figures are the eye of DOUT from READY to the end of the run.
+These are runs that no row of the specification judges. They sit in their own configuration,
+``runs/receiver_runs.toml``, outside ``signoff/`` because CI runs every configuration there. It
+includes the locked limits, so it has the four locked corners, and adds the corners below. Each
+run goes through ``signoff sim runs/receiver_runs.toml`` from the make target named, on the
+schematic (wire loads estimated, the TIA core not yet drawn) of the design as committed with this
+file. Figures are copied from the run's printout and the decks are in ``benches/``. "After READY"
+figures are the eye of DOUT from READY to the end of the run.
+
+.. list-table:: Corners added for the design runs
+   :header-rows: 1
+
+   * - Corner
+     - Process (nfet, pfet)
+     - Supply
+     - Temperature
+     - Passives
+   * - ff_lowv
+     - ff
+     - 1.62 V
+     - 85 C
+     - high
+   * - ss_cold_lowrc
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - sf_lowv_cold
+     - slow, fast
+     - 1.62 V
+     - -40 C
+     - typical
+   * - sf_highv_hot
+     - slow, fast
+     - 1.98 V
+     - 85 C
+     - typical
+   * - fs_lowv_cold
+     - fast, slow
+     - 1.62 V
+     - -40 C
+     - typical
+   * - fs_highv_hot
+     - fast, slow
+     - 1.98 V
+     - 85 C
+     - typical
+
+ff_lowv is the fast, hot, low-supply corner with high passives where the bandwidth first failed,
+and ss_cold_lowrc is its slow, cold counterpart with low passives. Together they are the
+crossings of passives against transistors. The skewed corners are there for the DSC, whose
+output inverter has a pfet six times its nfet, so its trip point moves with the skew while the
+rest level of the DSC output moves with the mirror's Vsg. Supply and temperature push that gap
+the same way: a low supply and the cold both lower the rest level against the trip point
+(the rest level follows the supply one to one and the trip point by half, and Vsg grows in the
+cold), and a high supply and heat raise it. So the low-supply cold end and the high-supply hot
+end are the two extremes of the gap, and each skew is run at both. The mixed ends (1.62 V and
+85 C, 1.98 V and -40 C) lie between them and were not run.
 
 The wake-type decks run with a 100 ps ceiling on the time step. An earlier set of these runs
 used 0.5 ns and read 0.06 UI more PWD at 10 uA pp, a numerical error: the eye bench with the
@@ -117,3 +170,17 @@ Light     wake_us    bit_errors   eye after      PWD after       late eye     la
 
 No bit errors over 5 us after READY, and the eye does not drift as the tracking path takes over
 from the held acquisition.
+
+run-dsc-trip
+------------
+``dsc_trip.sp``: a DC sweep of cpr_dsc and its inverter as they sit in the receiver. A bench
+source drives the whole limiter differentially about VMID through 1 kOhm a side, so the DSC sees
+the common mode and the source resistance of the limiter's last stage, with the tracking
+ladders of cpr_ocl on the limiter output (the loop itself open). The inverter drives cpr_outbuf
+with READY high, which drives the kit inv_2 and 30 fF. The deck sweeps in 0.5 mV steps, then in
+2 uV steps over 1 mV around the trip, and reports the DSC input (LAP minus LAN) at which the
+inverter output crosses VDDD/2 (trip_error_mv), the same at DOUT, and the input common mode. The
+plan's budget is 30 mV either way at every corner and crossing, which holds the DSC's share of
+pulse-width distortion to 0.04 UI.
+
+Command: ``make run-dsc-trip``.
