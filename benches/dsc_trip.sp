@@ -47,14 +47,14 @@ Cwire dout 0 30f
 .option itl2=200
 .control
 set num_threads=1
-* coarse sweep, then 2 uV steps over 1 mV around the trip
-* The limiter's gain of about 27 makes that about 50 uV at the DSC input.
+* coarse sweep, then 10 uV steps over 1 mV around the trip
+* The limiter's gain of about 27 makes that about 0.3 mV at the DSC input, interpolated.
 dc Vdiff -20m 20m 0.5m
 let over = v(data) - v(vddd) / 2
 meas dc coarse_v find v(vd) when over=0 cross=1
 let low = coarse_v - 0.5m
 let high = coarse_v + 0.5m
-dc Vdiff $&low $&high 2u
+dc Vdiff $&low $&high 10u
 
 let vin = v(lap) - v(lan)
 let vcm = (v(lap) + v(lan)) / 2

@@ -59,6 +59,9 @@ cold), and a high supply and heat raise it. So the low-supply cold end and the h
 end are the two extremes of the gap, and each skew is run at both. The mixed ends (1.62 V and
 85 C, 1.98 V and -40 C) lie between them and were not run.
 
+The sections run-clock to run-wake-long were made once at tt before the DSC took its LVT mirror
+(see run-dsc-trip) and were not run again since. run-overload was run again after the change.
+
 The wake-type decks run with a 100 ps ceiling on the time step. An earlier set of these runs
 used 0.5 ns and read 0.06 UI more PWD at 10 uA pp, a numerical error: the eye bench with the
 same ceiling read 0.119 UI against 0.045 UI at 100 ps and 0.052 UI at its own 5 ps. Those
@@ -184,3 +187,92 @@ plan's budget is 30 mV either way at every corner and crossing, which holds the 
 pulse-width distortion to 0.04 UI.
 
 Command: ``make run-dsc-trip``.
+
+=============  ===============  ===============  ==============  ==========
+Corner         trip_error_mv    at DOUT (mV)     input CM (V)    30 mV
+=============  ===============  ===============  ==============  ==========
+tt             24.9             24.1             1.455           met
+ss_cold        13.5             12.9             1.353           met
+ss_hot         18.1             18.3             1.245           met
+ff_hot         23.9             22.8             1.553           met
+ff_lowv        22.8             23.3             1.267           met
+ss_cold_lowrc  11.7             11.0             1.329           met
+sf_lowv_cold   16.2             14.5             1.368           met
+sf_highv_hot   18.8             15.9             1.581           met
+fs_lowv_cold   23.3             23.7             1.340           met
+fs_highv_hot   **35.8**         37.7             1.551           **missed**
+=============  ===============  ===============  ==============  ==========
+
+A positive error means the inverter trips with LAP above LAN. The target took 4.0 CPU minutes.
+
+The first run of this deck, on the DSC as it then stood, read -16.5 mV at tt, -48.6 mV at
+ss_cold, -34.2 mV at ff_hot, -48.4 mV at ss_cold_lowrc and -168.6 mV at sf_lowv_cold. The
+standard pfet of the mirror has a threshold near 1.1 V there, so MIRROR sat at 0.45 V and the
+pair was in triode, with a stage gain of 0.3. The mirror is now LVT (40/0.35) and the diode load
+on the DSC output has a pfet 4.4 times its nfet, close to the output inverter's 6:1, so that the
+rest level follows the trip point over the skews. Read at DOUT, a full 6:1 copy left 44 mV at
+fs_highv_hot and 31 mV at ff_hot, and a pair at L = 0.5 um took fs_highv_hot only from 37.8 to
+35.8 mV, so neither was kept. A second diode load on the MIRROR side made each of the four
+corners tried worse (72 mV at tt).
+
+What is left at fs_highv_hot comes from the mirror itself. A fast nfet pulls the inverter's trip
+point down, the high supply lifts MIRROR, and the half volt between MIRROR and SWING then
+unbalances the mirror through the devices' output conductance. The error is the same sign at
+every corner, and the eye does not show it (0.992 UI, 0.004 UI of PWD there at 200 uA pp), but
+the plan's budget is missed and the case stays open. A cascoded mirror, or a longer mirror at a
+lower Vsg, may remove it; neither was tried.
+
+The new DSC was checked on the eye bench at a 100 ps ceiling at the four locked corners (opening
+at least 0.957 UI and PWD at most 0.037 UI, at ss_cold and 10 uA pp, no bit errors), at tt with
+the bench's own 5 ps (0.986 UI and 0.011 UI at 10 uA pp, 0.989 UI and 0.010 UI at 200 uA pp, and
+five mismatch samples within 0.012 UI of PWD), and on the pd bench at ff_hot (1.46 uA, as
+before). The wake rows were not run again with it.
+
+run-crossings
+-------------
+Each block's shortest bench, once at each crossing on the schematic: ``start`` (cpr_bias),
+``tia_loop``, ``cmfb_loop`` and ``ac`` (cpr_tia), ``ocl_loop`` (cpr_ocl), ``pd`` (power-down of
+cpr_top), ``noise``, ``dsc_trip`` (cpr_dsc), ``pd_glitch`` (cpr_outbuf, one case: PD three
+eighths of a bit into the isolated one) and the eye at 10 and 200 uA pp. The eye here is the
+eye bench at a 100 ps step ceiling (``build/runs/eye_coarse.sp``, which make writes from
+``benches/eye.sp``), because the bench's own 5 ps takes about five CPU minutes a run. At tt the
+two read within 0.012 UI of each other (10 uA pp: 0.997 against 0.986 UI of opening, 0.002
+against 0.011 UI of PWD; 200 uA pp: 0.977 against 0.989 UI, 0.021 against 0.010 UI).
+
+Command: ``make run-crossings``.
+
+Limits are the specification's; the plan's budgets are named where they are tighter.
+
+=====================  =========  =========  =========  =========  =========  =========  =================
+Figure                 ss_cold_   ff_lowv    sf_lowv_   sf_highv_  fs_lowv_   fs_highv_  Limit (plan)
+                       lowrc                 cold       hot        cold       hot
+=====================  =========  =========  =========  =========  =========  =========  =================
+start_ns               106.8      108.9      121.1      92.9       154.2      92.9       500 (500)
+tia_loop pm_deg        70.8       73.9       73.0       73.5       71.2       71.2       45 (45)
+cmfb_loop pm_deg       70.9       59.5       63.9       52.6       67.3       52.6       45 (50 extracted)
+ac zt_10meg_dbohm      76.69      79.80      78.11      78.67      78.11      78.68      76 (77)
+ac bw_3db_mhz          360.8      **242.4**  297.0      296.2      303.3      305.6      250 (265)
+ac sense_offset_mv     1.70       0.10       2.16       1.84       1.42       1.83       (6)
+ocl_loop pm_deg        70.5       72.3       68.2       60.2       72.7       62.1       45 (60 tracking)
+ocl_loop fc_track_khz  184        140        224        328        143        285        (500)
+noise in_rms_ua        0.062      0.070      0.059      0.074      0.059      0.074      0.2 (0.16)
+pd idd_pd_ua           0.49       0.94       0.49       0.73       0.50       1.01       2 (0.5)
+dsc_trip trip_mv       11.7       22.8       16.2       18.8       23.3       **35.8**   (30)
+eye_h_ui, 10 uA        0.974      0.986      0.953      0.987      0.979      0.992      0.6 (0.71)
+pwd_ui, 10 uA          0.022      0.012      0.046      0.009      0.016      0.002      0.15 (0.11)
+eye_h_ui, 200 uA       0.980      0.997      0.953      0.996      0.978      0.992      0.6 (0.71)
+pwd_ui, 200 uA         0.019      0.001      0.046      0.003      0.020      0.004      0.15 (0.11)
+bit_errors, both       0          0          0          0          0          0          (0)
+GLITCH_ROW
+=====================  =========  =========  =========  =========  =========  =========  =================
+
+Every row of the specification holds at the crossings except the bandwidth at ff_lowv, 242.4 MHz
+against at least 250 MHz, the failure of review finding R8, which is still in the TIA as
+committed. The transimpedance at ss_cold_lowrc, 76.69 dBohm, meets its limit but not the plan's
+77 dBohm. Both belong to cpr_tia, which was not changed here.
+
+The DSC's trip error at fs_highv_hot, 35.8 mV, is over the plan's 30 mV (see run-dsc-trip).
+The eye there is still 0.99 UI with 0.004 UI of PWD, so the budget's share for the DSC is not
+used up at the eye. The power-down current is highest at fs_highv_hot (1.01 uA), above the
+plan's 0.5 uA and within the limit of 2 uA. The CMFB margin is lowest at the hot, high-supply
+crossings (52.6 deg), which leaves 2.6 deg for extraction against the plan's 50 deg.
