@@ -17,9 +17,10 @@ XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 
 XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.7 as=9.7 pd=68 ps=75
 
 * output inverter
-* The pfet is six times the nfet, so the inverter trips above the rest level of SWING. That
+* The pfet is six times the nfet, so the inverter trips high, near the rest level of SWING. That
 * makes up for the mirror's slow pull-up of SWING, which at 2/1 left DOUT's ones 0.05 UI short
-* (eye bench, tt, 10 uA pp); at 6/1 the PWD stays within 0.021 UI at the four corners.
+* (eye bench, tt, 10 uA pp). With the LVT mirror the PWD stays within 0.037 UI at the four
+* corners (eye bench at a 100 ps step ceiling).
 XMIN OUT SWING FOOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMIF FOOT PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMIP OUT SWING VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6

@@ -60,7 +60,8 @@ end are the two extremes of the gap, and each skew is run at both. The mixed end
 85 C, 1.98 V and -40 C) lie between them and were not run.
 
 The sections run-clock to run-wake-long were made once at tt before the DSC took its LVT mirror
-(see run-dsc-trip) and were not run again since. run-overload was run again after the change.
+(see run-dsc-trip) and were not run again since. run-overload was run again after the change,
+from ``runs/receiver_runs.toml``, and read the same figures (2.1 CPU minutes).
 
 The wake-type decks run with a 100 ps ceiling on the time step. An earlier set of these runs
 used 0.5 ns and read 0.06 UI more PWD at 10 uA pp, a numerical error: the eye bench with the
@@ -228,6 +229,68 @@ the bench's own 5 ps (0.986 UI and 0.011 UI at 10 uA pp, 0.989 UI and 0.010 UI a
 five mismatch samples within 0.012 UI of PWD), and on the pd bench at ff_hot (1.46 uA, as
 before). The wake rows were not run again with it.
 
+run-pd-glitch
+-------------
+``pd_glitch.sp``: the whole receiver (cpr_top, the sequencer as transistors) wakes with PRBS7 at
+10 uA pp and a 50 MHz clock, so READY rises at about 2.26 us. PD then rises again at one eighth
+of a bit steps into one of two bits of the light pattern, bit 926 (an isolated one, 2325 ns) and
+bit 931 (an isolated zero, 2337.5 ns). The light takes about five eighths of a bit to reach DOUT
+at ss_cold, so each set of eight phases catches DOUT steady, in its edge and steady in the other
+state. ``tools/glitch.py`` reads the run from the moment PD crosses half the supply at the pin of
+cpr_top: DOUT at that moment, the time until DOUT is below 10 % of VDDD, and the highest DOUT
+once it has settled below 2 % of VDDD. It also checks that READY rose before PD and that DOUT
+toggled in between.
+
+A pulse is DOUT rising above 10 % of VDDD after PD (0.16 V at ss_cold, 0.2 V at ff_hot). That is
+below an nfet threshold at every corner and well below the switching point of the kit inverter
+that DOUT drives, so a bump under it cannot reach the next stage as data, and anything over it
+is counted. A data edge that has already started when PD rises is allowed to finish or be cut
+short, but DOUT must then be low within a gate delay or two.
+
+The decks run at a 0.5 ns step ceiling. The data only has to reach DOUT, not with an accurate
+width, and the PD edge is a breakpoint, so the step shrinks around it. The peaks of up to 72 mV
+after a high DOUT falls are the trapezoidal ringing of that fall at this ceiling: at ss_cold,
+phase 0, the samples after the fall read +45, -17, +8 and -4 mV.
+
+Command: ``make run-pd-glitch``.
+
+ss_cold
+
+=====  ==========  ==========  ==========  ==========  ==========  ==========
+Phase  One: DOUT   low after   peak after  Zero: DOUT  low after   peak after
+(1/8)  at PD (V)   PD (ns)     (mV)        at PD (V)   PD (ns)     (mV)
+=====  ==========  ==========  ==========  ==========  ==========  ==========
+0      0.00        0.00        0.0         1.62        0.58        45.2
+1      0.00        0.00        0.0         1.62        0.59        40.2
+2      0.00        0.00        0.1         1.62        0.56        18.3
+3      0.00        0.00        0.0         1.62        0.58        71.8
+4      0.00        0.00        1.3         1.62        0.40        25.7
+5      0.79        0.56        6.0         1.22        0.07        19.8
+6      1.62        0.51        8.2         0.00        0.00        0.0
+7      1.62        0.56        16.0        0.00        0.00        0.0
+=====  ==========  ==========  ==========  ==========  ==========  ==========
+
+ff_hot
+
+=====  ==========  ==========  ==========  ==========  ==========  ==========
+Phase  One: DOUT   low after   peak after  Zero: DOUT  low after   peak after
+(1/8)  at PD (V)   PD (ns)     (mV)        at PD (V)   PD (ns)     (mV)
+=====  ==========  ==========  ==========  ==========  ==========  ==========
+0      0.00        0.00        0.1         1.98        0.29        4.3
+1      0.00        0.00        0.1         1.98        0.29        1.2
+2      0.00        0.00        0.2         1.98        0.30        45.6
+3      0.00        0.00        24.6        1.39        0.05        6.5
+4      1.98        0.30        11.4        0.00        0.00        0.1
+5      1.98        0.29        26.8        0.00        0.00        0.1
+6      1.98        0.29        33.1        0.00        0.00        0.1
+7      1.98        0.28        16.0        0.00        0.00        0.1
+=====  ==========  ==========  ==========  ==========  ==========  ==========
+
+No case shows a pulse at either corner. When PD rises with DOUT high, DOUT is below 10 % of VDDD
+0.40 to 0.59 ns later at ss_cold and 0.28 to 0.30 ns later at ff_hot. At phase 5 at ss_cold, DOUT was halfway up the isolated one (0.79 V) when PD rose, and the
+edge was cut short. The target took 57.9 CPU minutes (58 minutes at -j 1), twice the
+30 CPU minutes aimed at: each case repeats the whole 2.3 us wake.
+
 run-crossings
 -------------
 Each block's shortest bench, once at each crossing on the schematic: ``start`` (cpr_bias),
@@ -241,10 +304,11 @@ against 0.011 UI of PWD; 200 uA pp: 0.977 against 0.989 UI, 0.021 against 0.010 
 
 Command: ``make run-crossings``.
 
-Limits are the specification's; the plan's budgets are named where they are tighter.
+Limits are the specification's, and the plan's budgets are in parentheses. Each column is a
+corner of the table at the top, its name split over two lines.
 
 =====================  =========  =========  =========  =========  =========  =========  =================
-Figure                 ss_cold_   ff_lowv    sf_lowv_   sf_highv_  fs_lowv_   fs_highv_  Limit (plan)
+Figure                 ss_cold    ff_lowv    sf_lowv    sf_highv   fs_lowv    fs_highv   Limit (plan)
                        lowrc                 cold       hot        cold       hot
 =====================  =========  =========  =========  =========  =========  =========  =================
 start_ns               106.8      108.9      121.1      92.9       154.2      92.9       500 (500)
@@ -263,7 +327,7 @@ pwd_ui, 10 uA          0.022      0.012      0.046      0.009      0.016      0.
 eye_h_ui, 200 uA       0.980      0.997      0.953      0.996      0.978      0.992      0.6 (0.71)
 pwd_ui, 200 uA         0.019      0.001      0.046      0.003      0.020      0.004      0.15 (0.11)
 bit_errors, both       0          0          0          0          0          0          (0)
-GLITCH_ROW
+pd_glitch peak (mV)    **1627**   0.1        0.1        0.1        0.1        0.1        (no pulse)
 =====================  =========  =========  =========  =========  =========  =========  =================
 
 Every row of the specification holds at the crossings except the bandwidth at ff_lowv, 242.4 MHz
@@ -276,3 +340,41 @@ The eye there is still 0.99 UI with 0.004 UI of PWD, so the budget's share for t
 used up at the eye. The power-down current is highest at fs_highv_hot (1.01 uA), above the
 plan's 0.5 uA and within the limit of 2 uA. The CMFB margin is lowest at the hot, high-supply
 crossings (52.6 deg), which leaves 2.6 deg for extraction against the plan's 50 deg.
+
+The one pd_glitch case at ss_cold_lowrc shows a pulse. DOUT is at 0 V when PD crosses half the
+supply, starts to rise 50 ps later, reaches 1.63 V at 0.34 ns and is back below 0.16 V at
+0.56 ns, about 0.33 ns (0.13 UI) wide at half height. This is the isolated one itself: its
+edge had already passed the NOR in cpr_outbuf when the squelch, two gates behind PD, arrived
+there, so the bit is cut short rather than made up. At the other five crossings the same phase
+falls before that edge and DOUT stays below 0.2 mV. Because the squelch is asynchronous, some
+phase at every corner will leave such a cut-short bit (at ss_cold it lies between phases 4 and
+5, where phase 5 catches DOUT already at 0.79 V). By the rule of run-pd-glitch it is a failure,
+and it stays listed as one. Whether a bit already at the output stage may be cut short, rather
+than fully suppressed, is a question for the specification's reading of "no DOUT pulse".
+
+The target took about 32 CPU minutes: 20.0 for the block benches (measured, with a finer DSC
+sweep than the committed one, which saves about 4 of them), 2 for the twelve eye runs and 11 for
+the six pd_glitch runs (wall time at ``-j 1``).
+
+Run time
+--------
+CPU time of each new target, measured with ``/usr/bin/time`` around ``make`` at ``JOBS=1``
+(``make JOBS=2`` halves the wall time).
+
+=================  ============  ==============================================
+Target             CPU minutes   Note
+=================  ============  ==============================================
+run-dsc-trip       4.0           ten DC sweeps
+run-crossings      about 32      see run-crossings
+run-pd-glitch      57.9          32 wake runs of 2.3 us, over the 30 minutes aimed at
+=================  ============  ==============================================
+
+Not run
+-------
+The crossings ran once, on the schematic, with the TIA core not yet drawn. The mixed ends of the
+skewed corners (1.62 V hot, 1.98 V cold) were not run. The eye at the crossings uses a 100 ps
+step ceiling, not the eye bench's own 5 ps, and has no mismatch samples. pd_glitch ran at
+10 uA pp only, and at the crossings at one phase only. The wake rows (wake, wake_eye_h,
+wake_pwd, function) were not run again after the DSC change, and neither were run-clock,
+run-offset-wake, run-acq-phase, run-powerup and run-wake-long.
+
