@@ -286,9 +286,9 @@ Phase  One: DOUT   low after   peak after  Zero: DOUT  low after   peak after
 7      1.98        0.28        16.0        0.00        0.00        0.1
 =====  ==========  ==========  ==========  ==========  ==========  ==========
 
-No case shows a pulse at either corner. When PD rises with DOUT high, DOUT is below 10 % of VDDD
-0.40 to 0.59 ns later at ss_cold and 0.28 to 0.30 ns later at ff_hot. At phase 5 at ss_cold, DOUT was halfway up the isolated one (0.79 V) when PD rose, and the
-edge was cut short. The target took 57.9 CPU minutes (58 minutes at -j 1), twice the
+No case shows a pulse at either corner. When PD rises with DOUT high, DOUT is below 10 % of
+VDDD 0.40 to 0.59 ns later at ss_cold and 0.28 to 0.30 ns later at ff_hot. At phase 5 at
+ss_cold, DOUT was halfway up the isolated one (0.79 V) when PD rose, and the edge was cut short. The target took 57.9 CPU minutes (58 minutes at -j 1), twice the
 30 CPU minutes aimed at: each case repeats the whole 2.3 us wake.
 
 run-crossings
