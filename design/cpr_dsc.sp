@@ -3,9 +3,11 @@
 
 * mirror load
 * LVT, because the standard pfet's threshold of about 1.1 V at sf, 1.62 V and -40 C left MIRROR at
-* 0.45 V, with the pair in triode and a trip error of -169 mV (dsc_trip bench)
-XMP1 MIRROR MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.9 as=6.6 pd=45 ps=47
-XMP2 SWING MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.9 as=6.6 pd=45 ps=47
+* 0.45 V, with the pair in triode and a trip error of -169 mV (dsc_trip bench).
+* L=0.7: SWING rests near the inverter's trip, well above MIRROR, and at L=0.35 that drain
+* difference alone gave +12 to +36 mV of trip error; now within 9 mV at every corner and crossing.
+XMP1 MIRROR MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 nf=8 ad=5.9 as=6.6 pd=45 ps=47
+XMP2 SWING MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 nf=8 ad=5.9 as=6.6 pd=45 ps=47
 
 * input pair
 * INP on the output side, so that SWING falls and OUT rises when INP is above INN
