@@ -41,12 +41,14 @@ XMH VDT PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XM5 MIR MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6 VT MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* acquisition OTA, LVT pair at 25 uA a side, gm/ID 16 (L=0.5 table, 2.5 uA/um), for the 0.78 V
+* acquisition OTA, LVT pair at 25 uA a side, gm/ID 14 (L=0.5 table, 4.2 uA/um), for the 0.78 V
 * common mode at ss_cold
+* The pair is narrow on purpose: at 100 uA of constant light the V-to-I converter is steep and
+* the acquisition loop crosses near 7 MHz, where a 10 um pair left 45.0 degrees at tt (ocl_light).
 * Its tail stays on while awake: a switched tail leaves TAILA, MIRA and AOUT held only by
 * leakage, and the operating point then fails at ss_cold.
-XM3 MIRA AP TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XM4 AOUT AN TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XM3 MIRA AP TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM4 AOUT AN TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 * wide short mirror at gm/ID 12 (pfet L=0.5, 1.25 uA/um), so that VINT still reaches 1.35 V at ss_cold
 XMA5 MIRA MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMA6 AOUT MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32

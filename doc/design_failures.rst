@@ -122,3 +122,58 @@ at ff_hot. Cause: their gate capacitance sits on CMO, whose only conductance is 
 that pole came down to the common-mode crossover. Fix: the CMG-driven part stays at 250 uA per
 side and the fixed part carries the rest; the margin is now 64 to 84 degrees over the six corners
 and crossings, with the output common mode within 26 mV of VMID.
+
+Offset loop short of its range at ss_cold
+-----------------------------------------
+An operating point with 130 uA of average light per photodiode at ss_cold gave only 115 uA into
+INP and 112 uA from INN, with VINT at the rail and the limiter output 536 mV off zero. Cause: the
+60 um pfet diode of the V-to-I converter needed 1.24 V of Vsg there, and with 2.9 kOhm of
+degeneration at that corner the follower left saturation. Fix: 80 um mirrors, a 30 um follower
+and 2 kOhm; the loop now holds at 140 uA (143.7 and 139.3 uA).
+
+Tracking margin under constant light
+------------------------------------
+With the light held at its average and no data, the tracking path crossed at 0.96 MHz with 31.8
+degrees at ff_hot, because the V-to-I converter is four to six times steeper at the full
+correction than at the dark bias. A tracking tail lowered by a copy of the correction current
+gained only 6 degrees, since it also slowed the OTA's mirror, and a lead capacitor from VT to VSS
+took the acquisition margin to 33 degrees. Fix: the tracking OTA reaches the integrator through
+4 kOhm in parallel with 3.3 pF (a lead from about 1.4 to 12 MHz that the acquisition path does
+not see); the lowest margin of both paths under light is now 49.6 degrees.
+
+Lead resistor raised Zt at 10 MHz
+---------------------------------
+The 4 kOhm lead resistor alone raised Zt at 10 MHz by 0.2 to 0.3 dB, and since the ac bench
+takes its -3 dB point from that figure, ss_hot read 248.6 MHz. Fix: the 3.3 pF across the
+resistor, which bounds the lead below 12 MHz.
+
+Operating point of the constant-light bench
+-------------------------------------------
+A constant-light loop deck with two or four receiver chains failed its operating point at
+ss_cold, or settled with VINT near VSS and the limiter at a rail. Fix: one chain per run, with
+the path under test as a parameter, and a nodeset on VINT and VT.
+
+DSC mirror threshold at sf, low supply, cold
+--------------------------------------------
+The first trip sweep read -169 mV at sf, 1.62 V, -40 C: the standard pfet's threshold near 1.1 V
+put the mirror node at 0.45 V and the pair in triode. Fix: an LVT mirror and a diode load near the
+inverter's ratio. The error then ran from +12 to +36 mV (35.8 mV at fs, 1.98 V, 85 C, over the
+30 mV budget), from the drain-voltage difference between the two mirror devices; at L = 0.7 the
+mirror keeps it within 9 mV at every corner and crossing.
+
+Extraction took the core's bandwidth below its limit
+----------------------------------------------------
+The first drawn core read 247 MHz at ss_hot in ``core_ac`` against at least 250. Long trunks and
+risers at the edge put about 90 fF on each output and 35 fF between FBP and FBN, and the split
+Rf adds one more resistor head per segment (6 % more resistance). Fix: risers beside the rows,
+with P and N on opposite sides, the pair rows and the PMOS loads facing one channel, and thinner
+trunks. With the resized TIA the core now reads at least 293 MHz.
+
+Acquisition margin under light on the extracted core
+----------------------------------------------------
+With the resized TIA extracted, the constant-light row read 45.0 degrees at tt and 45.8 at
+ff_hot for the acquisition path at 100 uA of average light, where the steep V-to-I converter
+puts its crossover near 7 MHz. Fix: the acquisition pair went from 10 to 6 um, about 12 % less
+gm; the row now reads at least 49.1 degrees, the dark acquisition crossover is 575 kHz at ss_cold
+and the wake run there still reads 0.020 UI of PWD after READY at 10 uA pp and 0.068 UI at
+200 uA pp.

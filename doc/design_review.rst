@@ -47,14 +47,15 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
    * - R5
      - DSC output level and inverter trip point drift apart over the supply range (about 0.05 UI).
      - minor
-     - Longer DSC pair and a wide weak-inversion mirror; the replica-biased load was tried and
-       dropped (``doc/design_failures.rst``).
-     - ``run-dsc-trip``: not yet run. The stage bench used while sizing read -27.7 mV at ss_cold.
+     - LVT mirror at L = 0.7 and a diode load near the inverter's ratio
+       (``doc/design_failures.rst``).
+     - ``make run-dsc-trip`` at the five corners and six crossings (``doc/design_runs.rst``).
    * - R6
      - DOUT could pulse when PD rises, squelched only through READY's reset.
      - minor
      - ``cpr_outbuf`` forms squelch = PD or not READY itself.
-     - ``run-pd-glitch``: not yet run.
+     - ``make run-pd-glitch`` (eight phases, both data states, ss_cold and ff_hot) and one case
+       at each crossing in ``make run-crossings`` (``doc/design_runs.rst``).
    * - R7
      - Opening and PWD budgets used different PWD figures.
      - minor
@@ -114,6 +115,16 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
        wiring against 30 fF of budget (``doc/layout.rst``), and the rows still hold.
      - zt_10meg and bw_3db on the extracted core at every corner; bw_3db of ``core_ac`` in
        ``signoff/tia_core.toml``.
+   * - R10
+     - With constant light and no data the V-to-I converter is four to six times steeper than at
+       the dark bias, and the tracking path crossed at 0.96 MHz with 31.8 degrees at ff_hot;
+       ocl_pm judged only the dark.
+     - serious
+     - The tracking OTA drives the V-to-I gate through 4 kOhm in parallel with 3.3 pF into the
+       integrator, a lead from about 1.4 to 12 MHz that the acquisition path does not see. The
+       V-to-I mirrors are 80 um with 2 kOhm, so the correction also reaches 130 uA at ss_cold.
+     - ocl_pm_light (bench ``ocl_light``, both paths at 30 and 100 uA of constant light, every
+       corner) and ocl_pm (dark).
    * - R11
      - Long input fingers would hide about 530 ohm of gate resistance from a capacitance-only
        extraction.
@@ -145,6 +156,12 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
      - minor
      - Part of the model, which is not built yet.
      - Open (``signoff/pending``).
+   * - R16
+     - The design-run configuration sat in ``signoff/``, where CI runs every configuration.
+     - minor
+     - It moved to ``runs/receiver_runs.toml``; ``make test`` runs each configuration in
+       ``signoff/``.
+     - ``make test``.
    * - R17
      - A linear high-pass cannot stand for the tracking path in the model.
      - serious

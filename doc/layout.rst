@@ -138,48 +138,33 @@ it on IB, which spans the 158-finger tail.
 What was run
 ------------
 
-All runs below are on the extracted layout as committed, unless marked as schematic.
-
 ``signoff run signoff/tia_core.toml`` ends SIGNOFF PASS: lock, DRC (KLayout deck and Magic
-full rules, zero errors), LVS (matched), extraction, both rows at the four corners and the
-planted fault.
+full rules, zero errors), LVS (matched), extraction, both rows at the four corners of that
+configuration, and the planted fault. The table gives ``core_ac`` from ``signoff sim
+signoff/tia_core.toml core_ac``, on the extracted core and, with ``--schematic``, on its
+schematic.
 
 =========  ====================  ====================  ================
 Corner     bw_3db_mhz extracted  bw_3db_mhz schematic  offset_dark_mv
 =========  ====================  ====================  ================
-tt         302.8                 (not run)             0.00001
-ss_cold    268.2                 300.5                 0.00001
-ss_hot     254.9 (limit 250)     284.4                 0.00003
-ff_hot     336.2                 367.2                 0.00002
+tt         350.1                 386.1                 0.00001
+ss_cold    327.5                 368.7                 0.00001
+ss_hot     293.3 (limit 250)     324.3                 0.00003
+ff_hot     365.4                 392.3                 0.00002
 =========  ====================  ====================  ================
 
-Of the 10% that ss_hot loses, about 4% is the split Rf (a schematic with Rf drawn as two
-segments reads 273.2 MHz) and the rest is wiring. The offset row reads the DC operating point,
-where a capacitance-only extraction changes nothing, so it only shows that the drawn devices
-match the schematic's.
+The core loses about 10 % of its bandwidth to the layout. On the earlier sizes about 4 % of it
+was the split Rf and the rest wiring. The offset row reads the DC operating point, where a capacitance-only extraction
+changes nothing, so it only shows that the drawn devices match the schematic's.
 
 The planted fault (``tests/faults/rf_on_other_output.patch``) lands the first end of each
 resistor string on the other side's node, and LVS reports the mismatch.
 
-A copy of ``signoff/receiver.toml`` with the layout of ``cpr_tia`` added was run once with
-``signoff sim`` (``--samples 0`` for ac), against the committed configuration on the schematic:
+The receiver configuration simulates this extraction in every row; the README compares its
+figures with the schematic's. There the CMFB keeps at least 63.8 degrees and the TIA loop at
+least 64.3 degrees at the five corners.
 
-=====================  ==========================  ==========================
-Bench and corner       Extracted core              Schematic
-=====================  ==========================  ==========================
-ac, tt                 78.94 dBohm, 281.4 MHz      78.39 dBohm, 308.3 MHz
-tia_loop, tt           67.4 deg                    73.0 deg
-cmfb_loop, tt          51.2 deg                    54.7 deg
-cmfb_loop, ff_hot      49.5 deg                    65.7 deg
-=====================  ==========================  ==========================
-
-The CMFB keeps 51.2 degrees at tt after extraction, but drops to 49.5 degrees at ff_hot,
-under the 50 degrees that the architecture asks for. Halving the wiring on CMO and CMG (from
-about 25 to 14 fF each) moved the tt margin by only 0.1 degree, so the lag sits elsewhere in
-the loop (the common-mode sense node CMS carries 30 fF and the CMFB tail CTAIL 38 fF, because
-MTC sits in the tail row).
-
-Resized copies of the netlist were built and passed DRC and LVS: the pair and tail 1.5 times
-wider with Rf 10% longer, and the pair at 48 fingers, the tail at 132, the loads at 11 and 6
-fingers with Rf 10% longer, one parking switch removed and one added. They were not
-simulated.
+The script was also built once each from resized copies of the netlist (the pair and tail 1.5
+times wider with Rf 10 % longer, and the pair at 48 fingers, the tail at 132, the loads at 11
+and 6 fingers with Rf 10 % longer, one parking switch removed and one added), and each passed
+DRC and LVS. They were not simulated.

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -139,6 +140,13 @@ def wake_figures(path, unit, threshold):
             "wake_eye_h_ui": opening, "wake_pwd_ui": abs(pwd)}
 
 
+def corner_supply(tool, option):
+    """The corner's supply that signoff sets, for a tool run without the option that replaces it."""
+    if "SIGNOFF_VDD" not in os.environ:
+        sys.exit(f"{tool}: no {option} and no SIGNOFF_VDD")
+    return float(os.environ["SIGNOFF_VDD"])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["eye", "wake"])
@@ -150,10 +158,7 @@ def main():
     args = parser.parse_args()
     threshold = args.threshold
     if threshold is None:
-        import os
-        if "SIGNOFF_VDD" not in os.environ:
-            sys.exit("eye: no --threshold and no SIGNOFF_VDD")
-        threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+        threshold = corner_supply("eye", "--threshold") / 2
     unit = args.unit_ps * 1e-12
     try:
         if args.mode == "eye":

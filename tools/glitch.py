@@ -2,14 +2,13 @@
 """DOUT after PD rises: how soon it is low, and the highest it comes back to."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from eye import WaveformError, crossings, load  # noqa: E402
+from eye import WaveformError, corner_supply, crossings, load  # noqa: E402
 
 # A pulse is DOUT rising past this fraction of VDDD after PD: it is below the switching point of
 # the kit inverter that DOUT drives and below an nfet threshold at every corner, so a bump that
@@ -66,9 +65,7 @@ def main():
     args = parser.parse_args()
     vdd = args.vdd
     if vdd is None:
-        if "SIGNOFF_VDD" not in os.environ:
-            sys.exit("glitch: no --vdd and no SIGNOFF_VDD")
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd = corner_supply("glitch", "--vdd")
     try:
         figures = glitch_figures(args.waveform, vdd)
     except WaveformError as error:

@@ -97,20 +97,25 @@ again from fresh eye runs).
 ## Commands
 
     make demo     # the whole receiver from PD release at tt, 10 uA pp: wake-up time, bit errors, eye after READY
-    make test     # measurement tests, then the whole sign-off run, then the open items
+    make test     # measurement tests, then the whole sign-off run of every configuration in signoff/, then the open items
 
+`make` builds the sequencer netlist and the TIA core layout (`build/layout/cpr_tia.gds`).
 `make tables` writes the gm/ID and inverter-delay tables that the device comments cite into
-`build/tables/`. `make run-overload`, `make run-wake-long` and `make run-clock` are design runs
-at tt, recorded in `doc/design_runs.rst`.
+`build/tables/`. The design runs (`make run-crossings`, `run-dsc-trip`, `run-pd-glitch`,
+`run-overload`, `run-wake-long`, `run-clock`, `run-powerup`, `run-offset-wake`, `run-acq-phase`)
+use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`. `make plots` draws the
+eye diagrams and the layout plot in `doc/` again (it needs matplotlib, which CI does not install).
 
 ## Tools
 
-- ngspice 45, Yosys with `read_slang`, and the SKY130 kit (sky130A) under `$PDK_ROOT`
-- Python 3 with NumPy and pytest
+- ngspice 45, Yosys with `read_slang`, Magic and netgen, and the SKY130 kit (sky130A) under
+  `$PDK_ROOT`
+- Python 3 with NumPy, pytest and gdstk
 - `signoff`, the project's sign-off command: `signoff run signoff/receiver.toml` runs every bench at
-  every corner and the mismatch samples, and holds each figure to the specification's limits. Only a
-  last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-  in `signoff/pending`, which `make test` prints.
+  every corner and the mismatch samples, and holds each figure to the specification's limits;
+  `signoff run signoff/tia_core.toml` adds DRC, LVS and extraction of the drawn core. Only a last
+  line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+  `signoff/pending`, which `make test` prints.
 
 `.ci/run` installs what it needs and runs `make test`.
 
@@ -126,13 +131,15 @@ one `signoff sim` run).
 | Folder | Holds |
 |---|---|
 | `design/` | one SPICE subcircuit a block, with the reason for each size beside the device |
+| `layout/` | the gdstk script of the TIA core and the Magic script that writes its kit devices |
 | `logic/` | the wake-up sequencer in SystemVerilog, its synthesis script, the netlist converter |
 | `benches/` | ngspice decks, the photodiode model and the PRBS7 light stimulus |
 | `sizing/` | scripts that build the gm/ID and inverter-delay tables in ngspice |
-| `tools/` | PRBS7 generator and the eye, PWD, bit-error and wake-up measurement |
-| `tests/` | tests of the measurement code; inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits, and the open items in `pending` |
-| `doc/` | design review table, design failures, design runs |
+| `tools/` | PRBS7 generator, the eye, PWD, bit-error, wake-up and PD-glitch measurement, plots |
+| `tests/` | tests of the measurement code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (receiver and drawn core), the locked limits, `pending` |
+| `runs/` | the configuration of the design runs, which CI does not run |
+| `doc/` | layout note, design review table, design failures, design runs, plots |
 
-Not built yet: the drawn and extracted TIA core, the Verilog-A model, the sequencer's Icarus bench
-and OpenROAD flow, and the planted faults. They stand in `signoff/pending`.
+Not built yet: the Verilog-A model, the sequencer's Icarus bench and OpenROAD flow, and the
+circuit and logic faults. They stand in `signoff/pending`.
