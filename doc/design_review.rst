@@ -85,8 +85,8 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
      - The acquisition loop follows the PRBS7 disparity; releasing ACQ holds that error.
      - serious
      - No change was needed in the design as built: its acquisition crossover is 1.2 MHz at tt
-       (0.5 to 1.9 MHz over the corners), not 2 MHz, and the PWD right after READY stays within
-       0.084 UI at the four release points (tt only).
+       (0.6 to 1.9 MHz over the corners), not 2 MHz, and the PWD right after READY stays within
+       0.089 UI at the four release points (tt only, run with the acquisition pair at 10 um).
      - ``make run-acq-phase`` (PD released at four points a quarter pattern apart, both light
        levels; ``doc/design_runs.rst``).
    * - S4

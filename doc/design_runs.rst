@@ -61,7 +61,10 @@ end are the two extremes of the gap, and each skew is run at both. The mixed end
 85 C, 1.98 V and -40 C) lie between them and were not run.
 
 Every run below was made again after the TIA was resized, the offset loop gained its tracking
-lead and the DSC its L = 0.7 mirror, with the core extracted.
+lead and the DSC its L = 0.7 mirror, with the core extracted. The acquisition pair of cpr_ocl
+went from 10 to 6 um after these runs (for margin under constant light); of the runs that it can
+move (those with a wake-up), only the wake bench at ss_cold was made again with it, and it read
+0.965 UI and 0.020 UI after READY at 10 uA pp and 0.923 UI and 0.068 UI at 200 uA pp.
 
 The wake-type decks run with a 100 ps ceiling on the time step. An earlier set of these runs
 used 0.5 ns and read 0.06 UI more PWD at 10 uA pp, a numerical error: the eye bench with the
@@ -127,19 +130,19 @@ period apart, so that ACQ falls at four points of the pattern's running disparit
 Release    Light     wake_us    bit_errors   eye after      PWD after
                                              READY (UI)     READY (UI)
 =========  ========  =========  ===========  =============  =============
-50 ns      10 uA     2.213      0            0.978          0.014
-130 ns     10 uA     2.213      0            0.958          0.024
-210 ns     10 uA     2.213      0            0.974          0.019
-290 ns     10 uA     2.213      0            0.905          0.084
-50 ns      200 uA    2.213      0            0.989          0.002
-130 ns     200 uA    2.213      0            0.944          0.035
-210 ns     200 uA    2.213      0            0.933          0.017
-290 ns     200 uA    2.213      0            0.902          0.051
+50 ns      10 uA     2.213      0            0.979          0.002
+130 ns     10 uA     2.213      0            0.957          0.019
+210 ns     10 uA     2.213      0            0.955          0.026
+290 ns     10 uA     2.213      0            0.887          0.089
+50 ns      200 uA    2.213      0            0.979          0.015
+130 ns     200 uA    2.213      0            0.946          0.032
+210 ns     200 uA    2.213      0            0.938          0.006
+290 ns     200 uA    2.213      0            0.897          0.060
 =========  ========  =========  ===========  =============  =============
 
 The correction that ACQ holds does depend on where in the pattern it falls: the PWD after
-READY moves from 0.014 to 0.084 UI at 10 uA pp. The worst of the four is within 0.15 UI. Only
-tt was run.
+READY moves from 0.002 to 0.089 UI at 10 uA pp. The worst of the four is within 0.15 UI. Only
+tt was run (55.9 CPU minutes).
 
 run-powerup
 -----------
@@ -169,8 +172,8 @@ path has about 5 us after READY. ``late`` figures are the eye from 5 us on.
 Light     wake_us    bit_errors   eye after      PWD after       late eye     late PWD
                                   READY (UI)     READY (UI)      (UI)         (UI)
 ========  =========  ===========  =============  ==============  ===========  ============
-10 uA     2.213      0            0.975          0.016           0.975        0.017
-200 uA    2.213      0            0.989          0.0015          0.993        0.0014
+10 uA     2.213      0            0.973          0.006           0.976        0.011
+200 uA    2.213      0            0.978          0.013           0.979        0.012
 ========  =========  ===========  =============  ==============  ===========  ============
 
 No bit errors over 5 us after READY, and the eye does not drift as the tracking path takes over
@@ -359,8 +362,8 @@ run-overload       5.4           one 660 ns run of cpr_rx
 run-powerup        7.2           one wake run with the supply ramp
 run-offset-wake    12.8          two wake runs
 run-clock          27.1          four wake runs
-run-acq-phase      @AP@
-run-wake-long      @WL@
+run-acq-phase      55.9          eight wake runs
+run-wake-long      34.0          two 7.5 us wake runs
 run-dsc-trip       3.6           ten DC sweeps
 run-crossings      46.7          block benches, twelve eye runs, six pd_glitch runs
 run-pd-glitch      89.5          32 wake runs of 2.3 us, over the 30 minutes aimed at
