@@ -95,11 +95,11 @@ run-pd-glitch: all
 plots: all
 	$(PYTHON) tools/plot_layout.py build/layout/cpr_tia.gds doc/cpr_tia_layout.png \
 		--title "cpr_tia layout (build/layout/cpr_tia.gds)"
-	signoff sim $(CONFIG) eye --corner tt --at ipp=1e-5,2e-4 --samples 0 --out build/signoff/plots
+	signoff sim $(CONFIG) eye --corner tt --at ipp=1e-5,2e-4 --samples 0 -j 2 --out build/signoff/plots
 	$(PYTHON) tools/plot_eye.py build/signoff/plots/spec/eye/tt_ipp_1e-05/dout.txt doc/eye_tt_10u.png \
-		--threshold 0.9 --title "eye bench, tt, 10 uA pp, schematic"
+		--threshold 0.9 --title "eye bench, tt, 10 uA pp, TIA core extracted"
 	$(PYTHON) tools/plot_eye.py build/signoff/plots/spec/eye/tt_ipp_0.0002/dout.txt doc/eye_tt_200u.png \
-		--threshold 0.9 --title "eye bench, tt, 200 uA pp, schematic"
+		--threshold 0.9 --title "eye bench, tt, 200 uA pp, TIA core extracted"
 
 clean:
 	rm -rf build
