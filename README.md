@@ -36,52 +36,85 @@ INP, INN, DOUT, READY, PD, CLK, VDDA, VDDD and VSS.
 
 ## Results
 
-Schematic figures, from the whole sign-off run `signoff run signoff/receiver.toml` that `.ci/run`
-made on a clean clone of commit 3a7c75f: every block simulated from its SPICE netlist with
-junction areas and estimated wire loads, at tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and
-ff_hot (1.98 V, 85 C), with mismatch samples at tt where a row asks for them (20, or 5 for the
-wake row). No figure comes from a layout or from the model yet: the rows that name the extracted
-TIA core are judged on its schematic. The last four rows are the project's own, with the limits
-of the specification's eye rows and the plan's 6 mV budget at the offset loop's sense point.
+Figures from the whole sign-off run that `.ci/run` made on a clean clone of commit 8cdec64
+(`make test`: `signoff run` of `signoff/receiver.toml` and of `signoff/tia_core.toml`). The TIA
+core is simulated from its extracted layout (capacitance only) in every row; every other block
+from its SPICE netlist with junction areas and estimated wire loads. The corners are tt,
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_lowv (ff, 1.62 V,
+85 C, high passives), with mismatch samples at tt where a row asks for them (20, or 5 for the
+wake row). The status column says "schematic" for every row that signoff judges in a
+configuration of kind models, though the core in them is the extracted one. The last rows are
+the project's own, with the limits of the specification's eye rows, the plan's 6 mV budget at the
+offset loop's sense point, and the offset loop's margin under constant light.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 77.368 | dBohm | ff_hot | 77.368 | 79.674 | met on the schematic |
-| -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 260.96 | MHz | ss_hot | 260.96 | 336.31 | met on the schematic |
-| Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.076079 | uA | ff_hot | 0.057174 | 0.076079 | met on the schematic |
-| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.95055 | UI | ss_cold ipp=1e-05 | 0.95055 | 0.99691 | met on the schematic |
-| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.045391 | UI | ss_cold ipp=1e-05 | 0.00023155 | 0.045391 | met on the schematic |
-| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.95768 | UI | ss_cold ipp=0.0002 | 0.95768 | 0.99821 | met on the schematic |
-| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.041307 | UI | ss_cold ipp=0.0002 | 0.00051282 | 0.041307 | met on the schematic |
-| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.98365 | UI | tt ipp=1e-05 sample 20 | 0.98365 | 0.99687 | met on the schematic |
-| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.013933 | UI | tt ipp=1e-05 sample 20 | 0.00070864 | 0.013933 | met on the schematic |
-| Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.4573 | uA | ff_hot | 0.4948 | 1.4573 | met on the schematic |
+| Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 78.729 | dBohm | ff_hot | 78.729 | 80.993 | met on the schematic |
+| -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 259.33 | MHz | ff_lowv | 259.33 | 321.36 | met on the schematic |
+| Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.071285 | uA | ff_hot | 0.055826 | 0.071285 | met on the schematic |
+| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.9422 | UI | ss_cold ipp=1e-05 | 0.9422 | 0.98838 | met on the schematic |
+| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.046945 | UI | ss_cold ipp=1e-05 | 0.0028883 | 0.046945 | met on the schematic |
+| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.95071 | UI | ss_cold ipp=0.0002 | 0.95071 | 0.99655 | met on the schematic |
+| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.045753 | UI | ss_cold ipp=0.0002 | 0.00012613 | 0.045753 | met on the schematic |
+| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.97538 | UI | tt ipp=1e-05 sample 8 | 0.97538 | 0.99019 | met on the schematic |
+| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.017408 | UI | tt ipp=1e-05 sample 8 | 0.0010041 | 0.017408 | met on the schematic |
+| Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.4576 | uA | ff_hot | 0.49487 | 1.4576 | met on the schematic |
 | PD release, light applied, to READY with an open eye | at most 3 | 2.2137 | us | ss_cold ipp=1e-05 | 2.2133 | 2.2137 | met on the schematic |
-| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.0658 | mA | tt ipp=0.0002 | 3.0658 | 3.0658 | met on the schematic |
+| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.8201 | mA | tt ipp=0.0002 | 3.8201 | 3.8201 | met on the schematic |
 | Sensitivity per photodiode, OMA at BER 1e-12, from the model (stretch) | at most -12 |  | dBm |  |  |  | not measured (stretch) |
 | Bit errors after READY, whole circuit from PD release, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
 | Bit errors after READY, whole circuit from PD release, every corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
-| Phase margin of the TIA's differential feedback loop | at least 45 | 70.52 | deg | ss_cold | 70.52 | 74.051 | met on the schematic |
-| Phase margin of the TIA's common-mode feedback loop | at least 45 | 53.721 | deg | ff_hot | 53.721 | 63.197 | met on the schematic |
-| Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 62.371 | deg | ff_hot | 62.371 | 71.557 | met on the schematic |
-| Bias start-up to within 2% of final, after PD release and after a supply ramp | at most 500 | 128.8 | ns | ss_cold | 81.799 | 128.8 | met on the schematic |
+| Phase margin of the TIA's differential feedback loop | at least 45 | 64.273 | deg | ss_cold | 64.273 | 70.616 | met on the schematic |
+| Phase margin of the TIA's common-mode feedback loop | at least 45 | 63.786 | deg | ff_hot | 63.786 | 79.941 | met on the schematic |
+| Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 68.712 | deg | ff_hot | 68.712 | 76.42 | met on the schematic |
+| Bias start-up to within 2% of final, after PD release and after a supply ramp | at most 500 | 115.02 | ns | ss_cold | 81.117 | 115.02 | met on the schematic |
 | \|model -3 dB bandwidth / transistor -3 dB bandwidth - 1\|, same corner | at most 15 |  | % |  |  |  | not measured |
 | Failed checks of the sequencer bench, including any unknown output after reset | at most 0 |  | checks |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Violations left after detailed routing | at most 0 |  | violations |  |  |  | not measured |
-| Horizontal eye opening at DOUT from READY to the end of the wake run | at least 0.6 | 0.9106 | UI | ss_cold ipp=1e-05 | 0.9106 | 0.99286 | met on the schematic |
-| Pulse-width distortion at DOUT from READY to the end of the wake run | at most 0.15 | 0.081772 | UI | ss_cold ipp=1e-05 | 0.0014714 | 0.081772 | met on the schematic |
-| Pulse-width distortion right after READY, 10 uA pp, mismatch samples, untrimmed | at most 0.15 | 0.060273 | UI | tt ipp=1e-05 sample 4 | 0.0036604 | 0.060273 | met on the schematic |
-| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 4.7451 | mV | tt sample 10 | 0.18546 | 4.7451 | met on the schematic |
+| Horizontal eye opening at DOUT from READY to the end of the wake run | at least 0.6 | 0.92274 | UI | ss_cold ipp=0.0002 | 0.92274 | 0.97969 | met on the schematic |
+| Pulse-width distortion at DOUT from READY to the end of the wake run | at most 0.15 | 0.068015 | UI | ss_cold ipp=0.0002 | 0.010428 | 0.068015 | met on the schematic |
+| Pulse-width distortion right after READY, 10 uA pp, mismatch samples, untrimmed | at most 0.15 | 0.063261 | UI | tt ipp=1e-05 sample 4 | 0.0040934 | 0.063261 | met on the schematic |
+| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 4.353 | mV | tt sample 5 | 0.12661 | 4.353 | met on the schematic |
+| Phase margin of the offset-cancellation loop, lower of both paths, constant light of 30 and 100 uA per photodiode | at least 45 | 49.102 | deg | tt ipp=0.0002 path=1 | 49.102 | 94.492 | met on the schematic |
 
-Not met, and in `signoff/pending`: the model rows, the sequencer's bench and flow rows, the drawn
-core and the planted faults, none of them built yet. The verdict of that run was SIGNOFF OPEN.
+The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, four corners):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth of the transimpedance of the drawn TIA core alone, both photodiode models attached, extracted | at least 250 | 293.28 | MHz | ss_hot | 293.28 | 365.36 | met |
+| Systematic differential output offset of the extracted core, both photodiodes dark | at most 2 | 2.8244e-05 | mV | ss_hot | 8.4124e-06 | 2.8244e-05 | met |
+
+Schematic and extracted core side by side, schematic / extracted. The schematic figures come from
+`signoff sim signoff/receiver.toml BENCH --schematic --samples 0` on commit d731c07 (the core's
+schematic without its wiring), which differs from 8cdec64 only in the width of the acquisition
+pair of cpr_ocl, whose output is switched off in these benches; the extracted ones come from the
+sign-off run above.
+
+| Row | Unit | tt | ss_cold | ss_hot | ff_hot | ff_lowv |
+|---|---|---|---|---|---|---|
+| zt_10meg | dBohm | 79.21 / 79.74 | 79.95 / 80.49 | 80.37 / 80.88 | 78.19 / 78.73 | 80.48 / 80.99 |
+| bw_3db | MHz | 338.8 / 313.6 | 324.3 / 294.5 | 290.4 / 267.0 | 338.6 / 321.4 | 277.5 / 259.3 |
+| tia_pm | deg | 73.0 / 67.1 | 70.7 / 64.3 | 72.5 / 66.7 | 76.3 / 70.6 | 74.8 / 68.9 |
+| cmfb_pm | deg | 64.4 / 64.2 | 74.2 / 77.7 | 77.3 / 79.9 | 65.7 / 63.8 | 72.7 / 72.4 |
+| noise_in | uA | 0.0653 / 0.0643 | 0.0576 / 0.0558 | 0.0704 / 0.0678 | 0.0717 / 0.0713 | 0.0690 / 0.0667 |
+
+Not met, and in `signoff/pending`: the model rows, the sequencer's bench and flow rows, and the
+circuit and logic faults, none of them built yet; the run time of the sign-off run (below); and
+one case of `make run-crossings`, where PD rising just as a data bit reaches the output gate cuts
+that bit to a 0.30 ns pulse (`doc/design_runs.rst`). The verdicts of that run were SIGNOFF OPEN
+(receiver) and SIGNOFF PASS (drawn core).
 
 ![eye at tt, 10 uA pp](doc/eye_tt_10u.png) ![eye at tt, 200 uA pp](doc/eye_tt_200u.png)
 
-DOUT eyes of the eye bench at tt from the same run (`tools/plot_eye.py`; `make plots` draws them
-again from fresh eye runs).
+DOUT eyes of the eye bench at tt with the TIA core extracted, drawn by `tools/plot_eye.py` from
+the eye runs of `make plots` on the same design (opening 0.988 and 0.997 UI, PWD 0.003 and
+0.0001 UI).
+
+![TIA core layout](doc/cpr_tia_layout.png)
+
+The TIA core as drawn (`tools/plot_layout.py`), 168.9 x 117.5 um; see `doc/layout.rst`.
 
 ## Using the macro
 
@@ -121,10 +154,13 @@ eye diagrams and the layout plot in `doc/` again (it needs matplotlib, which CI 
 
 ## Run time
 
-The sign-off run above took 16 min 33 s of wall time and 122 CPU minutes on 8 cores (`.ci/run`
-prints both). One wake run of the whole receiver, 2.7 us at a 100 ps step ceiling with the
-sequencer as transistors, took 3 min 55 s of CPU at tt and 10 uA pp (measured with `time` around
-one `signoff sim` run).
+The sign-off run above took 42 min 11 s of wall time and 288.6 CPU minutes on 8 cores (`.ci/run`
+prints both), over the 30 minutes and 200 CPU minutes that the plan allows; for its first 25
+minutes two design runs shared the cores, which lengthens the wall time but not the CPU time.
+The run before the core was drawn took 131 CPU minutes at four corners. Most of the rise is
+the extracted core: Magic extracts every finger as its own device, so the core has 270
+transistors in place of 24 in its schematic, 158 of them in the tail. Drawing the tail with
+fewer, longer fingers is the next step; the figure stands in `signoff/pending` until then.
 
 ## Layout of the repository
 
