@@ -1,12 +1,14 @@
 * cpr_tia: fully differential shunt-feedback TIA with continuous-time CMFB
 .subckt cpr_tia INP INN OUTP OUTN FBP FBN CMO CMG VMID AGC IB PDA PDB VDDA VSS
 
-* tail bias, 50 uA in, 1.98 mA tail (x39.5), 100 uA CMFB tail (x2), 50 uA fixed-load reference
+* tail bias, 50 uA in, 2 mA tail (x40), 100 uA CMFB tail (x2), 50 uA fixed-load reference
 * nfet L=0.5 at 1.45 uA/um (gm/ID about 18), so the tail keeps saturating with the 80 mV that
-* the faster pair leaves it at ss, 1.62 V, -40 C; fingers of 8.6 um in every mirrored device
-XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=34.4 l=0.5 nf=4 ad=9.976 as=9.976 pd=71.12 ps=71.12
-XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=1358.8 l=0.5 nf=158 ad=394.052 as=394.052 pd=2809.24 ps=2809.24
-XMTC CTAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=68.8 l=0.5 nf=8 ad=19.952 as=19.952 pd=142.24 ps=142.24
+* the faster pair leaves it at ss, 1.62 V, -40 C. Fingers of 17.2 um in every mirrored device:
+* the extracted core carries one transistor a finger, and narrow fingers slowed every run.
+* Longer fingers break the 15 um latch-up rule between N-diffusion and the tap ring.
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=34.4 l=0.5 nf=2 ad=9.976 as=9.976 pd=69.96 ps=69.96
+XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=1376 l=0.5 nf=80 ad=399.04 as=399.04 pd=2798.4 ps=2798.4
+XMTC CTAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=68.8 l=0.5 nf=4 ad=19.952 as=19.952 pd=139.92 ps=139.92
 
 * input pair
 * LVT L=0.3 at 12 uA/um (gm/ID 11.5), gm 11 mS per side. Half the width of a gm/ID-16 pair: its Cgs
@@ -19,7 +21,7 @@ XM2 OUTN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=16 ad=23.2 as=23
 * Only 250 uA of each load follows CMG. The fixed 740 uA part keeps the gate capacitance
 * on CMO small, so the CMO pole stays well above the common-mode crossover.
 * pfet L=0.3 at gm/ID 6.5, so their gm and drain noise stay below the pair's
-XMF PF IB VSS VSS sky130_fd_pr__nfet_01v8 w=34.4 l=0.5 nf=4 ad=9.976 as=9.976 pd=71.12 ps=71.12
+XMF PF IB VSS VSS sky130_fd_pr__nfet_01v8 w=34.4 l=0.5 nf=2 ad=9.976 as=9.976 pd=69.96 ps=69.96
 XMPF PF PF VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.5 l=0.3 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XM3F OUTP PF VDDA VDDA sky130_fd_pr__pfet_01v8 w=81.1 l=0.3 nf=15 ad=23.519 as=23.519 pd=170.9 ps=170.9
 XM4F OUTN PF VDDA VDDA sky130_fd_pr__pfet_01v8 w=81.1 l=0.3 nf=15 ad=23.519 as=23.519 pd=170.9 ps=170.9
