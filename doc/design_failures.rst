@@ -177,3 +177,12 @@ puts its crossover near 7 MHz. Fix: the acquisition pair went from 10 to 6 um, a
 gm; the row now reads at least 49.1 degrees, the dark acquisition crossover is 575 kHz at ss_cold
 and the wake run there still reads 0.020 UI of PWD after READY at 10 uA pp and 0.068 UI at
 200 uA pp.
+
+Sign-off run time with the extracted core
+-----------------------------------------
+The first whole sign-off run with the core extracted took 288.6 CPU minutes and 42 minutes on 8
+cores, against 131 CPU minutes before the core was drawn. Cause: Magic extracts every finger as
+a transistor of its own, and the tail's 158 fingers of 8.6 um made the core 270 transistors in
+place of 24. Fix: the tail and its mirrors at 17.2 um fingers (80 in the tail), the longest that
+keeps every N-diffusion within the 15 um latch-up distance of the tap ring; 34.4 um fingers
+failed that rule (LU.2) in Magic's DRC. The core now has 184 transistors.

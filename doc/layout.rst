@@ -15,7 +15,7 @@ The plot is written by ``tools/plot_layout.py`` (``make plots``).
 Floorplan
 ---------
 
-The cell is a stack of rows, 168.9 x 117.5 um (19,842 um2) at the present sizes. From the bottom:
+The cell is a stack of rows, 109.9 x 126.1 um (13,852 um2) at the present sizes. From the bottom:
 
 ==========  ==============================================================================
 Row         Contents
@@ -117,14 +117,14 @@ Net      Total (fF)   To VSS (fF)  Budget (fF)
 INP      21.4         8.5          25
 INN      21.2         9.5          25
 OUTP     73.8         16.1         30
-OUTN     77.0         18.6         30
+OUTN     76.9         17.7         30
 FBP      16.0         6.0
-FBN      18.3         6.3
+FBN      18.2         6.5
 CMO      14.6         3.4
 CMG      18.8         1.1
 VMID     2.4          1.0
 AGC      8.2          5.1
-IB       207.8        129.4
+IB       173.1        102.1
 PDA      15.0         10.3
 PDB      12.3         1.3
 =======  ===========  ===========  ===========
@@ -132,25 +132,25 @@ PDB      12.3         1.3
 The inputs are inside their budgets. OUTP and OUTN are not: about 29 fF of each output is the
 coupling inside the fingered pair and loads (mostly to the tail node and to VDDA), which the
 budget did not foresee. The receiver rows are judged on this extraction, and they hold with
-it (see the README). The whole cell carries 906 fF of wiring (``cpr_tia.wiring_fF``), most of
-it on IB, which spans the 158-finger tail.
+it (see the README). The whole cell carries 835 fF of wiring (``cpr_tia.wiring_fF``), most of
+it on IB, which spans the 80-finger tail.
 
 What was run
 ------------
 
 ``signoff run signoff/tia_core.toml`` ends SIGNOFF PASS: lock, DRC (KLayout deck and Magic
 full rules, zero errors), LVS (matched), extraction, both rows at the four corners of that
-configuration, and the planted fault. The table gives ``core_ac`` from ``signoff sim
-signoff/tia_core.toml core_ac``, on the extracted core and, with ``--schematic``, on its
-schematic.
+configuration, and the planted fault. The table gives ``core_ac`` on the extracted core from the
+sign-off run named in the README, and on its schematic from ``signoff sim signoff/tia_core.toml
+core_ac --schematic`` with the tail at 8.6 um fingers (1.98 mA).
 
 =========  ====================  ====================  ================
 Corner     bw_3db_mhz extracted  bw_3db_mhz schematic  offset_dark_mv
 =========  ====================  ====================  ================
-tt         350.1                 386.1                 0.00001
-ss_cold    327.5                 368.7                 0.00001
-ss_hot     293.3 (limit 250)     324.3                 0.00003
-ff_hot     365.4                 392.3                 0.00002
+tt         350.8                 386.1                 0.00001
+ss_cold    328.2                 368.7                 0.00001
+ss_hot     293.7 (limit 250)     324.3                 0.00003
+ff_hot     365.7                 392.3                 0.00002
 =========  ====================  ====================  ================
 
 The core loses about 10 % of its bandwidth to the layout. On the earlier sizes about 4 % of it

@@ -36,7 +36,7 @@ INP, INN, DOUT, READY, PD, CLK, VDDA, VDDD and VSS.
 
 ## Results
 
-Figures from the whole sign-off run that `.ci/run` made on a clean clone of commit 8cdec64
+Figures from the whole sign-off run that `.ci/run` made on a clean clone of commit d273f2a
 (`make test`: `signoff run` of `signoff/receiver.toml` and of `signoff/tia_core.toml`). The TIA
 core is simulated from its extracted layout (capacitance only) in every row; every other block
 from its SPICE netlist with junction areas and estimated wire loads. The corners are tt,
@@ -49,56 +49,57 @@ offset loop's sense point, and the offset loop's margin under constant light.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 78.729 | dBohm | ff_hot | 78.729 | 80.993 | met on the schematic |
-| -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 259.33 | MHz | ff_lowv | 259.33 | 321.36 | met on the schematic |
-| Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.071285 | uA | ff_hot | 0.055826 | 0.071285 | met on the schematic |
-| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.9422 | UI | ss_cold ipp=1e-05 | 0.9422 | 0.98838 | met on the schematic |
-| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.046945 | UI | ss_cold ipp=1e-05 | 0.0028883 | 0.046945 | met on the schematic |
-| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.95071 | UI | ss_cold ipp=0.0002 | 0.95071 | 0.99655 | met on the schematic |
-| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.045753 | UI | ss_cold ipp=0.0002 | 0.00012613 | 0.045753 | met on the schematic |
-| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.97538 | UI | tt ipp=1e-05 sample 8 | 0.97538 | 0.99019 | met on the schematic |
-| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.017408 | UI | tt ipp=1e-05 sample 8 | 0.0010041 | 0.017408 | met on the schematic |
-| Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.4576 | uA | ff_hot | 0.49487 | 1.4576 | met on the schematic |
+| Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 78.729 | dBohm | ff_hot | 78.729 | 80.994 | met on the schematic |
+| -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 259.79 | MHz | ff_lowv | 259.79 | 321.61 | met on the schematic |
+| Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.071194 | uA | ff_hot | 0.055823 | 0.071194 | met on the schematic |
+| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.94238 | UI | ss_cold ipp=1e-05 | 0.94238 | 0.98847 | met on the schematic |
+| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.046939 | UI | ss_cold ipp=1e-05 | 0.0028845 | 0.046939 | met on the schematic |
+| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.95068 | UI | ss_cold ipp=0.0002 | 0.95068 | 0.99664 | met on the schematic |
+| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.045867 | UI | ss_cold ipp=0.0002 | 0.00017302 | 0.045867 | met on the schematic |
+| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.97269 | UI | tt ipp=1e-05 sample 10 | 0.97269 | 0.99093 | met on the schematic |
+| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.018833 | UI | tt ipp=1e-05 sample 10 | 0.00075569 | 0.018833 | met on the schematic |
+| Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.4576 | uA | ff_hot | 0.49486 | 1.4576 | met on the schematic |
 | PD release, light applied, to READY with an open eye | at most 3 | 2.2137 | us | ss_cold ipp=1e-05 | 2.2133 | 2.2137 | met on the schematic |
-| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.8201 | mA | tt ipp=0.0002 | 3.8201 | 3.8201 | met on the schematic |
+| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.8373 | mA | tt ipp=0.0002 | 3.8373 | 3.8373 | met on the schematic |
 | Sensitivity per photodiode, OMA at BER 1e-12, from the model (stretch) | at most -12 |  | dBm |  |  |  | not measured (stretch) |
 | Bit errors after READY, whole circuit from PD release, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
 | Bit errors after READY, whole circuit from PD release, every corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
-| Phase margin of the TIA's differential feedback loop | at least 45 | 64.273 | deg | ss_cold | 64.273 | 70.616 | met on the schematic |
-| Phase margin of the TIA's common-mode feedback loop | at least 45 | 63.786 | deg | ff_hot | 63.786 | 79.941 | met on the schematic |
-| Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 68.712 | deg | ff_hot | 68.712 | 76.42 | met on the schematic |
-| Bias start-up to within 2% of final, after PD release and after a supply ramp | at most 500 | 115.02 | ns | ss_cold | 81.117 | 115.02 | met on the schematic |
+| Phase margin of the TIA's differential feedback loop | at least 45 | 64.265 | deg | ss_cold | 64.265 | 70.682 | met on the schematic |
+| Phase margin of the TIA's common-mode feedback loop | at least 45 | 64.098 | deg | ff_hot | 64.098 | 80.76 | met on the schematic |
+| Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 68.719 | deg | ff_hot | 68.719 | 76.429 | met on the schematic |
+| Bias start-up to within 2% of final, after PD release and after a supply ramp | at most 500 | 116.02 | ns | ss_cold | 81.688 | 116.02 | met on the schematic |
 | \|model -3 dB bandwidth / transistor -3 dB bandwidth - 1\|, same corner | at most 15 |  | % |  |  |  | not measured |
 | Failed checks of the sequencer bench, including any unknown output after reset | at most 0 |  | checks |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Violations left after detailed routing | at most 0 |  | violations |  |  |  | not measured |
-| Horizontal eye opening at DOUT from READY to the end of the wake run | at least 0.6 | 0.92274 | UI | ss_cold ipp=0.0002 | 0.92274 | 0.97969 | met on the schematic |
-| Pulse-width distortion at DOUT from READY to the end of the wake run | at most 0.15 | 0.068015 | UI | ss_cold ipp=0.0002 | 0.010428 | 0.068015 | met on the schematic |
-| Pulse-width distortion right after READY, 10 uA pp, mismatch samples, untrimmed | at most 0.15 | 0.063261 | UI | tt ipp=1e-05 sample 4 | 0.0040934 | 0.063261 | met on the schematic |
-| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 4.353 | mV | tt sample 5 | 0.12661 | 4.353 | met on the schematic |
-| Phase margin of the offset-cancellation loop, lower of both paths, constant light of 30 and 100 uA per photodiode | at least 45 | 49.102 | deg | tt ipp=0.0002 path=1 | 49.102 | 94.492 | met on the schematic |
+| Horizontal eye opening at DOUT from READY to the end of the wake run | at least 0.6 | 0.92518 | UI | ss_cold ipp=0.0002 | 0.92518 | 0.98219 | met on the schematic |
+| Pulse-width distortion at DOUT from READY to the end of the wake run | at most 0.15 | 0.067959 | UI | ss_cold ipp=0.0002 | 0.005742 | 0.067959 | met on the schematic |
+| Pulse-width distortion right after READY, 10 uA pp, mismatch samples, untrimmed | at most 0.15 | 0.065984 | UI | tt ipp=1e-05 sample 1 | 0.0067658 | 0.065984 | met on the schematic |
+| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 5.8594 | mV | tt sample 3 | 0.083314 | 5.8594 | met on the schematic |
+| Phase margin of the offset-cancellation loop, lower of both paths, constant light of 30 and 100 uA per photodiode | at least 45 | 49.443 | deg | tt ipp=0.0002 path=1 | 49.443 | 61.242 | met on the schematic |
 
 The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, four corners):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth of the transimpedance of the drawn TIA core alone, both photodiode models attached, extracted | at least 250 | 293.28 | MHz | ss_hot | 293.28 | 365.36 | met |
-| Systematic differential output offset of the extracted core, both photodiodes dark | at most 2 | 2.8244e-05 | mV | ss_hot | 8.4124e-06 | 2.8244e-05 | met |
+| -3 dB bandwidth of the transimpedance of the drawn TIA core alone, both photodiode models attached, extracted | at least 250 | 293.75 | MHz | ss_hot | 293.75 | 365.7 | met |
+| Systematic differential output offset of the extracted core, both photodiodes dark | at most 2 | 2.8246e-05 | mV | ss_hot | 8.4135e-06 | 2.8246e-05 | met |
 
 Schematic and extracted core side by side, schematic / extracted. The schematic figures come from
 `signoff sim signoff/receiver.toml BENCH --schematic --samples 0` on commit d731c07 (the core's
-schematic without its wiring), which differs from 8cdec64 only in the width of the acquisition
-pair of cpr_ocl, whose output is switched off in these benches; the extracted ones come from the
-sign-off run above.
+schematic without its wiring), which differs from the commit of the sign-off run in the width of
+the acquisition pair of cpr_ocl, whose output is switched off in these benches, and in the finger
+width of the TIA's tail and mirrors (2 mA of tail current in place of 1.98 mA); the extracted
+ones come from the sign-off run above.
 
 | Row | Unit | tt | ss_cold | ss_hot | ff_hot | ff_lowv |
 |---|---|---|---|---|---|---|
-| zt_10meg | dBohm | 79.21 / 79.74 | 79.95 / 80.49 | 80.37 / 80.88 | 78.19 / 78.73 | 80.48 / 80.99 |
-| bw_3db | MHz | 338.8 / 313.6 | 324.3 / 294.5 | 290.4 / 267.0 | 338.6 / 321.4 | 277.5 / 259.3 |
-| tia_pm | deg | 73.0 / 67.1 | 70.7 / 64.3 | 72.5 / 66.7 | 76.3 / 70.6 | 74.8 / 68.9 |
-| cmfb_pm | deg | 64.4 / 64.2 | 74.2 / 77.7 | 77.3 / 79.9 | 65.7 / 63.8 | 72.7 / 72.4 |
-| noise_in | uA | 0.0653 / 0.0643 | 0.0576 / 0.0558 | 0.0704 / 0.0678 | 0.0717 / 0.0713 | 0.0690 / 0.0667 |
+| zt_10meg | dBohm | 79.21 / 79.75 | 79.95 / 80.49 | 80.37 / 80.88 | 78.19 / 78.73 | 80.48 / 80.99 |
+| bw_3db | MHz | 338.8 / 314.1 | 324.3 / 295.1 | 290.4 / 267.5 | 338.6 / 321.6 | 277.5 / 259.8 |
+| tia_pm | deg | 73.0 / 67.2 | 70.7 / 64.3 | 72.5 / 66.7 | 76.3 / 70.7 | 74.8 / 69.0 |
+| cmfb_pm | deg | 64.4 / 64.9 | 74.2 / 78.7 | 77.3 / 80.8 | 65.7 / 64.1 | 72.7 / 73.2 |
+| noise_in | uA | 0.0653 / 0.0643 | 0.0576 / 0.0558 | 0.0704 / 0.0677 | 0.0717 / 0.0712 | 0.0690 / 0.0667 |
 
 Not met, and in `signoff/pending`: the model rows, the sequencer's bench and flow rows, and the
 circuit and logic faults, none of them built yet; the run time of the sign-off run (below); and
@@ -114,7 +115,7 @@ the eye runs of `make plots` on the same design (opening 0.988 and 0.997 UI, PWD
 
 ![TIA core layout](doc/cpr_tia_layout.png)
 
-The TIA core as drawn (`tools/plot_layout.py`), 168.9 x 117.5 um; see `doc/layout.rst`.
+The TIA core as drawn (`tools/plot_layout.py`), 109.9 x 126.1 um; see `doc/layout.rst`.
 
 ## Using the macro
 
@@ -154,13 +155,11 @@ eye diagrams and the layout plot in `doc/` again (it needs matplotlib, which CI 
 
 ## Run time
 
-The sign-off run above took 42 min 11 s of wall time and 288.6 CPU minutes on 8 cores (`.ci/run`
-prints both), over the 30 minutes and 200 CPU minutes that the plan allows; for its first 25
-minutes two design runs shared the cores, which lengthens the wall time but not the CPU time.
-The run before the core was drawn took 131 CPU minutes at four corners. Most of the rise is
-the extracted core: Magic extracts every finger as its own device, so the core has 270
-transistors in place of 24 in its schematic, 158 of them in the tail. Drawing the tail with
-fewer, longer fingers is the next step; the figure stands in `signoff/pending` until then.
+The sign-off run above took 29 min 12 s of wall time and 221.1 CPU minutes on 8 cores (`.ci/run`
+prints both), against the 30 minutes and 200 CPU minutes that the plan allows. The run before
+the core was drawn took 131 CPU minutes at four corners; the fifth corner and the extracted core
+(184 transistors in place of 24 in its schematic, since Magic extracts every finger as its own
+device) make up the rest. The CPU time stands in `signoff/pending`.
 
 ## Layout of the repository
 
