@@ -64,20 +64,13 @@ run-offset-wake: all
 run-acq-phase: all
 	signoff sim $(RUNS) wake_stress --corner tt --at ipp=1e-5,2e-4 --at trel=50n,130n,210n,290n --out build/signoff/run-acq-phase
 
-# The crossings' eye is the eye bench at a 100 ps step ceiling. At tt it read within 0.012 UI of
-# the bench's own 5 ps, in a small part of the time.
-build/runs/eye_coarse.sp: benches/eye.sp
-	mkdir -p build/runs
-	sed 's/^tran 5p 660n$$/tran 10p 660n 0 100p/' $< > $@
-	grep -q '^tran 10p 660n 0 100p$$' $@
-
 # each block's shortest bench and the eye, once at each crossing of the supply, temperature and
 # process ranges; a missed row does not stop the later runs, and the target fails at the end
-run-crossings: all build/runs/eye_coarse.sp
+run-crossings: all
 	status=0; \
 	signoff sim $(RUNS) start tia_loop cmfb_loop ocl_loop ac noise pd dsc_trip --corner $(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out build/signoff/run-crossings || status=1; \
-	signoff sim $(RUNS) eye_coarse --corner $(CROSSINGS) --at ipp=1e-5,2e-4 --samples 0 -j $(JOBS) \
+	signoff sim $(RUNS) eye --corner $(CROSSINGS) --at ipp=1e-5,2e-4 --samples 0 -j $(JOBS) \
 		--out build/signoff/run-crossings-eye || status=1; \
 	signoff sim $(RUNS) pd_glitch --corner $(CROSSINGS) --at phase=3 --at state=1 --samples 0 -j $(JOBS) \
 		--out build/signoff/run-crossings-glitch || status=1; \

@@ -34,7 +34,9 @@ Cwire dout 0 30f
 .control
 set num_threads=1
 save v(dout) i(Vdda) i(Vddd)
-tran 5p 660n
+* A 15 ps step ceiling reads within 0.0002 UI of 5 ps at every corner and sample, in a third
+* of the time. At 20 ps the trapezoidal rule stops with a timestep too small.
+tran 5p 660n 0 15p
 meas tran idda avg i(Vdda) from=330n to=660n
 meas tran iddd avg i(Vddd) from=330n to=660n
 let idd_ma = -(idda + iddd) * 1000

@@ -289,6 +289,31 @@ PD rose, and both were cut short. The target took 89.5 CPU minutes (23.4 minutes
 at ``JOBS=4``, with other runs on the same cores; 57.9 CPU minutes alone at ``JOBS=1`` on the
 earlier DSC), three times the 30 CPU minutes aimed at: each case repeats the whole 2.3 us wake.
 
+Eye bench step ceiling
+----------------------
+The eye bench ran at a 5 ps step ceiling (the default with ``tran 5p``), about 4.4 CPU minutes a
+run and 133 of the 221 CPU minutes of the whole sign-off run. The bench was run at every corner
+and mismatch sample (30 runs, ``signoff sim signoff/receiver.toml eye -j 8``, TIA core extracted)
+with a 15 ps ceiling and compared with the sign-off run of d273f2a at 5 ps. Every eye opening and
+PWD read within 0.00018 UI of the 5 ps figure, and the 30 runs took 43 CPU minutes. At tt and
+10 uA pp, single runs at other ceilings read:
+
+=======  ============  ===========  ===========
+Ceiling  Opening (UI)  PWD (UI)     CPU (s)
+=======  ============  ===========  ===========
+5 ps     0.98847       0.00288      240
+10 ps    0.98846       0.00292      121
+15 ps    0.98847       0.00291      85
+20 ps    no figure     no figure    (timestep too small)
+25 ps    0.98806       0.00301      57
+30 ps    0.98734       0.00313      50
+50 ps    0.99402       0.00292      35
+=======  ============  ===========  ===========
+
+The bench now runs at 15 ps. The 20 ps run stopped at 222 ns with a timestep too small on the
+bench supply of the control buffers; with Gear integration the same ceiling ran and read
+0.98826 UI.
+
 run-crossings
 -------------
 Each block's shortest bench, once at each crossing, with the TIA core extracted: ``start``
@@ -299,6 +324,8 @@ the eye bench at a 100 ps step ceiling (``build/runs/eye_coarse.sp``, which make
 ``benches/eye.sp``), because the bench's own 5 ps takes about five CPU minutes a run. At tt the
 two read within 0.012 UI of each other (10 uA pp: 0.997 against 0.986 UI of opening, 0.002
 against 0.011 UI of PWD; 200 uA pp: 0.977 against 0.989 UI, 0.021 against 0.010 UI).
+The eye bench itself now runs at a 15 ps ceiling (next section), and run-crossings uses it as
+it stands; the crossings' eye figures below are from the 100 ps run.
 
 Command: ``make run-crossings``.
 
@@ -372,6 +399,6 @@ run-pd-glitch      89.5          32 wake runs of 2.3 us, over the 30 minutes aim
 Not run
 -------
 The mixed ends of the skewed corners (1.62 V hot, 1.98 V cold) were not run. The eye at the
-crossings uses a 100 ps step ceiling, not the eye bench's own 5 ps, and has no mismatch samples.
+crossings used a 100 ps step ceiling, not the eye bench's own ceiling, and has no mismatch samples.
 pd_glitch ran at 10 uA pp only, and at the crossings at one phase only. The runs at tt were not
 repeated at other corners.
