@@ -21,9 +21,14 @@ XMN3 NORSTACK SQUELCH VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 ad=0.3
 XMN4 GATED DATAB NORSTACK VDDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 ad=0.38 as=0.75 pd=3.5 ps=6.4
 
 * driver
-* two inverters keep the polarity. About 40 fF load (inv_2 input and wire).
-XMB1 DOUTB GATED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMB2 DOUTB GATED VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* two stages keep the polarity. About 40 fF load (inv_2 input and wire).
+XMB1 DOUTB GATED VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.6 ps=5.2
+XMB2 DOUTB GATED VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.6 ps=9.2
+* The last stage is a NOR with PD itself, so a data edge that passed the squelch gate just
+* before PD is stopped here. XMB5 must hold DOUT under 10 % of VDDD while PD is still at half
+* the supply and both pfets conduct; the pfet stack is doubled to keep the data edges.
 XMB3 DOUT DOUTB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2 ad=0.36 as=0.73 pd=3.4 ps=6.2
-XMB4 DOUT DOUTB VDDD VDDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.73 as=1.45 pd=5.9 ps=11.6
+XMB5 DOUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.6 ps=11.6
+XMB4 DOUT DOUTB PDSTACK VDDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.6 ps=11.6
+XMB6 PDSTACK PD VDDD VDDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.6 ps=11.6
 .ends cpr_outbuf

@@ -186,3 +186,22 @@ a transistor of its own, and the tail's 158 fingers of 8.6 um made the core 270 
 place of 24. Fix: the tail and its mirrors at 17.2 um fingers (80 in the tail), the longest that
 keeps every N-diffusion within the 15 um latch-up distance of the tap ring; 34.4 um fingers
 failed that rule (LU.2) in Magic's DRC. The core now has 184 transistors.
+
+DOUT pulse after PD at the slow crossing
+----------------------------------------
+At ss, 1.62 V, -40 C with low passives, PD rising three eighths of a bit into an isolated one cut
+that bit to a 0.30 ns full-swing pulse after PD (``make run-crossings``). Cause: the squelch
+reached the NOR in cpr_outbuf two gates after PD, and a data edge that had passed the NOR in that
+time still went through the two driver stages. The bench ``outbuf_pd`` (cpr_outbuf alone, PD
+against a data edge at 61 offsets 10 ps apart) found a window of full-swing pulses 230 ps wide at
+that crossing and 100 ps wide at ff_hot, so every corner had one. Fix: the last stage is a NOR
+with PD itself, and its PD nfet (10 um) holds DOUT low while PD is still at half the supply. The
+highest DOUT after PD is now 0.087 V (fs, 1.98 V, 85 C) over nine corners and crossings, and
+DOUT falls within 0.16 ns where it was high.
+
+Eye bench run time
+------------------
+The eye bench took 4.4 CPU minutes a run and 133 of the 221 CPU minutes of the whole sign-off
+run. Cause: ``tran 5p`` without a step ceiling caps the step at 5 ps. Fix: a 15 ps ceiling,
+which reads within 0.00018 UI of 5 ps at every corner and sample in a third of the time. The
+first try, 20 ps, stopped with a timestep too small.

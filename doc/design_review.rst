@@ -53,9 +53,12 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
    * - R6
      - DOUT could pulse when PD rises, squelched only through READY's reset.
      - minor
-     - ``cpr_outbuf`` forms squelch = PD or not READY itself.
-     - ``make run-pd-glitch`` (eight phases, both data states, ss_cold and ff_hot) and one case
-       at each crossing in ``make run-crossings`` (``doc/design_runs.rst``).
+     - ``cpr_outbuf`` forms squelch = PD or not READY itself, and its last stage is a NOR with
+       PD, so a data edge that passed the squelch gate just before PD is stopped at DOUT.
+     - Rows dout_pulse_after_pd and dout_low_after_pd (bench ``outbuf_pd``, 61 offsets of a data
+       edge 10 ps apart, every corner), ``make run-pd-glitch`` (eight phases, both data states,
+       ss_cold and ff_hot) and one case at each crossing in ``make run-crossings``
+       (``doc/design_runs.rst``).
    * - R7
      - Opening and PWD budgets used different PWD figures.
      - minor

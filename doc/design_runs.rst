@@ -314,6 +314,38 @@ The bench now runs at 15 ps. The 20 ps run stopped at 222 ns with a timestep too
 bench supply of the control buffers; with Gear integration the same ceiling ran and read
 0.98826 UI.
 
+PD against a data edge
+----------------------
+``outbuf_pd.sp`` drives cpr_outbuf alone: DIN from a kit inverter, PD from a kit buffer with
+20 fF for its other loads, READY high, and DOUT into an inv_2 and 30 fF. The data edge rises at
+61 offsets from -400 to +200 ps, 10 ps apart, around the PD edge, and the deck reads DOUT from the
+moment PD crosses half the supply. Where DOUT was under 2 % of VDDD then, it prints the highest
+DOUT afterwards, and where it was higher, the time until DOUT is under 10 % of VDDD. The bench
+is in both configurations, so that its two figures are rows at the five corners of the receiver.
+
+Command: ``signoff sim runs/receiver_runs.toml outbuf_pd --corner C --samples 0`` for each corner
+below, with cpr_outbuf before and after its last stage became a NOR with PD.
+
+==============  ===============  ===============  ===============  ===============
+Corner          Before: highest  Before: pulse    After: highest   After: DOUT low
+                DOUT after PD    window (ps)      DOUT after PD    after PD (ns)
+==============  ===============  ===============  ===============  ===============
+tt              1.85 V           -80 to +50       0.057 V          0.084
+ss_cold         not run          not run          0.038 V          0.154
+ss_cold_lowrc   1.68 V           -60 to +170      0.038 V          0.154
+ff_hot          2.02 V           -80 to +20       0.085 V          0.060
+ff_lowv         not run          not run          0.077 V          0.101
+sf_lowv_cold    not run          not run          0.031 V          0.120
+sf_highv_hot    not run          not run          0.066 V          0.059
+fs_lowv_cold    not run          not run          0.055 V          0.123
+fs_highv_hot    not run          not run          0.087 V          0.075
+==============  ===============  ===============  ===============  ===============
+
+The window is the range of offsets at which DOUT was low at PD and then rose above 10 % of VDDD.
+After the change none does at any corner; the highest bump is 44 % of that threshold. At tt the
+eye bench reads 0.98743 UI and 0.0040 UI of PWD at 10 uA pp against 0.98847 and 0.0029 before,
+and the supply current rises by 3.5 uA.
+
 run-crossings
 -------------
 Each block's shortest bench, once at each crossing, with the TIA core extracted: ``start``
