@@ -114,3 +114,11 @@ build/layout/cells.stamp: build/layout/devices.txt layout/devices.tcl
 
 build/layout/cpr_tia.gds: build/layout/cells.stamp layout/cpr_tia.py design/cpr_tia.sp
 	$(PYTHON) layout/cpr_tia.py
+
+# sequencer testbench and stock OpenROAD flow, the same scripts that the logic and flow benches run
+.PHONY: logic-bench flow
+logic-bench: logic
+	logic/run_bench.sh
+
+flow:
+	logic/flow.sh

@@ -1,0 +1,23 @@
+# Sequencer constraints for the stock OpenROAD flow (CLK at 55 MHz, the top of its range)
+current_design cpr_wake_seq
+
+create_clock -name CLK -period 18.182 [get_ports CLK]
+set_clock_uncertainty 0.1 [get_clocks CLK]
+
+# 5 % derate on every cell and net delay
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# kit buffers drive CLK and PD in the receiver
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK PD}]
+
+# ACQ and READY go to the analog blocks, which do not sample them on CLK. The output
+# budget of a fifth of the period keeps the paths from the flops short anyway.
+set_output_delay [expr {0.2 * 18.182}] -clock CLK [get_ports {ACQ READY}]
+set_load 0.02 [get_ports {ACQ READY}]
+
+# PD is asynchronous to CLK, so none of its paths is timed. Its release reaches every flop at
+# once, but only the synchroniser's first flop then has a D input other than its reset value,
+# and the count waits for the second. A release while CLK is high gives the gated clock an edge
+# at the release, which that first flop may or may not take.
+set_false_path -from [get_ports PD]

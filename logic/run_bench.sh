@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# Sequencer testbench on the RTL and on the synthesised netlist; prints failures = N
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+work=${SIGNOFF_DIR:-build/logic/bench}
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+netlist=build/logic/cpr_wake_seq.v
+mkdir -p "$work"
+
+if [ ! -f "$netlist" ] || [ logic/cpr_wake_seq.sv -nt "$netlist" ]; then
+  echo "logic bench: $netlist is missing or older than the RTL (make logic)" >&2
+  exit 1
+fi
+
+iverilog -g2012 -o "$work/rtl.vvp" logic/cpr_wake_seq.sv logic/tb_cpr_wake_seq.sv
+
+# FUNCTIONAL picks the cells' plain models, and UNIT_DELAY puts 1 ns between a flop's clock
+# or reset and its output, so that the bench samples settled outputs without a race.
+iverilog -g2012 -DNETLIST -DFUNCTIONAL '-DUNIT_DELAY=#1' -o "$work/netlist.vvp" \
+  "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$netlist" logic/tb_cpr_wake_seq.sv
+
+vvp -n "$work/rtl.vvp" > "$work/rtl.log"
+vvp -n "$work/netlist.vvp" > "$work/netlist.log"
+
+python3 logic/figures.py bench "$work/rtl.log" "$work/netlist.log"
