@@ -70,7 +70,8 @@ module tb_cpr_wake_seq;
     end
   endtask
 
-  // every output known once PD has been asserted
+  // Every output must be known once PD has been asserted. Icarus 13 returns 1 from $isunknown
+  // on a concatenation of known nets, so the test reduces the outputs with XOR instead.
   bit reset_seen = 1'b0;
 
   initial begin
