@@ -44,8 +44,9 @@ the RTL and on the synthesised netlist (define ``NETLIST``), with the kit's cell
 compiled with ``FUNCTIONAL`` and ``UNIT_DELAY=#1``. These give each flop 1 ns from clock or
 reset to its output and no other delay, so the bench samples settled outputs on the falling
 CLK edge without a race. ``logic/run_bench.sh`` compiles and runs both views with Icarus and
-prints ``failures = N``, the sum of the failed checks of the two. A compile or run error, a log
-without its summary, or a netlist older than the RTL stops it with a non-zero exit.
+prints ``failures = N``, the sum of the failed checks of the two. It remakes the netlist first
+if the RTL is newer. A compile or run error, or a log without its summary, stops it with a
+non-zero exit.
 
 The sequence below is run at 50 MHz, then at 40 MHz and at 55 MHz.
 
@@ -120,7 +121,7 @@ not run.
 One run of ``signoff sim signoff/receiver.toml flow --out build/signoff/flow``, on the design as
 committed with this file, printed ``setup_slack_ns = 12.0274``, ``hold_slack_ns = 0.1029`` and
 ``route_violations = 0``, all three met. The figures are from the routed layout with extracted
-parasitics. It took 59 s of user and 9 s of system CPU time, and 67 s of wall time, on one core.
+parasitics. It took 65 s of user and 11 s of system CPU time, and 75 s of wall time, on one core.
 
 =======  ==============  =============
 Corner   Setup slack ns  Hold slack ns

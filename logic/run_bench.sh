@@ -8,10 +8,9 @@ cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 netlist=build/logic/cpr_wake_seq.v
 mkdir -p "$work"
 
-if [ ! -f "$netlist" ] || [ logic/cpr_wake_seq.sv -nt "$netlist" ]; then
-  echo "logic bench: $netlist is missing or older than the RTL (make logic)" >&2
-  exit 1
-fi
+# The netlist is remade here if the RTL has moved on, so that both views are the same design.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+make -s "$netlist"
 
 iverilog -g2012 -o "$work/rtl.vvp" logic/cpr_wake_seq.sv logic/tb_cpr_wake_seq.sv
 

@@ -3,7 +3,7 @@
 
 module tb_cpr_wake_seq;
 
-  // CLK rising edges after PD falls, from the specification's counts
+  // CLK rising edges after PD falls
   localparam int SyncStages = 2;
   localparam int AcqCycles = 80;
   localparam int WakeCycles = 110;
@@ -29,8 +29,6 @@ module tb_cpr_wake_seq;
   // bench clock
   real period = 20.0;
   bit clock_on = 1'b0;
-
-  initial CLK = 1'b0;
 
   // A stopped clock holds its level, and the next toggle comes half a period after the last.
   always begin
