@@ -12,9 +12,9 @@ from there. ``make logic`` synthesises it with Yosys onto sky130_fd_sc_hd
 Port   Direction  Function
 =====  =========  ==============================================================
 CLK    input      bench clock, 40 to 55 MHz (50 MHz nominal)
-PD     input      power-down, asynchronous; 1 resets every flop and gates CLK
+PD     input      power-down, asynchronous (1 resets every flop and gates CLK)
 ACQ    output     fast acquisition of the offset loop (cpr_ocl)
-READY  output     end of the wake-up; releases the squelch of cpr_outbuf
+READY  output     end of the wake-up, which releases the squelch of cpr_outbuf
 =====  =========  ==============================================================
 
 Counted in rising CLK edges after PD falls, the outputs move as follows.
@@ -30,10 +30,10 @@ Edge   Event
 
 ACQ is therefore high for 79 clock periods. Taking ACQ from the synchroniser's first flop would
 make it 80, but a second flop would then sample a flop that can be metastable, so we leave it
-as it is. The wake-up figures of the architecture's sequencer row (ACQ ends 82 clocks and READY
-rises 112 clocks after PD falls) are the ones held here. A release while CLK is high gives the gated clock an
-edge at the release itself, which the first synchroniser flop may or may not take, so in that
-case every event can come one clock early.
+as it is. The wake-up figures of the architecture's sequencer row (ACQ ends 82 clocks and
+READY rises 112 clocks after PD falls) are the ones held here. A release while CLK is high gives
+the gated clock an edge at the release itself, which the first synchroniser flop may or may not
+take, so in that case every event can come one clock early.
 
 Testbench
 ---------
@@ -65,9 +65,13 @@ The sequence below is run at 50 MHz, then at 40 MHz and at 55 MHz.
   the rest of the sequence to it.
 
 Each run makes 6,457 checks. The bench was also run once on eight mutants of the RTL, which are
-not kept, and caught each one: READY one count early, ACQ one count late, a
-single-flop synchroniser, a synchronous reset, an ungated clock, READY left out of the reset,
-a count that wraps, and a count left out of the reset.
+not kept, and caught each one:
+
+- READY one count early, and ACQ one count late
+- a single-flop synchroniser
+- a synchronous reset, and an ungated clock
+- READY, or the count, left out of the reset
+- a count that wraps
 
 One run of ``signoff sim signoff/receiver.toml logic --out build/signoff/logic``, on the design
 as committed with this file, printed ``failures = 0``: 6,457 checks and none failed on the RTL,
@@ -97,7 +101,7 @@ Derate                          0.95 early, 1.05 late, on every cell and net del
 Corners (CORNERS)               slow: ``ss_n40C_1v60``, fast: ``ff_n40C_1v95``
 HOLD_SLACK_MARGIN               0.1 ns
 Inputs                          CLK and PD driven by ``sky130_fd_sc_hd__buf_2``
-Outputs                         ACQ and READY: output delay 3.64 ns (a fifth of the period), 20 fF
+Outputs                         ACQ and READY, 3.64 ns of output delay (a fifth of the period), 20 fF
 PD                              false path (asynchronous, see below)
 Die and core                    70 x 70 um and 50 x 50 um, PLACE_DENSITY 0.5
 ==============================  ===============================================================
@@ -109,7 +113,8 @@ only the synchroniser's first flop then has a D input other than its reset value
 
 The gated clock is part of the clock tree. Clock tree synthesis finds the clock on the net
 ``clock`` behind the gate (nor2b_1 from ORFS synthesis), with 11 sinks, and builds a tree of
-three clkbuf_8 there, with one clkbuf_1 as a dummy load. The port net CLK has a single sink (the gate) and gets no buffer.
+three clkbuf_8 there, with one clkbuf_1 as a dummy load. The port net CLK has a single sink
+(the gate) and gets no buffer.
 
 After the run, ``logic/flow_report.tcl`` loads the final database with both Liberty corners,
 the final SDC and the extracted SPEF, and reports the worst setup and hold slack at each
@@ -141,9 +146,10 @@ Planted fault
 first flop instead of its second. The [[fault]] entry in ``signoff/receiver.toml`` applies it,
 runs ``make logic`` and expects row logic_bench to fail. To try it, the patch was applied to a
 copy of the project, ``make logic`` was run there, and
-``signoff sim signoff/receiver.toml logic`` in the copy printed ``failures = 108`` (54 on each
-view: ACQ and READY one clock early in each count). The faults check of ``signoff run`` itself
-was not run here, because it runs the whole specification on the clean copy first.
+``signoff sim signoff/receiver.toml logic`` in the copy printed ``failures = 108``, 54 on each
+view, because ACQ and READY come one clock early in every count. The faults check of
+``signoff run`` itself was not run here, because it runs the whole specification on the clean
+copy first.
 
 Not run
 -------
