@@ -4,15 +4,15 @@ Wake-up sequencer
 ``cpr_wake_seq`` (``logic/cpr_wake_seq.sv``) holds the receiver quiet after power-down. While PD
 is 1 every flop is held in reset and the clock is gated off at the input gate (CLK and not PD),
 so ACQ and READY are 0 and nothing toggles. When PD falls, a two-flop synchroniser takes up the
-release, and eleven flops (two synchroniser flops, a 7-bit count, ACQ and READY) count CLK
-from there. ``make logic`` synthesises it with Yosys onto sky130_fd_sc_hd
+release, and eleven flops (two synchroniser flops, a 7-bit count, READY and acq_done) count
+CLK from there. ``make logic`` synthesises it with Yosys onto sky130_fd_sc_hd
 (``build/logic/cpr_wake_seq.v``) and writes the SPICE netlist that the transistor benches use.
 
 =====  =========  ==============================================================
 Port   Direction  Function
 =====  =========  ==============================================================
 CLK    input      bench clock, 40 to 55 MHz (50 MHz nominal)
-PD     input      power-down, asynchronous (1 resets every flop and gates CLK)
+PD     input      power-down, asynchronous (1 resets the count and gates CLK)
 ACQ    output     fast acquisition of the offset loop (cpr_ocl)
 READY  output     end of the wake-up, which releases the squelch of cpr_outbuf
 =====  =========  ==============================================================
@@ -22,18 +22,18 @@ Counted in rising CLK edges after PD falls, the outputs move as follows.
 =====  ==========================================================================
 Edge   Event
 =====  ==========================================================================
-2      the synchroniser's second flop goes to 1 (the synchronised release)
-3      ACQ rises, one clock after the synchronised release, because it is a register
+2      the synchroniser's second flop goes to 1 (the synchronised release), and ACQ rises
 82     ACQ falls, 80 clocks after the synchronised release (ACQ_CYCLES)
 112    READY rises, 110 clocks after the synchronised release (WAKE_CYCLES), and stays
 =====  ==========================================================================
 
-ACQ is therefore high for 79 clock periods. Taking ACQ from the synchroniser's first flop would
-make it 80, but a second flop would then sample a flop that can be metastable, so we leave it
-as it is. The wake-up figures of the architecture's sequencer row (ACQ ends 82 clocks and
-READY rises 112 clocks after PD falls) are the ones held here. A release while CLK is high gives
-the gated clock an edge at the release itself, which the first synchroniser flop may or may not
-take, so in that case every event can come one clock early.
+ACQ is one gate, the synchroniser's second flop and not acq_done, so it rises with the release
+and is high for exactly 80 clock periods. acq_done has no asynchronous reset. It keeps its state
+through PD, and the first edge after PD falls clears it, so PD moves only one input of that gate
+and ACQ cannot glitch when PD rises after the acquisition. At power-up acq_done is unknown, but
+the synchroniser flop is held at 0, so ACQ is 0. A release while CLK is high gives the gated
+clock an edge at the release itself, which the first synchroniser flop may or may not take, so
+in that case every event can come one clock early.
 
 Testbench
 ---------
@@ -64,8 +64,8 @@ The sequence below is run at 50 MHz, then at 40 MHz and at 55 MHz.
   With CLK high the model takes whichever of the two counts the bench sees at edge 2, and holds
   the rest of the sequence to it.
 
-Each run makes 6,457 checks. The bench was also run once on eight mutants of the RTL, which are
-not kept, and caught each one:
+Each run makes 6,457 checks. The bench was also run once on eight mutants of an earlier RTL, in
+which ACQ was a register of its own, and caught each one (the mutants are not kept):
 
 - READY one count early, and ACQ one count late
 - a single-flop synchroniser
@@ -124,20 +124,21 @@ nets that the router's last check found. The flow's own ``make lvs`` fails as in
 not run.
 
 One run of ``signoff sim signoff/receiver.toml flow --out build/signoff/flow``, on the design as
-committed with this file, printed ``setup_slack_ns = 12.0274``, ``hold_slack_ns = 0.1029`` and
+committed with this file, printed ``setup_slack_ns = 11.0962``, ``hold_slack_ns = 0.1029`` and
 ``route_violations = 0``, all three met. The figures are from the routed layout with extracted
-parasitics. It took 65 s of user and 11 s of system CPU time, and 75 s of wall time, on one core.
+parasitics. It took 60 s of user and 11 s of system CPU time, and 69 s of wall time, on one core.
 
 =======  ==============  =============
 Corner   Setup slack ns  Hold slack ns
 =======  ==============  =============
-slow     12.0274         0.5862
-fast     13.6892         0.1029
+slow     11.0962         0.5866
+fast     13.4352         0.1029
 =======  ==============  =============
 
-The tightest setup path ends at ACQ, which has the output budget. The tightest hold path is the
+The tightest setup path ends at ACQ, which has the output budget and now comes through a gate
+after its flops. The tightest hold path is the
 synchroniser's first flop to its second at the fast corner, just over the 0.1 ns margin. The
-flow counts 85 instances with 672 um2 of cell area on 2,432 um2 of core (28 %).
+flow reports 666 um2 of cell area (27 % of the core).
 
 Planted fault
 -------------
@@ -146,8 +147,8 @@ Planted fault
 first flop instead of its second. The [[fault]] entry in ``signoff/receiver.toml`` applies it,
 runs ``make logic`` and expects row logic_bench to fail. To try it, the patch was applied to a
 copy of the project, ``make logic`` was run there, and
-``signoff sim signoff/receiver.toml logic`` in the copy printed ``failures = 108``, 54 on each
-view, because ACQ and READY come one clock early in every count. The faults check of
+``signoff sim signoff/receiver.toml logic`` in the copy printed ``failures = 66``, 33 on each
+view, because ACQ falls and READY rises one clock early in every count. The faults check of
 ``signoff run`` itself was not run here, because it runs the whole specification on the clean
 copy first.
 

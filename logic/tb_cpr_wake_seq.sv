@@ -7,7 +7,7 @@ module tb_cpr_wake_seq;
   localparam int SyncStages = 2;
   localparam int AcqCycles = 80;
   localparam int WakeCycles = 110;
-  localparam int AcqRise = SyncStages + 1;
+  localparam int AcqRise = SyncStages;
   localparam int AcqFall = SyncStages + AcqCycles;
   localparam int ReadyRise = SyncStages + WakeCycles;
 
@@ -153,7 +153,7 @@ module tb_cpr_wake_seq;
     // whole wake-up, READY held long past the counter's range
     release_pd(0.25);
     wait_release_edge(AcqRise);
-    check(ACQ === 1'b1, "ACQ rises on the third edge");
+    check(ACQ === 1'b1, "ACQ rises with the synchronised release");
     wait_release_edge(ReadyRise + 300);
     check(READY === 1'b1, "READY held");
 
