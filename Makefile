@@ -84,7 +84,11 @@ run-pd-glitch: all
 	signoff sim $(RUNS) pd_glitch --corner ss_cold,ff_hot --at phase=0,1,2,3,4,5,6,7 --at state=0,1 --samples 0 -j $(JOBS) \
 		--out build/signoff/run-pd-glitch
 
-# The eye diagrams in doc/ are written by this target (matplotlib), from eye runs at tt.
+# The plots in doc/ are written by this target (matplotlib), from fresh runs at tt (the Zt
+# curves at every corner). The model's plots come last and fail while the model bench is missing.
+PLOT_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_lowv
+MODEL_RUN := build/signoff/plots-model/spec/model/tt
+
 plots: all
 	$(PYTHON) tools/plot_layout.py build/layout/cpr_tia.gds doc/cpr_tia_layout.png \
 		--title "cpr_tia layout (build/layout/cpr_tia.gds)"
@@ -93,6 +97,28 @@ plots: all
 		--threshold 0.9 --title "eye bench, tt, 10 uA pp, TIA core extracted"
 	$(PYTHON) tools/plot_eye.py build/signoff/plots/spec/eye/tt_ipp_0.0002/dout.txt doc/eye_tt_200u.png \
 		--threshold 0.9 --title "eye bench, tt, 200 uA pp, TIA core extracted"
+	signoff sim $(CONFIG) ac --corner $(PLOT_CORNERS) --samples 0 -j 2 --out build/signoff/plots-ac
+	$(PYTHON) tools/plot_zt.py build/signoff/plots-ac/spec/ac doc/zt_corners.png --corners $(PLOT_CORNERS) \
+		--title "ac bench, cpr_rx at 5 uA average, TIA core extracted"
+	signoff sim $(CONFIG) wake --corner tt --at ipp=1e-5 --samples 0 --out build/signoff/plots-wake
+	$(PYTHON) tools/plot_wake.py build/signoff/plots-wake/spec/wake/tt_ipp_1e-05/wake.txt doc/wake_tt_10u.png \
+		--threshold 0.9 --title "wake bench, tt, 10 uA pp, TIA core extracted"
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/plots-model
+	$(PYTHON) tools/plot_eye.py $(MODEL_RUN)/model_eye_10u.txt doc/model_eye_tt_10u.png --threshold mid \
+		--title "model, PRBS15, tt, 10 uA pp"
+	$(PYTHON) tools/plot_eye.py $(MODEL_RUN)/model_eye_200u.txt doc/model_eye_tt_200u.png --threshold mid \
+		--title "model, PRBS15, tt, 200 uA pp"
+	$(PYTHON) tools/plot_ber.py $(MODEL_RUN)/ber_oma.txt doc/model_ber_tt.png --title "model, tt, noise from .noise"
+
+# doc/datasheet_tables.rst from a whole sign-off run, for example the one that make test leaves
+# in build/signoff: make datasheet RUN_NAME="the sign-off run of commit abc1234"
+.PHONY: datasheet
+SIGNOFF_RUN ?= build/signoff
+
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "make datasheet: RUN_NAME must name the run" >&2; exit 1; }
+	$(PYTHON) tools/datasheet_tables.py --receiver-run $(SIGNOFF_RUN)/receiver --core-run $(SIGNOFF_RUN)/tia_core \
+		--run "$(RUN_NAME)" -o doc/datasheet_tables.rst
 
 clean:
 	rm -rf build

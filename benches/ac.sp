@@ -47,5 +47,7 @@ let zt_edge = zt_10meg_dbohm - 3
 meas ac bw_3db_hz when zt_db=zt_edge fall=last
 let bw_3db_mhz = bw_3db_hz / 1e6
 print bw_3db_mhz
+* curve for the datasheet plot (make plots)
+wrdata zt.txt zt_db
 .endc
 .end
