@@ -55,8 +55,8 @@ def main():
         edge = bandwidth(frequency, zt_db)
         label = corner if edge is None else f"{corner}, {edge / 1e6:.0f} MHz"
         axes.semilogx(frequency, zt_db, linewidth=1, label=label)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("Zt per photodiode (dBohm)")
+    axes.set_xlabel("frequency (Hz)", fontsize=8)
+    axes.set_ylabel("Zt per photodiode (dBohm)", fontsize=8)
     axes.set_ylim(top=max(zt.max() for _, zt in curves.values()) + 3)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6, title="corner, -3 dB", title_fontsize=6)

@@ -138,7 +138,11 @@ The TIA core as drawn (`tools/plot_layout.py`), 109.9 x 126.1 um; see `doc/layou
 `build/tables/`. The design runs (`make run-crossings`, `run-dsc-trip`, `run-pd-glitch`,
 `run-overload`, `run-wake-long`, `run-clock`, `run-powerup`, `run-offset-wake`, `run-acq-phase`)
 use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`. `make plots` draws the
-eye diagrams and the layout plot in `doc/` again (it needs matplotlib, which CI does not install).
+plots in `doc/` again from fresh runs: the layout, Zt against frequency at the five corners, the
+eyes, the wake-up and the model's eyes and BER (it needs matplotlib, which CI does not install, and
+fails at the model's plots while the model bench is missing). `make datasheet RUN_NAME="..."`
+writes the tables of the datasheet (`doc/datasheet.rst`) from a whole sign-off run in
+`build/signoff`.
 
 ## Tools
 
@@ -170,11 +174,12 @@ device) make up the rest. The CPU time stands in `signoff/pending`.
 | `logic/` | the wake-up sequencer in SystemVerilog, its synthesis script, the netlist converter |
 | `benches/` | ngspice decks, the photodiode model and the PRBS7 light stimulus |
 | `sizing/` | scripts that build the gm/ID and inverter-delay tables in ngspice |
-| `tools/` | PRBS7 generator, the eye, PWD, bit-error, wake-up and PD-glitch measurement, plots |
+| `tools/` | PRBS7 generator, the eye, PWD, bit-error, wake-up and PD-glitch measurement, plots, datasheet tables |
 | `tests/` | tests of the measurement code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (receiver and drawn core), the locked limits, `pending` |
 | `runs/` | the configuration of the design runs, which CI does not run |
-| `doc/` | layout note, design review table, design failures, design runs, plots |
+| `doc/` | datasheet and its generated tables, layout note, design review table, design failures, design runs, plots |
 
-Not built yet: the Verilog-A model, the sequencer's Icarus bench and OpenROAD flow, and the
-circuit and logic faults. They stand in `signoff/pending`.
+Not built yet: the Verilog-A model, the sequencer's Icarus bench and OpenROAD flow, and the logic
+fault. They stand in `signoff/pending`. The two planted circuit faults are in `tests/faults/` and
+`signoff/receiver.toml`.
