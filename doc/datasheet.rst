@@ -109,8 +109,9 @@ Operating conditions
      - one sky130_fd_sc_hd inv_2 input and 30 fF
      -
 
-The sign-off corners are the following. Passives (res_high_po and the MIM capacitors) follow the
-transistors, and mismatch samples are drawn at tt with fixed seeds.
+The sign-off corners are the following. In the first four the passives (res_high_po and the MIM
+capacitors) follow the transistors. ff_lowv pairs fast transistors with high passives at the low
+supply, where the bandwidth is lowest. Mismatch samples are drawn at tt with fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +153,7 @@ Electrical characteristics
 Each row below is a row of the sign-off configuration. Transimpedance is the differential TIA
 output per photocurrent of one photodiode, and ipp is the peak-to-peak photocurrent of each
 photodiode (``ocl_pm_light`` holds a constant light of ipp/2). "Typical" is the tt run, or the
-lower of its runs where a row has several light levels, and "Worst corner" is the figure nearest
+one nearest the limit where a row has several runs at tt, and "Worst corner" is the figure nearest
 its limit over every corner, with the corner and the light level that gave it. Rows with mismatch
 samples run at tt only. Every transistor row simulates the extracted TIA core with every other
 block from its schematic. The noise row is a .noise estimate, because ngspice has no periodic noise
@@ -242,13 +243,16 @@ DOUT eyes of the eye bench at tt, 10 and 200 uA pp, TIA core extracted, from the
 Model
 -----
 
-``model/cpr_rx.va`` is a Verilog-A model of the receiver for OpenVAF. Its parameters come from
-block runs at each corner (the TIA core alone with its photodiodes, one limiter stage and the
-offset loop's tracking crossover with data), and its -3 dB bandwidth is compared with the whole
-receiver's ac bench at the same corner (``model_bw``). The model carries the PRBS15 eyes and the
-sensitivity. The noise enters the BER through the .noise figure of the transistors, since their
-devices are silent in transient, so the sensitivity is an estimate in the same sense as
-``noise_in``. The model's parameters per corner are in the last table above.
+The receiver's Verilog-A model (``model/cpr_rx.va``, for OpenVAF) has two TIA poles, a tanh
+limiter with one pole, a decision with its offset, the offset loop's single integrator fed by the
+tracking and acquisition paths, and a white input current and voltage noise. Its parameters come
+from block runs at each corner (the TIA core alone with its photodiodes, one limiter stage, the
+offset loop with data), and its input noise is fitted to the receiver's .noise spectrum. Its -3 dB
+bandwidth is compared with the whole receiver's ac bench at the same corner (``model_bw``). The
+model carries the PRBS15 eyes and the sensitivity. The noise enters the BER through the .noise
+figure of the transistors, since their devices are silent in transient, so the sensitivity is an
+estimate in the same sense as ``noise_in``. The model's parameters per corner are in the last
+table above.
 
 The model's PRBS15 eyes at 10 and 200 uA pp and its BER against OMA (``doc/model_eye_tt_10u.png``,
 ``doc/model_eye_tt_200u.png``, ``doc/model_ber_tt.png``) are drawn by ``make plots`` from the

@@ -85,14 +85,14 @@ def test_model_parameters_per_corner(tmp_path):
     text = generate(tmp_path, run="model_run", config="receiver_model.toml")
     assert cells(text, "model_bw")[2:4] == ["4.5", "9.25 (ss_cold)"]
     assert cells(text, "model_bw")[-1] == "model"
-    parameters = cells(text, "zt_ohm")
-    assert parameters[1:] == ["ohm", "9700", "1.06e+04", "8600"]
-    assert cells(text, "f0_mhz")[2:] == ["330", "310", "350"]
+    assert cells(text, "zt")[1:] == ["kohm", "9.7", "10.6", "8.6"]
+    assert cells(text, "f0")[2:] == ["330", "310", "350"]
+    assert cells(text, "in_white")[1:] == ["pA/rtHz", "3.2", "3", "3.6"]
     assert "did not run" not in text
 
 
 def test_model_parameter_missing_fails(tmp_path):
-    with pytest.raises(SystemExit, match="ff_hot/run.log: no value for cin_pf"):
+    with pytest.raises(SystemExit, match="ff_hot/command.log: no value for cin$"):
         generate(tmp_path, run="model_short_run", config="receiver_model.toml")
 
 
@@ -128,3 +128,11 @@ def test_unknown_corner_fails(tmp_path):
     values.write_text(values.read_text().replace("gain,ff_hot", "gain,nocorner"))
     with pytest.raises(SystemExit, match="does not start with a corner"):
         generate(tmp_path, run=str(folder))
+
+
+def test_model_log_missing_fails(tmp_path):
+    folder = tmp_path / "nolog"
+    shutil.copytree(CASES / "model_run", folder)
+    (folder / "spec" / "model" / "ss_cold" / "command.log").unlink()
+    with pytest.raises(SystemExit, match="ss_cold holds neither command.log nor run.log"):
+        generate(tmp_path, run=str(folder), config="receiver_model.toml")

@@ -64,9 +64,10 @@ def test_ber_plot_bad_input_fails(tmp_path, name, message):
 
 def test_model_eye_plot(tmp_path):
     png = tmp_path / "eye.png"
-    result = run("plot_eye.py", CASES / "model_eye_synthetic.txt", png, "--threshold", "mid",
-                 "--settle-ns", "0", "--title", "synthetic")
-    drawn(result, png)
+    for threshold in ("0", "mid"):
+        result = run("plot_eye.py", CASES / "model_eye_synthetic.txt", png, "--threshold", threshold,
+                     "--settle-ns", "10", "--title", "synthetic")
+        drawn(result, png)
 
 
 def test_model_eye_plot_bad_input_fails(tmp_path):

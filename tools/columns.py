@@ -10,13 +10,16 @@ class ColumnsError(Exception):
 
 
 def read_columns(path, count):
-    """Rows of exactly count numbers, at least two of them, as one array per column."""
+    """Rows of exactly count numbers, at least two of them, as one array per column.
+
+    Lines that start with # are skipped, as numpy's savetxt writes its header so.
+    """
     path = Path(path)
     if not path.is_file():
         raise ColumnsError(f"{path} is missing")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or line.lstrip().startswith("#"):
             continue
         try:
             values = [float(field) for field in line.split()]

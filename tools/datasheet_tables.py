@@ -14,20 +14,25 @@ NOT_ELECTRICAL = {"logic", "flow"}
 
 MODEL_BENCH = "model"
 
-# Parameters that the model bench prints at each corner, in the table's order.
+# Parameters of model/cpr_rx.va that the model bench prints at each corner in SI units, with the
+# scale and unit of the table.
 MODEL_PARAMETERS = [
-    ("zt_ohm", "ohm", "TIA transimpedance per photodiode"),
-    ("f0_mhz", "MHz", "TIA natural frequency w0/2pi"),
-    ("q", "", "TIA pole quality factor"),
-    ("a_la", "", "limiter small-signal gain"),
-    ("v_lim_v", "V", "limiter output swing"),
-    ("f_la_mhz", "MHz", "limiter pole"),
-    ("v_os_mv", "mV", "decision threshold offset"),
-    ("track_crossover_khz", "kHz", "offset loop tracking crossover with data"),
-    ("acq_crossover_mhz", "MHz", "offset loop acquisition crossover"),
-    ("in_pa_rthz", "pA/rtHz", "white input current noise"),
-    ("en_nv_rthz", "nV/rtHz", "white input voltage noise"),
-    ("cin_pf", "pF", "input capacitance for the voltage noise"),
+    ("zt", 1e-3, "kohm", "TIA transimpedance per photodiode"),
+    ("f0", 1e-6, "MHz", "TIA natural frequency"),
+    ("q", 1, "", "TIA quality factor"),
+    ("a_la", 1, "", "limiter small-signal gain"),
+    ("v_lim", 1, "V", "limiter output swing"),
+    ("f_la", 1e-6, "MHz", "limiter pole"),
+    ("v_os", 1e3, "mV", "decision threshold offset"),
+    ("v_sharp", 1e3, "mV", "decision transition width"),
+    ("f_pf", 1e-6, "MHz", "tracking pre-filter pole"),
+    ("v_trk", 1, "V", "tracking OTA saturation level"),
+    ("g_vi", 1e6, "uS", "V-to-I gain"),
+    ("k_trk", 1, "1/s", "tracking integrator gain"),
+    ("k_acq", 1, "1/s", "acquisition integrator gain"),
+    ("in_white", 1e12, "pA/rtHz", "white input current noise"),
+    ("en_white", 1e9, "nV/rtHz", "white input voltage noise"),
+    ("cin", 1e12, "pF", "input capacitance of the voltage noise"),
 ]
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -244,17 +249,26 @@ def read_parameters(path):
     return found
 
 
+def model_log(run, corner):
+    """The model bench's printout at a corner: command.log for a command bench, run.log for a deck."""
+    folder = Path(run) / "spec" / MODEL_BENCH / corner
+    for name in ("command.log", "run.log"):
+        if (folder / name).is_file():
+            return folder / name
+    raise TableError(f"{folder} holds neither command.log nor run.log of the model bench")
+
+
 def parameter_rows(run, corners):
     columns = {}
     for corner in corners:
-        log = Path(run) / "spec" / MODEL_BENCH / corner / "run.log"
+        log = model_log(run, corner)
         found = read_parameters(log)
-        missing = [name for name, _, _ in MODEL_PARAMETERS if name not in found]
+        missing = [name for name, _, _, _ in MODEL_PARAMETERS if name not in found]
         if missing:
             raise TableError(f"{log}: no value for {', '.join(missing)}")
         columns[corner] = found
-    return [[f"{meaning} (``{name}``)", unit] + [number(columns[corner][name]) for corner in corners]
-            for name, unit, meaning in MODEL_PARAMETERS]
+    return [[f"{meaning} (``{name}``)", unit] + [number(columns[corner][name] * scale) for corner in corners]
+            for name, scale, unit, meaning in MODEL_PARAMETERS]
 
 
 def tables(args):

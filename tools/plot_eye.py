@@ -9,11 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import eye  # noqa: E402
+from columns import ColumnsError, read_columns  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waveform", help="ngspice wrdata file with one signal")
+    parser.add_argument("waveform", help="time and voltage, two columns (ngspice wrdata of one signal)")
     parser.add_argument("png")
     parser.add_argument("--title", required=True, help="names the run: bench, corner, light, schematic or layout")
     parser.add_argument("--threshold", required=True, help="volts, or mid for halfway between the lowest and highest value")
@@ -23,10 +24,11 @@ def main():
 
     unit = args.unit_ps * 1e-12
     try:
-        time, waves = eye.load(args.waveform, ["signal"])
-    except eye.WaveformError as error:
+        time, value = read_columns(args.waveform, 2)
+    except ColumnsError as error:
         sys.exit(f"plot_eye: {error}")
-    value = waves["signal"]
+    if np.any(np.diff(time) < 0):
+        sys.exit(f"plot_eye: {args.waveform}: time is not monotonic")
     keep = time >= args.settle_ns * 1e-9
     time, value = time[keep], value[keep]
     if len(time) < 2:
