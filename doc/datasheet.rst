@@ -104,7 +104,8 @@ Operating conditions
      - One on each input, both lit from the same fibre
    * - Light, per photodiode
      - 10 to 200 uA pp
-     - The average of up to 100 uA is cancelled inside. The loop's range is 130 uA per input.
+     - The rows are judged at 10 and 200 uA pp. The average light (up to 100 uA) is cancelled
+       inside, and the offset loop is sized for 130 uA per input.
    * - DOUT load
      - one sky130_fd_sc_hd inv_2 input and 30 fF
      -
@@ -181,16 +182,19 @@ loop cancels the average light from the TIA output and sets the AGC level. ACQ t
 the slow tracking path trims what is left from the limiter output. READY rises 110 clocks after
 the synchronised release, and DOUT follows the data from then on.
 
+The diagram is not to scale, and its clocks count from the synchronised release.
+
 ::
 
-    VDDA, VDDD  __/------------------------------------------------------------------
-    PD          ------------\___________________________________________________/----
-    CLK         _/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_ ... _/-\_/-\_ ... _/-\_/-\_/-\_/-\_
-    ACQ         ________________/-------------- ... ------\______________________/___
-    READY       ________________________________ ... ____________/--------------\____
-    DOUT        0000000000000000000000000000000 ... 000000000000< data         >0000
-                    |<2>|<--- to clock 80 ---->|<-- to 110 -->|              |
-                 PD falls  sync                          READY          PD rises
+    VDDA, VDDD  __/-------------------------------------------------------------------------
+    PD          --------\___________________________________________________________/-------
+    CLK         _/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\
+    ACQ         ________________/---------------------\_____________________________________
+    READY       ______________________________________________________/-------------\_______
+    DOUT        000000000000000000000000000000000000000000000000000000<=== data ===>00000000
+                        |     |                       |               |             |
+                    PD falls                      clock 80                      PD rises
+                            sync                                  clock 110
 
 .. list-table::
    :header-rows: 1
