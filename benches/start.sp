@@ -54,8 +54,17 @@ let outb = (abs(ibb/ibb_end - 1) gt 0.02) or (abs(v(vmidb)/vmb_end - 1) gt 0.02)
 let ta = (vecmax(time*outa) - 100e-9)*1e9
 let tb = (vecmax(time*outb) - 1.1e-6)*1e9
 let start = max(ta, tb)
+
+* A reference still off at the end of the run has not started, however steady it is, so it
+* counts as never settling. Started, it gives 36 to 72 uA over the corners; off, picoamperes.
+let dead = (iba_end lt 10e-6) or (ibb_end lt 10e-6)
+if dead
+  let start = 2900
+end
 let ibu = iba_end*1e6
+let ibr = ibb_end*1e6
 echo "ib_tia_ua = $&ibu"
+echo "ib_tia_ramp_ua = $&ibr"
 echo "start_release_ns = $&ta"
 echo "start_ramp_ns = $&tb"
 echo "start_ns = $&start"

@@ -205,3 +205,12 @@ The eye bench took 4.4 CPU minutes a run and 133 of the 221 CPU minutes of the w
 run. Cause: ``tran 5p`` without a step ceiling caps the step at 5 ps. Fix: a 15 ps ceiling,
 which reads within 0.00018 UI of 5 ps at every corner and sample in a third of the time. The
 first try, 20 ps, stopped with a timestep too small.
+
+Start bench could pass a dead reference
+---------------------------------------
+The start bench judged only the last time the bias left a 2 % band around its own final value.
+A reference that never starts sits at picoamperes, and a steady dead state would have read 0 ns.
+The planted start-up fault was caught only because its leakage drifted until the run ended.
+Fix: a bias still under 10 uA at the end of either case (36 to 72 uA when started) counts as
+never settling, 2900 ns. With the fault the bench now reads exactly that, and 93.2 ns without it
+at tt.
