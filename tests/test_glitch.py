@@ -68,6 +68,24 @@ def test_high_dout_is_timed_to_its_fall(tmp_path):
     assert figures["dout_peak_v"] < 0.1 * VDD
 
 
+def test_edge_cut_under_the_pulse_level_is_low_at_pd(tmp_path):
+    # DOUT at 8 % of VDD when PD crosses half its swing, then falling
+    dout = data_then([(PD - EDGE, 0), (PD - EDGE / 2, 0.08), (PD + EDGE, 0)])
+    figures = glitch.glitch_figures(write(tmp_path / "g.txt", dout), VDD)
+    assert figures["dout_at_pd_v"] == pytest.approx(0.08 * VDD, rel=0.01)
+    assert figures["dout_low_ns"] == 0
+    assert figures["dout_pulses"] == 0
+
+
+def test_edge_that_rises_past_the_pulse_level_after_pd_is_timed(tmp_path):
+    # DOUT at 8 % at PD, still rising to 60 %, then falling from 0.5 ns after PD
+    dout = data_then([(PD - EDGE, 0), (PD - EDGE / 2, 0.08), (PD + EDGE, 0.6), (PD + 0.5e-9, 0.6),
+                      (PD + 0.5e-9 + EDGE, 0)])
+    figures = glitch.glitch_figures(write(tmp_path / "g.txt", dout), VDD)
+    fall = 0.5 + (0.5 / 0.6) * EDGE * 1e9 + EDGE / 2 * 1e9
+    assert figures["dout_low_ns"] == pytest.approx(fall, abs=0.005)
+
+
 def test_dout_that_stays_high_fails(tmp_path):
     dout = data_then([(58e-9, 0), (58e-9 + EDGE, 1)], last=1)
     with pytest.raises(glitch.WaveformError, match="does not go low"):

@@ -44,11 +44,20 @@ def glitch_figures(path, vdd):
     if at_pd < settled:
         low = quiet = raised
     else:
-        falls = [t for t, d in crossings(time[after], dout[after], pulse) if d < 0]
         quiets = [t for t, d in crossings(time[after], dout[after], settled) if d < 0]
-        if not falls or not quiets:
+        if not quiets:
             raise WaveformError("DOUT does not go low after PD rises")
-        low, quiet = falls[0], quiets[0]
+        quiet = quiets[0]
+
+        # An edge cut short under the pulse level is low already at PD.
+        edge = after & (time <= quiet)
+        if at_pd < pulse and np.max(dout[edge]) < pulse:
+            low = raised
+        else:
+            falls = [t for t, d in crossings(time[after], dout[after], pulse) if d < 0]
+            if not falls:
+                raise WaveformError("DOUT does not go low after PD rises")
+            low = falls[0]
     if time[-1] - quiet < 5e-9:
         raise WaveformError("the run ends less than 5 ns after DOUT goes low")
     rest = time >= quiet
