@@ -248,7 +248,8 @@ width, and the PD edge is a breakpoint, so the step shrinks around it. The peaks
 ceiling: at ss_cold, phase 0 of the zero, the samples after the fall read +315, -91, +58, -18
 and +8 mV.
 
-Command: ``make run-pd-glitch``.
+Command: ``make run-pd-glitch``, on commit bdeb2a4 (cpr_outbuf with its last stage a NOR with
+PD), with ``tools/glitch.py`` as it reads an edge cut short under the pulse level (below).
 
 ss_cold
 
@@ -256,14 +257,14 @@ ss_cold
 Phase  One: DOUT   low after   peak after  Zero: DOUT  low after   peak after
 (1/8)  at PD (V)   PD (ns)     (mV)        at PD (V)   PD (ns)     (mV)
 =====  ==========  ==========  ==========  ==========  ==========  ==========
-0      0.00        0.00        0.0         1.62        0.59        57.6
-1      0.00        0.00        0.0         1.62        0.61        56.1
-2      0.00        0.00        0.1         1.62        0.62        45.9
-3      0.00        0.00        0.1         1.62        0.60        11.4
-4      0.00        0.00        0.4         1.62        0.45        12.4
-5      0.16        0.54        9.5         1.40        0.09        1.5
-6      1.62        0.49        19.4        0.00        0.00        0.0
-7      1.62        0.57        9.6         0.00        0.00        0.0
+0      0.00        0.00        1.7         1.46        0.19        27.3
+1      0.00        0.00        1.7         1.40        0.21        12.1
+2      0.00        0.00        1.6         1.49        0.19        30.0
+3      0.00        0.00        2.5         1.41        0.20        19.7
+4      0.00        0.00        9.2         1.53        0.20        24.3
+5      0.14        0.00        3.4         0.01        0.00        5.4
+6      1.55        0.18        6.9         0.00        0.00        3.7
+7      1.60        0.20        16.0        0.00        0.00        3.7
 =====  ==========  ==========  ==========  ==========  ==========  ==========
 
 ff_hot
@@ -272,22 +273,26 @@ ff_hot
 Phase  One: DOUT   low after   peak after  Zero: DOUT  low after   peak after
 (1/8)  at PD (V)   PD (ns)     (mV)        at PD (V)   PD (ns)     (mV)
 =====  ==========  ==========  ==========  ==========  ==========  ==========
-0      0.00        0.00        0.1         1.98        0.30        8.0
-1      0.00        0.00        0.1         1.98        0.29        3.7
-2      0.00        0.00        0.2         1.98        0.30        46.7
-3      0.00        0.00        0.3         1.98        0.22        25.3
-4      1.94        0.30        10.0        0.00        0.00        0.3
-5      1.98        0.29        5.2         0.00        0.00        0.1
-6      1.98        0.29        29.1        0.00        0.00        0.1
-7      1.98        0.27        32.8        0.00        0.00        0.1
+0      0.00        0.00        3.5         1.35        0.08        34.6
+1      0.00        0.00        2.4         1.28        0.07        26.3
+2      0.00        0.00        2.4         1.37        0.08        34.7
+3      0.00        0.00        13.8        1.38        0.06        30.6
+4      1.27        0.07        15.1        0.00        0.00        2.5
+5      1.26        0.08        20.6        0.00        0.00        2.5
+6      1.29        0.07        29.9        0.00        0.00        2.4
+7      1.37        0.08        22.3        0.00        0.00        2.5
 =====  ==========  ==========  ==========  ==========  ==========  ==========
 
 No case shows a pulse at either corner. When PD rises with DOUT high, DOUT is below 10 % of
-VDDD 0.45 to 0.62 ns later at ss_cold and 0.22 to 0.30 ns later at ff_hot. At phase 5 at
-ss_cold, DOUT was on the edge of the isolated one (0.16 V) and of the isolated zero (1.40 V) when
-PD rose, and both were cut short. The target took 89.5 CPU minutes (23.4 minutes of wall time
-at ``JOBS=4``, with other runs on the same cores; 57.9 CPU minutes alone at ``JOBS=1`` on the
-earlier DSC), three times the 30 CPU minutes aimed at: each case repeats the whole 2.3 us wake.
+VDDD 0.18 to 0.21 ns later at ss_cold and 0.06 to 0.08 ns later at ff_hot, against 0.45 to
+0.62 ns and 0.22 to 0.30 ns before the last stage took PD. At phase 5 of the isolated one at
+ss_cold, DOUT had reached 0.14 V on its rising edge when PD crossed half the supply, and PD
+stopped it there. The first reading of that case stopped with an error, because
+``tools/glitch.py`` looked for DOUT falling through 10 % of VDDD and it never rose that far; the
+script now takes such an edge as low at PD, and its tests hold both this case and an edge that
+rises past the pulse level after PD. The target took 78.1 CPU minutes (39.4 minutes of wall time
+at ``JOBS=2``, with other runs on the same machine), against 89.5 CPU minutes before: each case
+repeats the whole 2.3 us wake.
 
 Eye bench step ceiling
 ----------------------
@@ -425,7 +430,7 @@ run-acq-phase      55.9          eight wake runs
 run-wake-long      34.0          two 7.5 us wake runs
 run-dsc-trip       3.6           ten DC sweeps
 run-crossings      46.7          block benches, twelve eye runs, six pd_glitch runs
-run-pd-glitch      89.5          32 wake runs of 2.3 us, over the 30 minutes aimed at
+run-pd-glitch      78.1          32 wake runs of 2.3 us, over the 30 minutes aimed at (89.5 before)
 =================  ============  ==============================================
 
 Not run
