@@ -114,3 +114,14 @@ build/layout/cells.stamp: build/layout/devices.txt layout/devices.tcl
 
 build/layout/cpr_tia.gds: build/layout/cells.stamp layout/cpr_tia.py design/cpr_tia.sp
 	$(PYTHON) layout/cpr_tia.py
+
+# Verilog-A model of the receiver, compiled for ngspice
+OPENVAF ?= openvaf
+
+.PHONY: model
+all: model
+model: build/model/cpr_rx.osdi
+
+build/model/cpr_rx.osdi: model/cpr_rx.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@

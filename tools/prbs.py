@@ -1,23 +1,35 @@
 #!/usr/bin/env python3
-"""PRBS7 pattern and the light stimulus of the benches."""
+"""PRBS7 and PRBS15 patterns and the light stimulus of the benches."""
 
 import argparse
 from pathlib import Path
 
 PERIOD = 127
+PERIOD15 = 32767
+
+
+def lfsr(count, width, seed):
+    """Bits of x^width + x^(width-1) + 1, the register's top bit first."""
+    mask = (1 << width) - 1
+    if not 0 < seed <= mask:
+        raise ValueError(f"seed must be a non-zero {width}-bit value")
+    state = seed
+    bits = []
+    for _ in range(count):
+        new = ((state >> (width - 1)) ^ (state >> (width - 2))) & 1
+        bits.append(state >> (width - 1) & 1)
+        state = ((state << 1) | new) & mask
+    return bits
 
 
 def prbs7(count=PERIOD, seed=0x7F):
     """Bits of x^7 + x^6 + 1, starting from an all-ones register."""
-    if not 0 < seed < 128:
-        raise ValueError("seed must be a non-zero 7-bit value")
-    state = seed
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append(state >> 6 & 1)
-        state = ((state << 1) | new) & 0x7F
-    return bits
+    return lfsr(count, 7, seed)
+
+
+def prbs15(count=PERIOD15, seed=0x7FFF):
+    """Bits of x^15 + x^14 + 1, starting from an all-ones register."""
+    return lfsr(count, 15, seed)
 
 
 def light_points(bits, start, unit, edge):
@@ -54,15 +66,33 @@ def write_light(path, periods, start, unit, edge):
     Path(path).write_text(text)
 
 
+def write_light15(path, count, start, unit, edge):
+    points = light_points(prbs15(count), start, unit, edge)
+    body = "\n".join(f"+ {time:.6e} {value:g}" for time, value in points)
+    text = (
+        f"* PRBS15 light, 0 to 1, written by tools/prbs.py: the first {count} bits from the all-ones\n"
+        f"* state, from {start * 1e9:g} ns, {unit * 1e12:g} ps a bit, {edge * 1e12:g} ps linear edges\n"
+        ".subckt cpr_prbs15_light light vss\n"
+        "Vlight light vss pwl(\n" + body + "\n+ )\n.ends cpr_prbs15_light\n"
+    )
+    Path(path).write_text(text)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
-    parser.add_argument("--periods", type=int, default=24)
+    parser.add_argument("--pattern", choices=["prbs7", "prbs15"], default="prbs7")
+    parser.add_argument("--periods", type=int, default=24, help="PRBS7 periods")
+    parser.add_argument("--bits", type=int, default=1400, help="PRBS15 bits")
     parser.add_argument("--start-ns", type=float, default=10.0)
     parser.add_argument("--unit-ps", type=float, default=2500.0)
     parser.add_argument("--edge-ps", type=float, default=250.0)
     args = parser.parse_args()
-    write_light(args.output, args.periods, args.start_ns * 1e-9, args.unit_ps * 1e-12, args.edge_ps * 1e-12)
+    timing = (args.start_ns * 1e-9, args.unit_ps * 1e-12, args.edge_ps * 1e-12)
+    if args.pattern == "prbs15":
+        write_light15(args.output, args.bits, *timing)
+    else:
+        write_light(args.output, args.periods, *timing)
 
 
 if __name__ == "__main__":

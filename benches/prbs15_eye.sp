@@ -1,0 +1,44 @@
+* eye of cpr_rx on the first 1400 bits of PRBS15 at {ipp} pp, from the operating point at average light
+.include $ROOT/benches/lib/photodiode.sp
+.include $ROOT/benches/lib/prbs15_light.sp
+.include $ROOT/design/cpr_la.sp
+.include $ROOT/design/cpr_rx.sp
+.param ipp=1e-5
+
+* supplies
+Vdda vdda_src 0 {vdd}
+Vddd vddd_src 0 {vdd}
+Vpd vpd_src 0 {vdd}
+Vbench vbench 0 {vdd}
+Rdda vdda_src vdda 0.5
+Rddd vddd_src vddd 0.5
+Rpd vpd_src vpd 0.5
+
+* light and photodiodes
+Xlight light 0 cpr_prbs15_light
+XD1 inp 0 light cpr_photodiode ipp={ipp}
+XD2 vpd inn light cpr_photodiode ipp={ipp}
+
+* controls from kit buffers: awake, tracking only
+Rpd_src 0 pd_in 1k
+Rready_src vbench ready_in 1k
+Racq_src 0 acq_in 1k
+Xbpd pd_in 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
+Xbready ready_in 0 0 vbench vbench ready sky130_fd_sc_hd__buf_2
+Xbacq acq_in 0 0 vbench vbench acq sky130_fd_sc_hd__buf_2
+
+Xdut inp inn dout ready acq pd vdda vddd 0 cpr_rx
+Xload dout 0 0 vddd vddd dout_load sky130_fd_sc_hd__inv_2
+Cwire dout 0 30f
+
+.control
+set num_threads=1
+save v(dout) v(xdut.tiap) v(xdut.tian) v(xdut.lap) v(xdut.lan)
+* the eye bench's 15 ps step ceiling
+tran 5p 3510n 0 15p
+let tia = v(xdut.tiap) - v(xdut.tian)
+let lim = v(xdut.lap) - v(xdut.lan)
+wrdata dout.txt v(dout)
+wrdata tia.txt tia lim
+.endc
+.end

@@ -1,0 +1,77 @@
+// cpr_rx behavioural model: TIA, limiter and DSC, offset loop, input noise
+`include "constants.vams"
+`include "disciplines.vams"
+
+module cpr_rx(light, acq, tia, lim, dout);
+    inout light, acq, tia, lim, dout;
+    electrical light, acq, tia, lim, dout;
+    electrical sum, slope, vint, noise_i;
+
+    // light and input
+    parameter real ipp = 10e-6 from [0:inf);
+    parameter real i_cancel = 0;
+    parameter real r_sense = 1e3 from (0:inf);
+
+    // TIA
+    parameter real zt = 9e3 from (0:inf);
+    parameter real f0 = 300e6 from (0:inf);
+    parameter real q = 0.6 from (0:inf);
+
+    // limiter and DSC
+    parameter real a_la = 50 from (0:inf);
+    parameter real v_lim = 0.6 from (0:inf);
+    parameter real f_la = 1e9 from (0:inf);
+    parameter real v_os = 0;
+    parameter real v_sharp = 5e-3 from (0:inf);
+    parameter real vdd = 1.8 from (0:inf);
+
+    // offset loop
+    parameter real k_trk = 1e4 from [0:inf);
+    parameter real k_acq = 0 from [0:inf);
+    parameter real g_vi = 1e-4 from [0:inf);
+    parameter real g_leak = 1e-12 from (0:inf);
+
+    // input noise
+    parameter real in_white = 0 from [0:inf);
+    parameter real en_white = 0 from [0:inf);
+    parameter real cin = 1.5e-12 from [0:inf);
+
+    real w0, iin, drive, limited;
+
+    analog begin
+        w0 = 2 * `M_PI * f0;
+
+        // input current per photodiode, less the correction
+        iin = ipp * V(light) - i_cancel - g_vi * V(vint);
+        I(sum) <+ V(sum) / r_sense - iin;
+
+        // input noise: a white current, and a white voltage across the input capacitance
+        // The current source sits on its own 1 ohm node: on the summing node itself, next to
+        // another noise source, OpenVAF dropped the input's coupling in .ac and .tran. The voltage
+        // noise enters as its current through Cin, a density rising as f^2.
+        I(noise_i) <+ V(noise_i);
+        I(noise_i) <+ white_noise(in_white * in_white, "in");
+        I(sum) <+ V(noise_i);
+        I(sum) <+ flicker_noise(pow(2 * `M_PI * cin * en_white, 2), -2, "en");
+
+        // TIA: two poles, y/w0^2'' + y'/(w0 q) + y = zt i
+        drive = zt * V(sum) / r_sense;
+        I(tia) <+ ddt(V(tia)) / w0 - V(slope);
+        I(slope) <+ ddt(V(slope)) / w0 + V(slope) / q + V(tia) - drive;
+
+        // limiter with one pole
+        limited = v_lim * tanh(a_la * V(tia) / v_lim);
+        I(lim) <+ ddt(V(lim)) / (2 * `M_PI * f_la) + V(lim) - limited;
+
+        // decision and output
+        I(dout) <+ V(dout) - 0.5 * vdd * (1 + tanh((V(lim) - v_os) / v_sharp));
+
+        // offset loop: one integrator, tracking from the limited output, acquisition from the TIA
+        // The integrator's equation is divided by k_trk: written as a 1 F node with k_trk in the
+        // currents it stopped the time step at 200 uA pp. k_trk = 0 opens the loop.
+        if (k_trk > 0)
+            I(vint) <+ ddt(V(vint)) / k_trk + g_leak * V(vint) - V(lim) - k_acq / k_trk * V(acq) * V(tia);
+        else
+            I(vint) <+ V(vint);
+    end
+endmodule
