@@ -125,3 +125,13 @@ model: build/model/cpr_rx.osdi
 build/model/cpr_rx.osdi: model/cpr_rx.va
 	mkdir -p build/model
 	$(OPENVAF) $< -o $@
+
+# The model's eye against the transistors' on the first 1400 bits of PRBS15 at tt, both light
+# levels; recorded in doc/design_runs.rst. The light file is committed; light15 writes it again.
+.PHONY: run-model-prbs15 light15
+light15:
+	$(PYTHON) tools/prbs.py benches/lib/prbs15_light.sp --pattern prbs15 --bits 1400
+
+run-model-prbs15: all
+	signoff sim $(RUNS) prbs15_eye --corner tt --at ipp=1e-5,2e-4 --samples 0 -j $(JOBS) --out build/signoff/run-model-prbs15
+	signoff sim $(RUNS) model --corner tt --out build/signoff/run-model-prbs15-model

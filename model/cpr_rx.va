@@ -5,7 +5,7 @@
 module cpr_rx(light, acq, tia, lim, dout);
     inout light, acq, tia, lim, dout;
     electrical light, acq, tia, lim, dout;
-    electrical sum, slope, vint, noise_i;
+    electrical sum, slope, filtered, vint, noise_i;
 
     // light and input
     parameter real ipp = 10e-6 from [0:inf);
@@ -26,6 +26,8 @@ module cpr_rx(light, acq, tia, lim, dout);
     parameter real vdd = 1.8 from (0:inf);
 
     // offset loop
+    parameter real f_pf = 1.5e6 from (0:inf);
+    parameter real v_trk = 1 from (0:inf);
     parameter real k_trk = 1e4 from [0:inf);
     parameter real k_acq = 0 from [0:inf);
     parameter real g_vi = 1e-4 from [0:inf);
@@ -66,11 +68,14 @@ module cpr_rx(light, acq, tia, lim, dout);
         // decision and output
         I(dout) <+ V(dout) - 0.5 * vdd * (1 + tanh((V(lim) - v_os) / v_sharp));
 
-        // offset loop: one integrator, tracking from the limited output, acquisition from the TIA
+        // offset loop: one integrator, tracking from the limited output through its pre-filter
+        // and a saturating OTA, acquisition from the TIA
         // The integrator's equation is divided by k_trk: written as a 1 F node with k_trk in the
         // currents it stopped the time step at 200 uA pp. k_trk = 0 opens the loop.
+        I(filtered) <+ ddt(V(filtered)) / (2 * `M_PI * f_pf) + V(filtered) - V(lim);
         if (k_trk > 0)
-            I(vint) <+ ddt(V(vint)) / k_trk + g_leak * V(vint) - V(lim) - k_acq / k_trk * V(acq) * V(tia);
+            I(vint) <+ ddt(V(vint)) / k_trk + g_leak * V(vint) - v_trk * tanh(V(filtered) / v_trk)
+                - k_acq / k_trk * V(acq) * V(tia);
         else
             I(vint) <+ V(vint);
     end

@@ -176,3 +176,26 @@ def noise_fit(frequency, spectrum, zt_response, cin):
 def integrated(frequency, spectrum):
     """Root of the integral of a density squared (V/rtHz to V rms)."""
     return math.sqrt(np.trapezoid(np.asarray(spectrum, dtype=float) ** 2, np.asarray(frequency, dtype=float)))
+
+
+def saturation(level, rate):
+    """Slope at zero and saturation level of rate = slope v_s tanh(level / v_s), by least squares.
+
+    The level of saturation is searched on a fine logarithmic grid; for each, the slope is linear.
+    """
+    level = np.asarray(level, dtype=float)
+    rate = np.asarray(rate, dtype=float)
+    if len(level) < 5 or np.ptp(level) <= 0:
+        raise FitError("too few distinct levels for a saturation fit")
+    span = np.max(np.abs(level))
+    best = None
+    for v_s in span * np.logspace(-2, 2, 801):
+        shape = v_s * np.tanh(level / v_s)
+        slope = np.dot(shape, rate) / np.dot(shape, shape)
+        residual = np.sum((slope * shape - rate) ** 2)
+        if best is None or residual < best[0]:
+            best = (residual, slope, v_s)
+    _, slope, v_s = best
+    if slope <= 0:
+        raise FitError("the rate does not rise with the level")
+    return slope, v_s

@@ -29,6 +29,7 @@ DELTA = 0.5e-6
 SEGMENT_BITS = 1400
 # The offset loop's correction still counts at 1 MHz in the core's run; above 10 MHz it is gone.
 FIT_BAND = (10e6, 1e9)
+TRACK_LEVELS = 13
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FAILURE = re.compile(r"\berror\b|timestep too small|aborted|no simulations run|singular", re.IGNORECASE)
 
@@ -138,6 +139,19 @@ def offset_loop(bench):
     bench.run("ocl", bench.deck("ocl"))
     frequency, vectors = fit.read_complex(bench.folder / "ocl_ac.txt", ["ktrk", "kacq"])
     return frequency, vectors["ktrk"], vectors["kacq"]
+
+
+def tracking_path(bench):
+    """Pole of the tracking pre-filter, and the OTA's saturation against the limiter output."""
+    log = bench.run("ocl_track", bench.deck("ocl_track"))
+    frequency, vectors = fit.read_complex(bench.folder / "prefilter.txt", ["prefilter"])
+    pole = fit.bandwidth(frequency, np.abs(vectors["prefilter"]), frequency[0])
+    rows = re.findall(rf"^track_rate\s+({NUMBER})\s+({NUMBER})\s*$", log, flags=re.MULTILINE)
+    if len(rows) != TRACK_LEVELS:
+        raise BenchError(f"deck ocl_track printed {len(rows)} rates, expected {TRACK_LEVELS}")
+    levels, rates = zip(*[(float(a), float(b)) for a, b in rows])
+    _, v_sat = fit.saturation(levels, rates)
+    return pole, v_sat
 
 
 def data_gain(bench):
@@ -318,6 +332,7 @@ def run(bench):
     v_os = decision_offset(bench)
 
     # offset loop: V-to-I and path gains, tracking gain with data
+    f_pf, v_trk = tracking_path(bench)
     g_data, zt_step = data_gain(bench)
     fc_data = crossover(frequency, g_data * k_track)
     fc_linear = crossover(frequency, zt * stage["a_la"] * k_track)
@@ -330,7 +345,7 @@ def run(bench):
 
     parameters = {"ipp": IPP_LOW, "i_cancel": 0.0, "zt": zt, "f0": f0, "q": q, "a_la": stage["a_la"],
                   "v_lim": stage["v_lim"], "f_la": stage["f_la"], "v_os": v_os, "v_sharp": 0.05,
-                  "vdd": bench.vdd, "g_vi": 1e-4, "k_trk": 0.0, "k_acq": 0.0, "in_white": 0.0,
+                  "vdd": bench.vdd, "f_pf": f_pf, "v_trk": v_trk, "g_vi": 1e-4, "k_trk": 0.0, "k_acq": 0.0, "in_white": 0.0,
                   "en_white": 0.0, "cin": cin}
     g_model = model_data_gain(bench, parameters)
     parameters["k_trk"] = 2 * math.pi * fc_data / (g_model * parameters["g_vi"])
