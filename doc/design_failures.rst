@@ -186,3 +186,39 @@ a transistor of its own, and the tail's 158 fingers of 8.6 um made the core 270 
 place of 24. Fix: the tail and its mirrors at 17.2 um fingers (80 in the tail), the longest that
 keeps every N-diffusion within the 15 um latch-up distance of the tap ring; 34.4 um fingers
 failed that rule (LU.2) in Magic's DRC. The core now has 184 transistors.
+
+Model bandwidth from the bare TIA core
+--------------------------------------
+The first cut of the model took its TIA from the core with its photodiodes and one limiter stage
+only, plus the capacitance of cpr_ocl's correction outputs (22 fF a side) from a run of the
+offset loop. It read 349.9 MHz against the receiver's 314.1 MHz at tt, an error of 11.4 % against
+the row's 15 %. Cause: cpr_ocl's acquisition pre-filter (20 kOhm a side into 0.5 pF) loads each
+TIA output with about 50 uS above 8 MHz, which lowers the amplifier's gain near the band edge; the
+core alone with those loads read 319 MHz. Fix: the model's core run carries cpr_ocl as a load,
+its tracking path closed through the one limiter stage, and the fit starts at 10 MHz. The error
+is now 2.3 % at tt, 2.7 % at ss_cold and 0.1 % at ff_lowv.
+
+Tracking gain of the model taken in the dark
+--------------------------------------------
+The model's tracking gain first came from the offset loop's correction per volt in the dark,
+which put the crossover with data at 15.6 kHz (tt) and read 0.060 UI of PWD on the first 1400
+bits of PRBS15 at 10 uA pp, against 0.093 UI on the transistors. Cause: the V-to-I converter is
+about twice as steep at the 5 uA of correction that this light needs. Taken there, the crossover
+became 34.0 kHz and the model overshot (0.118 UI), because its integrator was linear while the
+tracking OTA saturates and its pre-filter averages about 44 bits. Fix: the model's tracking path
+has the pre-filter pole and a tanh saturation, both from a run of the tracking path alone; it
+now reads 0.107 UI.
+
+OpenVAF and ngspice with the model
+----------------------------------
+Three numerical faults were met while writing the model, and each has a workaround in it.
+
+* With a white noise current and a capacitor-coupled noise voltage both contributed to the input
+  node, OpenVAF dropped the input's own coupling, and .ac and .tran read no signal. The current
+  noise now sits on a node of its own, and the voltage noise enters as a flicker_noise current
+  with exponent -2 (a density rising as f^2), which gives the same spectrum.
+* Written as a 1 F node with k_trk (about 7e4) in its currents, the integrator stopped the time
+  step at the first edge of the 200 uA pp run. Its equation is now divided by k_trk.
+* At the 100 ps step ceiling of the PRBS15 runs the trapezoidal rule rang on the two-pole TIA and
+  read the vertical margins 30 % low against a 25 ps run. Those runs use gear, which reads within
+  0.3 % of the 25 ps figures in a third of the time.
