@@ -402,3 +402,37 @@ The mixed ends of the skewed corners (1.62 V hot, 1.98 V cold) were not run. The
 crossings used a 100 ps step ceiling, not the eye bench's own ceiling, and has no mismatch samples.
 pd_glitch ran at 10 uA pp only, and at the crossings at one phase only. The runs at tt were not
 repeated at other corners.
+
+run-model-prbs15
+----------------
+The model's eye against the transistors' on the same PRBS15 segment at tt, to show that the
+model carries the threshold wander of the offset loop (design review R17). ``prbs15_eye.sp`` is
+the eye bench with the first 1400 bits of PRBS15 from the all-ones state in place of PRBS7
+(``benches/lib/prbs15_light.sp``, written by ``make light15``), from the operating point at
+average light, with ACQ at 0, at the eye bench's 15 ps step ceiling. Its eye is read at DOUT at
+half the supply by ``model/waves.py`` over the whole segment after four bits. The model's side
+is the bench ``model`` at tt (see ``doc/model.rst``), whose PRBS15 period begins with the same
+1400 bits; its eye is read at the decision point over those bits.
+
+==========  =====================  ===============  ===============  ============
+Light       Run                    Opening (UI)     PWD (UI)         bit_errors
+==========  =====================  ===============  ===============  ============
+10 uA pp    transistors            0.875            0.093            0
+10 uA pp    model                  0.862            0.107            0
+200 uA pp   transistors            0.977            0.013            0
+200 uA pp   model                  0.973            0.002            0
+==========  =====================  ===============  ===============  ============
+
+The PWD has the same sign in both (the ones are long, since the segment's ones density of 0.43
+pulls the correction down), and at 10 uA pp the model reads 0.014 UI more than the transistors.
+Over the whole PRBS15 period the model reads 0.862 UI and 0.0013 UI of PWD at 10 uA pp: the
+wander comes from the segment's start, and a PRBS7 run or a linear high-pass in the model would
+not show it. At 200 uA pp the transistors read 0.011 UI more PWD than the model, which has no
+AGC shunt and no TIA nonlinearity.
+
+Two earlier cuts of the model read 0.060 UI (tracking gain taken in the dark) and 0.118 UI
+(tracking gain at the right light, with a linear integrator) at 10 uA pp; both are noted in
+``doc/design_failures.rst``. Only tt was run.
+
+The target took 17.4 CPU minutes at ``JOBS=1`` (user and system time of ``make`` under
+``time``): about 7.6 minutes for each transistor run and 2 minutes for the model bench.

@@ -128,63 +128,101 @@ figures are the model's; the receiver's are transistor runs of the same command.
    * - Figure
      - tt
      - ss_cold
+     - ss_hot
+     - ff_hot
      - ff_lowv
    * - Receiver -3 dB bandwidth (MHz)
      - 314.1
      - 295.1
+     - 267.5
+     - 321.6
      - 259.8
    * - Model -3 dB bandwidth (MHz)
      - 321.3
      - 303.0
+     - 269.4
+     - 333.3
      - 260.0
    * - bw_error_pct (%)
      - 2.27
      - 2.66
+     - 0.74
+     - 3.64
      - 0.10
    * - Receiver Zt at 10 MHz (dBohm)
      - 79.75
      - 80.49
+     - 80.88
+     - 78.73
      - 80.99
    * - Model Zt at 10 MHz (dBohm)
      - 79.54
      - 80.32
+     - 80.75
+     - 78.49
      - 80.89
    * - Receiver noise, 1-400 MHz (uA rms)
      - 0.0643
      - 0.0558
+     - 0.0677
+     - 0.0712
      - 0.0667
    * - Model noise, 1-400 MHz (uA rms)
      - 0.0660
      - 0.0570
+     - 0.0688
+     - 0.0734
      - 0.0676
    * - Tracking crossover with data, 10 uA pp (kHz)
      - 34.0
      - 16.6
+     - 18.0
+     - 57.6
      - 25.0
    * - Model eye, PRBS15, 10 uA pp (UI, opening / PWD)
      - 0.862 / 0.0013
      - 0.914 / 0.0034
+     - 0.907 / 0.0033
+     - 0.810 / 0.0036
      - 0.885 / 0.0050
+   * - Same, first 1400 bits
+     - 0.862 / 0.107
+     - 0.916 / 0.059
+     - 0.909 / 0.063
+     - 0.810 / 0.147
+     - 0.887 / 0.085
    * - Model eye, PRBS15, 200 uA pp (UI, opening / PWD)
      - 0.970 / 0.0012
      - 0.967 / 0.0039
+     - 0.972 / 0.0028
+     - 0.964 / 0.0039
      - 0.971 / 0.0053
    * - Vertical margins at 10 uA pp (ones / zeros, of Zt ipp)
      - 0.420 / 0.338
      - 0.433 / 0.388
+     - 0.395 / 0.351
+     - 0.406 / 0.289
      - 0.440 / 0.381
    * - sens_oma_dbm (dBm)
      - -14.46
      - -15.70
+     - -14.44
+     - -13.31
      - -14.88
    * - CPU time of the bench (minutes)
      - 1.96
      - 2.13
+     - 1.64
+     - 1.64
      - 1.65
 
 The noise is matched on the output, so the model's input-referred figure differs from the
 receiver's by the ratio of their Zt at 10 MHz. The model reads no bit errors in any PRBS15 run.
-ss_hot and ff_hot were not run with this bench here; the whole sign-off run covers them.
+Each corner ran alone; the CPU time is the user and system time of ``signoff sim``.
+
+Note the first 1400 bits of PRBS15 at ff_hot: the model reads 0.147 UI of PWD there, next to the
+0.15 UI of the eye rows, because the tracking loop is fastest at that corner (58 kHz with data).
+No transistor run of PRBS15 was made at ff_hot.
 
 Parameters
 ----------
@@ -194,60 +232,126 @@ Parameters
    * - Parameter
      - tt
      - ss_cold
+     - ss_hot
+     - ff_hot
      - ff_lowv
    * - zt (ohm)
      - 9371
      - 10313
+     - 10862
+     - 8276
      - 11031
    * - f0 (MHz)
      - 368.6
      - 323.4
+     - 310.5
+     - 418.2
      - 318.6
    * - q
      - 0.634
      - 0.670
+     - 0.626
+     - 0.594
      - 0.597
    * - a_la
      - 75.3
      - 69.0
+     - 71.0
+     - 67.0
      - 53.1
    * - v_lim (V)
      - 0.646
      - 0.492
+     - 0.704
+     - 0.801
      - 0.666
    * - f_la (MHz)
      - 702
      - 576
+     - 545
+     - 902
      - 655
    * - v_os (mV)
      - 3.09
      - 0.48
+     - 0.94
+     - -8.30
      - -4.40
    * - f_pf (MHz)
      - 1.445
      - 1.160
+     - 1.109
+     - 1.866
      - 1.094
    * - v_trk (V)
      - 0.416
      - 0.343
+     - 0.565
+     - 0.533
      - 0.517
    * - k_trk (1/s)
      - 72554
      - 43476
-     - 41367
+     - 29337
+     - 96642
+     - 41366
    * - k_acq (1/s)
-     - 1.562e7
-     - 1.091e7
-     - 1.003e7
+     - 1.56e+07
+     - 1.09e+07
+     - 9.49e+06
+     - 2.14e+07
+     - 1e+07
    * - in_white (pA/rtHz)
      - 3.156
      - 2.652
+     - 3.163
+     - 3.718
      - 3.283
    * - en_white (nV/rtHz)
      - 1.032
      - 0.987
+     - 1.408
+     - 0.973
      - 1.335
    * - cin (pF)
      - 1.694
      - 1.697
+     - 1.695
      - 1.692
+     - 1.692
+   * - Core: A0
+     - 14.98
+     - 15.31
+     - 14.25
+     - 13.94
+     - 14.25
+   * - Core: amplifier pole (MHz)
+     - 459
+     - 381
+     - 397
+     - 561
+     - 424
+   * - Core: Rf (ohm)
+     - 4998
+     - 5493
+     - 5812
+     - 4435
+     - 5902
+   * - Core: feedback capacitance (fF)
+     - 26.0
+     - 25.1
+     - 25.1
+     - 27.0
+     - 26.7
+   * - Limiter stage: gain
+     - 4.224
+     - 4.102
+     - 4.140
+     - 4.062
+     - 3.759
+   * - Limiter stage: bandwidth (MHz)
+     - 1377
+     - 1130
+     - 1069
+     - 1770
+     - 1284

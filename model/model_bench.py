@@ -44,7 +44,6 @@ class Bench:
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.vdd = vdd
-        self.figures = {}
         for path in (self.header, self.netlist, OSDI):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
@@ -96,9 +95,6 @@ class Bench:
                 raise BenchError(f"{name} is not finite")
             values.append(value)
         return values if len(values) > 1 else values[0]
-
-    def keep(self, name, value):
-        self.figures[name] = value
 
 
 # ---- block runs -------------------------------------------------------------------------
