@@ -210,7 +210,7 @@ figures are the model's; the receiver's are transistor runs of the same command.
      - -13.31
      - -14.88
    * - CPU time of the bench (minutes)
-     - 1.96
+     - 1.70
      - 2.13
      - 1.64
      - 1.64

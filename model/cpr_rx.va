@@ -22,7 +22,7 @@ module cpr_rx(light, acq, tia, lim, dout);
     parameter real v_lim = 0.6 from (0:inf);
     parameter real f_la = 1e9 from (0:inf);
     parameter real v_os = 0;
-    parameter real v_sharp = 5e-3 from (0:inf);
+    parameter real v_sharp = 0.05 from (0:inf);
     parameter real vdd = 1.8 from (0:inf);
 
     // offset loop
@@ -56,7 +56,7 @@ module cpr_rx(light, acq, tia, lim, dout);
         I(sum) <+ V(noise_i);
         I(sum) <+ flicker_noise(pow(2 * `M_PI * cin * en_white, 2), -2, "en");
 
-        // TIA: two poles, y/w0^2'' + y'/(w0 q) + y = zt i
+        // TIA: two poles, y''/w0^2 + y'/(w0 q) + y = zt i, with slope = y'/w0
         drive = zt * V(sum) / r_sense;
         I(tia) <+ ddt(V(tia)) / w0 - V(slope);
         I(slope) <+ ddt(V(slope)) / w0 + V(slope) / q + V(tia) - drive;

@@ -339,10 +339,11 @@ def run(bench):
     show("fc_track_linear_khz", fc_linear / 1e3)
     show("fc_acq_khz", fc_acq / 1e3)
 
-    parameters = {"ipp": IPP_LOW, "i_cancel": 0.0, "zt": zt, "f0": f0, "q": q, "a_la": stage["a_la"],
-                  "v_lim": stage["v_lim"], "f_la": stage["f_la"], "v_os": v_os, "v_sharp": 0.05,
-                  "vdd": bench.vdd, "f_pf": f_pf, "v_trk": v_trk, "g_vi": 1e-4, "k_trk": 0.0, "k_acq": 0.0, "in_white": 0.0,
-                  "en_white": 0.0, "cin": cin}
+    parameters = {
+        "ipp": IPP_LOW, "i_cancel": 0.0, "zt": zt, "f0": f0, "q": q,
+        "a_la": stage["a_la"], "v_lim": stage["v_lim"], "f_la": stage["f_la"], "v_os": v_os, "vdd": bench.vdd,
+        "f_pf": f_pf, "v_trk": v_trk, "g_vi": 1e-4, "k_trk": 0.0, "k_acq": 0.0,
+        "in_white": 0.0, "en_white": 0.0, "cin": cin}
     g_model = model_data_gain(bench, parameters)
     parameters["k_trk"] = 2 * math.pi * fc_data / (g_model * parameters["g_vi"])
     parameters["k_acq"] = 2 * math.pi * fc_acq / (zt * parameters["g_vi"])
@@ -353,8 +354,9 @@ def run(bench):
     response = fit.two_pole(noise_frequency, zt, f0, q)
     parameters["in_white"], parameters["en_white"] = fit.noise_fit(noise_frequency, spectrum, response, cin)
 
+    # g_vi is the model's fixed scale of the correction; only its products with k_trk and k_acq count
     for name, value in parameters.items():
-        if name not in ("ipp", "i_cancel", "vdd"):
+        if name not in ("ipp", "i_cancel", "vdd", "g_vi"):
             show(name, value)
 
     # model against the transistors
