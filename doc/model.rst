@@ -56,7 +56,7 @@ the extracted one and the corner is the bench's. Its decks are in ``model/decks/
    * - Run
      - What it gives
    * - ``core.sp``: the TIA core with both photodiodes, the first limiter stage and cpr_ocl as
-       loads, .ac
+       loads, the shunt held off as in the dark, .ac
      - The amplifier's gain A0 and pole from -v_out/v_in, then Rf, Cin and the feedback
        capacitance from the current at the input node, both fitted from 10 MHz to 1 GHz. Zt, f0
        and Q follow from the shunt-feedback equations with a one-pole amplifier.
