@@ -211,14 +211,17 @@ figures are the model's; the receiver's are transistor runs of the same command.
      - -14.88
    * - CPU time of the bench (minutes)
      - 1.70
-     - 2.13
+     - 2.18
      - 1.64
      - 1.64
-     - 1.65
+     - 1.72
 
 The noise is matched on the output, so the model's input-referred figure differs from the
 receiver's by the ratio of their Zt at 10 MHz. The model reads no bit errors in any PRBS15 run.
-Each corner ran alone; the CPU time is the user and system time of ``signoff sim``.
+The CPU time is the user and system time of ``signoff sim``. The ss_hot and ff_hot columns
+come from the commit before the core run held the TIA's shunt off itself (it took the level of
+cpr_ocl, which sits at VSS at this light); at tt, ss_cold and ff_lowv that change moved no
+figure in its fourth digit.
 
 Note the first 1400 bits of PRBS15 at ff_hot: the model reads 0.147 UI of PWD there, next to the
 0.15 UI of the eye rows, because the tracking loop is fastest at that corner (58 kHz with data).
