@@ -193,7 +193,7 @@ The first cut of the model took its TIA from the core with its photodiodes and o
 only, plus the capacitance of cpr_ocl's correction outputs (22 fF a side) from a run of the
 offset loop. It read 349.9 MHz against the receiver's 314.1 MHz at tt, an error of 11.4 % against
 the row's 15 %. Cause: cpr_ocl's acquisition pre-filter (20 kOhm a side into 0.5 pF) loads each
-TIA output with about 50 uS above 8 MHz, which lowers the amplifier's gain near the band edge; the
+TIA output with about 50 uS above 8 MHz, which lowers the amplifier's gain near the band edge. The
 core alone with those loads read 319 MHz. Fix: the model's core run carries cpr_ocl as a load,
 its tracking path closed through the one limiter stage, and the fit starts at 10 MHz. The error
 is now 2.3 % at tt, 2.7 % at ss_cold and 0.1 % at ff_lowv.
@@ -206,7 +206,7 @@ bits of PRBS15 at 10 uA pp, against 0.093 UI on the transistors. Cause: the V-to
 about twice as steep at the 5 uA of correction that this light needs. Taken there, the crossover
 became 34.0 kHz and the model overshot (0.118 UI), because its integrator was linear while the
 tracking OTA saturates and its pre-filter averages about 44 bits. Fix: the model's tracking path
-has the pre-filter pole and a tanh saturation, both from a run of the tracking path alone; it
+has the pre-filter pole and a tanh saturation, both from a run of the tracking path alone, and it
 now reads 0.107 UI.
 
 OpenVAF and ngspice with the model

@@ -412,7 +412,7 @@ the eye bench with the first 1400 bits of PRBS15 from the all-ones state in plac
 average light, with ACQ at 0, at the eye bench's 15 ps step ceiling. Its eye is read at DOUT at
 half the supply by ``model/waves.py`` over the whole segment after four bits. The model's side
 is the bench ``model`` at tt (see ``doc/model.rst``), whose PRBS15 period begins with the same
-1400 bits; its eye is read at the decision point over those bits.
+1400 bits. Its eye is read at the decision point over those bits.
 
 ==========  =====================  ===============  ===============  ============
 Light       Run                    Opening (UI)     PWD (UI)         bit_errors
@@ -431,7 +431,7 @@ not show it. At 200 uA pp the transistors read 0.011 UI more PWD than the model,
 AGC shunt and no TIA nonlinearity.
 
 Two earlier cuts of the model read 0.060 UI (tracking gain taken in the dark) and 0.118 UI
-(tracking gain at the right light, with a linear integrator) at 10 uA pp; both are noted in
+(tracking gain at the right light, with a linear integrator) at 10 uA pp. Both are noted in
 ``doc/design_failures.rst``. Only tt was run.
 
 The target took 17.4 CPU minutes at ``JOBS=1`` (user and system time of ``make`` under

@@ -42,7 +42,7 @@ one photodiode, so Zt counts both.
 
 The tracking path integrates the model's own limited output, as the circuit does, so with data it
 servos the duty cycle at the limiter and not the mean light (design review R17). The acquisition
-path integrates the TIA output while ACQ is 1. g_vi is a fixed scale of 0.1 mA/V; only its
+path integrates the TIA output while ACQ is 1. g_vi is a fixed scale of 0.1 mA/V, and only its
 products with k_trk and k_acq matter.
 
 Parameters from block runs
@@ -120,7 +120,7 @@ Results
 -------
 From ``signoff sim signoff/receiver.toml model --corner CORNER`` with the TIA core extracted and
 every other block from its schematic, on the design as committed with this file. The model's
-figures are the model's; the receiver's are transistor runs of the same command.
+figures are the model's, and the receiver's are transistor runs of the same command.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +220,7 @@ The noise is matched on the output, so the model's input-referred figure differs
 receiver's by the ratio of their Zt at 10 MHz. The model reads no bit errors in any PRBS15 run.
 The CPU time is the user and system time of ``signoff sim``. The ss_hot and ff_hot columns
 come from the commit before the core run held the TIA's shunt off itself (it took the level of
-cpr_ocl, which sits at VSS at this light); at tt, ss_cold and ff_lowv that change moved no
+cpr_ocl, which sits at VSS at this light). At tt, ss_cold and ff_lowv that change moved no
 figure in its fourth digit.
 
 Note the first 1400 bits of PRBS15 at ff_hot: the model reads 0.147 UI of PWD there, next to the
