@@ -390,6 +390,7 @@ eye_h_ui, 200 uA       0.962      0.958      0.948      0.992      0.986      0.
 pwd_ui, 200 uA         0.037      0.038      0.049      0.003      0.009      0.017      0.15 (0.11)
 bit_errors, both       0          0          0          0          0          0          (0)
 pd_glitch peak (mV)    **1627**   0.1        0.2        0.1        0.1        0.2        (no pulse)
+  after the fix (mV)   16.7       2.2        11.2       2.4        4.7        5.9        (no pulse)
 =====================  =========  =========  =========  =========  =========  =========  =================
 
 Every row of the specification holds at every crossing. The bandwidth is lowest at ff_lowv,
@@ -408,8 +409,15 @@ gates behind PD, arrived there, so the bit is cut short rather than made up. At 
 crossings the same phase falls before that edge and DOUT stays below 0.2 mV. Because the squelch
 is asynchronous, a data edge that reaches the output gate within the squelch's own delay after
 PD always comes out as such a cut bit, at any corner; no order of gates closes that window, only
-narrows it. By the rule of run-pd-glitch the case is a failure, and it stays listed in
-``signoff/pending``.
+narrows it. By the rule of run-pd-glitch the case was a failure.
+
+The fix closes the window at the last gate instead: cpr_outbuf's driver is now a NOR with PD
+itself, whose PD nfet holds DOUT under 10 % of VDDD while PD is still at half the supply
+(``PD against a data edge`` above). The six pd_glitch cases were run again on commit bdeb2a4
+(``signoff sim runs/receiver_runs.toml pd_glitch --corner`` with the six crossings,
+``--at phase=3 --at state=1 --samples 0 -j 2``, 16.0 CPU minutes). None shows a pulse, and the
+highest DOUT after PD is 16.7 mV at ss_cold_lowrc (second line of the table). The other rows of
+the table are from the run before the fix and were not run again.
 
 The target took 46.7 CPU minutes (18.0 minutes of wall time at ``JOBS=3``), over the 30 aimed
 at: the six pd_glitch runs each repeat the whole 2.3 us wake.
