@@ -124,6 +124,9 @@ The TIA core as drawn (`tools/plot_layout.py`), 109.9 x 126.1 um; see `doc/layou
   bias has settled and acquisition would not run.
 - CLK runs at 40 to 55 MHz. READY rises 110 clocks after the release of PD is synchronised, and
   ACQ (inside the macro) is 1 for the first 80 of them.
+- When PD rises, DOUT falls within 0.25 ns and shows no pulse, whatever the data is doing: the
+  output driver's last stage takes PD itself.
+- `doc/datasheet.rst` is the datasheet for an integrator.
 - DOUT is 0 while PD is 1 or READY is 0.
 - Each input carries one photodiode of 1.483 pF: D1 from INP to VSS, D2 from the diode supply to
   INN. With the light on while PD is 1, PD parks both inputs at VSS.
@@ -133,20 +136,23 @@ The TIA core as drawn (`tools/plot_layout.py`), 109.9 x 126.1 um; see `doc/layou
     make demo     # the whole receiver from PD release at tt, 10 uA pp: wake-up time, bit errors, eye after READY
     make test     # measurement tests, then the whole sign-off run of every configuration in signoff/, then the open items
 
-`make` builds the sequencer netlist and the TIA core layout (`build/layout/cpr_tia.gds`).
+`make` builds the sequencer netlist, the TIA core layout (`build/layout/cpr_tia.gds`) and the
+Verilog-A model (`build/model/cpr_rx.osdi`). `make logic-bench` runs the sequencer's testbench on
+its RTL and netlist, and `make flow` the stock OpenROAD flow on it (`doc/logic.rst`).
 `make tables` writes the gm/ID and inverter-delay tables that the device comments cite into
 `build/tables/`. The design runs (`make run-crossings`, `run-dsc-trip`, `run-pd-glitch`,
-`run-overload`, `run-wake-long`, `run-clock`, `run-powerup`, `run-offset-wake`, `run-acq-phase`)
-use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`. `make plots` draws the
-plots in `doc/` again from fresh runs: the layout, Zt against frequency at the five corners, the
-eyes, the wake-up and the model's eyes and BER (it needs matplotlib, which CI does not install, and
-fails at the model's plots while the model bench is missing). `make datasheet RUN_NAME="..."`
+`run-overload`, `run-wake-long`, `run-clock`, `run-powerup`, `run-offset-wake`, `run-acq-phase`,
+`run-model-prbs15`) use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`.
+`make plots` draws the plots in `doc/` again from fresh runs: the layout, Zt against frequency at
+the five corners, the eyes, the wake-up and the model's eyes and BER (it needs matplotlib, which
+CI does not install). `make datasheet RUN_NAME="..."`
 writes the tables of the datasheet (`doc/datasheet.rst`) from a whole sign-off run in
 `build/signoff`.
 
 ## Tools
 
-- ngspice 45, Yosys with `read_slang`, Magic and netgen, and the SKY130 kit (sky130A) under
+- ngspice 45, OpenVAF, Yosys with `read_slang`, Icarus Verilog, Magic and netgen, OpenROAD with
+  its flow scripts in `$FLOW_HOME`, KLayout, GNU time, and the SKY130 kit (sky130A) under
   `$PDK_ROOT`
 - Python 3 with NumPy, pytest and gdstk
 - `signoff`, the project's sign-off command: `signoff run signoff/receiver.toml` runs every bench at
@@ -171,15 +177,17 @@ device) make up the rest. The CPU time stands in `signoff/pending`.
 |---|---|
 | `design/` | one SPICE subcircuit a block, with the reason for each size beside the device |
 | `layout/` | the gdstk script of the TIA core and the Magic script that writes its kit devices |
-| `logic/` | the wake-up sequencer in SystemVerilog, its synthesis script, the netlist converter |
+| `logic/` | the wake-up sequencer in SystemVerilog, its synthesis script, the netlist converter, its testbench, the flow script and constraints |
+| `model/` | the Verilog-A model, its command bench, decks, fitting and BER code |
 | `benches/` | ngspice decks, the photodiode model and the PRBS7 light stimulus |
 | `sizing/` | scripts that build the gm/ID and inverter-delay tables in ngspice |
 | `tools/` | PRBS7 generator, the eye, PWD, bit-error, wake-up and PD-glitch measurement, plots, datasheet tables |
-| `tests/` | tests of the measurement code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement, fitting and table code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (receiver and drawn core), the locked limits, `pending` |
 | `runs/` | the configuration of the design runs, which CI does not run |
-| `doc/` | datasheet and its generated tables, layout note, design review table, design failures, design runs, plots |
+| `doc/` | datasheet and its generated tables, model and sequencer notes, layout note, design review table, design failures, design runs, plots |
 
-Not built yet: the Verilog-A model, the sequencer's Icarus bench and OpenROAD flow, and the logic
-fault. They stand in `signoff/pending`. The two planted circuit faults are in `tests/faults/` and
-`signoff/receiver.toml`.
+Four planted faults are in `tests/faults/`: one in the TIA layout (`signoff/tia_core.toml`, caught
+by LVS), the AGC replica of cpr_ocl on the wrong mirror node (caught by zt_10meg), a bias start-up
+that can no longer start (bias_start) and a sequencer count taken from the synchroniser's first
+flop (logic_bench), the last three in `signoff/receiver.toml`.
