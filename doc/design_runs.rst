@@ -294,6 +294,49 @@ rises past the pulse level after PD. The target took 78.1 CPU minutes (39.4 minu
 at ``JOBS=2``, with other runs on the same machine), against 89.5 CPU minutes before: each case
 repeats the whole 2.3 us wake.
 
+Planted circuit faults
+----------------------
+Two of the four planted faults sit in undrawn blocks, and each was applied to a copy of the
+project (``patch -p1``, then ``make all``) and its row's bench run there at every corner with
+``--samples 0``.
+
+``tests/faults/agc_replica_on_nd.patch`` takes the gate of cpr_ocl's AGC replica (XMAR) from ND,
+the nfet side of the correction mirror, in place of CD. The gain-reduction shunt of cpr_tia then
+turns on at the 5 uA of average light of the ac bench (AGC 1.73 V in place of 0.044 V at tt).
+
+=======  ===================  ==================  ====================  ===================
+Corner   zt_10meg clean       zt_10meg fault      bw_3db clean          bw_3db fault
+=======  ===================  ==================  ====================  ===================
+tt       79.75 dBohm          76.22 dBohm         314.1 MHz             444.6 MHz
+ss_cold  80.49 dBohm          80.49 dBohm         295.1 MHz             295.0 MHz
+ss_hot   80.88 dBohm          80.81 dBohm         267.5 MHz             270.2 MHz
+ff_hot   78.73 dBohm          **74.70 dBohm**     321.6 MHz             480.7 MHz
+ff_lowv  80.99 dBohm          77.51 dBohm         259.8 MHz             370.3 MHz
+=======  ===================  ==================  ====================  ===================
+
+zt_10meg fails at ff_hot, which is the row the [[fault]] entry names. At ss_cold ND is too low to
+open the replica, so the fault does nothing there. The model moves too, because its TIA comes
+from the core run, which holds the shunt off itself, while the receiver's ac bench it is compared
+with carries the fault. The model bench on the faulty copy
+(``signoff sim signoff/receiver.toml model --corner tt,ff_hot``) read:
+
+=======  ==================  ==================  ==================  ==================
+Corner   bw_error_pct clean  bw_error_pct fault  sens_oma_dbm clean  sens_oma_dbm fault
+=======  ==================  ==================  ==================  ==================
+tt       2.27                **27.72**           -14.46              -15.42
+ff_hot   3.64                **30.65**           -13.31              -14.56
+=======  ==================  ==================  ==================  ==================
+
+so model_bw fails at both corners as well (the receiver reads 444.6 MHz at tt against the
+model's 321.3 MHz). The clean model figures are from the model bench's own runs before the merge
+(``doc/model.rst``).
+
+``tests/faults/bias_startup_on_vp.patch`` takes the gate of cpr_bias's start-up sensor (XMSX)
+from VP in place of VN, so the reference never starts. bias_start reads 2900 ns at every corner
+against 93.2 to 116.0 ns clean (limit 500 ns), and the TIA's bias current is picoamperes in
+place of 51.8 uA at tt. The start bench now counts a reference still under 10 uA at the end as
+never settling (``doc/design_failures.rst``).
+
 Eye bench step ceiling
 ----------------------
 The eye bench ran at a 5 ps step ceiling (the default with ``tran 5p``), about 4.4 CPU minutes a
