@@ -105,9 +105,9 @@ plots: all
 		--threshold 0.9 --title "wake bench, tt, 10 uA pp, TIA core extracted"
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/plots-model
 	$(PYTHON) tools/plot_eye.py $(MODEL_RUN)/model_eye_10u.txt doc/model_eye_tt_10u.png --threshold 0 \
-		--settle-ns 10 --title "model, PRBS15 from its start, tt, 10 uA pp"
+		--settle-ns 50 --title "model, first 1400 bits of PRBS15, tt, 10 uA pp"
 	$(PYTHON) tools/plot_eye.py $(MODEL_RUN)/model_eye_200u.txt doc/model_eye_tt_200u.png --threshold 0 \
-		--settle-ns 10 --title "model, PRBS15 from its start, tt, 200 uA pp"
+		--settle-ns 50 --title "model, first 1400 bits of PRBS15, tt, 200 uA pp"
 	$(PYTHON) tools/plot_ber.py $(MODEL_RUN)/ber_oma.txt doc/model_ber_tt.png --title "model, tt, noise from .noise"
 
 # doc/datasheet_tables.rst from a whole sign-off run, for example the one that make test leaves

@@ -207,7 +207,7 @@ The diagram is not to scale, and its clocks count from the synchronised release.
      - 2 clocks
      - two-flop synchroniser
    * - ACQ at 1
-     - from 1 to 80 clocks after the release
+     - from the release to 80 clocks after it
      - acquisition of the average light
    * - READY rises
      - 110 clocks after the release
@@ -215,13 +215,14 @@ The diagram is not to scale, and its clocks count from the synchronised release.
        (``wake`` row, limit 3 us). 2.778 us at 40 MHz and 2.026 us at 55 MHz at tt
        (``make run-clock``, ``doc/design_runs.rst``).
    * - PD rises to DOUT at 0
-     - immediate
-     - The output driver squelches DOUT from PD directly, and READY falls through the reset.
+     - at most 0.25 ns
+     - The last stage of the output driver is a NOR with PD, and READY falls through the reset.
 
-One case is open. At ss, 1.62 V and -40 C with low passives, an isolated one that reached the
-output gate just as PD rose came out as a 0.30 ns pulse after PD (``make run-crossings``,
-``doc/design_runs.rst``). At the sign-off corners ss_cold and ff_hot, PD raised at eight phases of
-a bit gave no pulse (``make run-pd-glitch``).
+DOUT shows no pulse when PD rises, at any phase of the data. A data edge that has already
+started at DOUT is cut short, and one that has not is stopped at the last gate. The rows
+``dout_pulse_after_pd`` and ``dout_low_after_pd`` hold this for a data edge at 61 offsets 10 ps
+apart around PD at every corner, and ``make run-pd-glitch`` and ``make run-crossings`` show it in
+the whole receiver (``doc/design_runs.rst``).
 
 .. image:: wake_tt_10u.png
 
@@ -250,15 +251,24 @@ Model
 The receiver's Verilog-A model (``model/cpr_rx.va``, for OpenVAF) has two TIA poles, a tanh
 limiter with one pole, a decision with its offset, the offset loop's single integrator fed by the
 tracking and acquisition paths, and a white input current and voltage noise. Its parameters come
-from block runs at each corner (the TIA core alone with its photodiodes, one limiter stage, the
-offset loop with data), and its input noise is fitted to the receiver's .noise spectrum. Its -3 dB
+from block runs at each corner (the TIA core with its photodiodes and its loads, one limiter
+stage, the DSC's trip point, the offset loop with data), and its input noise is fitted to the receiver's .noise spectrum. Its -3 dB
 bandwidth is compared with the whole receiver's ac bench at the same corner (``model_bw``). The
 model carries the PRBS15 eyes and the sensitivity. The noise enters the BER through the .noise
 figure of the transistors, since their devices are silent in transient, so the sensitivity is an
 estimate in the same sense as ``noise_in``. The model's parameters per corner are in the last
 table above.
 
-The model's PRBS15 eyes at 10 and 200 uA pp and its BER against OMA (``doc/model_eye_tt_10u.png``,
-``doc/model_eye_tt_200u.png``, ``doc/model_ber_tt.png``) are drawn by ``make plots`` from the
-model bench's run at tt. They are not drawn yet, because the model bench is not in the
-configuration yet, and the model rows above hold no figure for the same reason.
+.. image:: model_eye_tt_10u.png
+
+.. image:: model_eye_tt_200u.png
+
+The model's eyes at the decision point over the first 1400 bits of PRBS15 at tt, 10 and
+200 uA pp, leaving out the first 20 bits of the start from the average light, from the model
+bench's run at tt in ``make plots``. The PWD at 10 uA pp is the threshold wander of the offset
+loop on this segment, whose ones density departs from one half (design review R17).
+
+.. image:: model_ber_tt.png
+
+BER against OMA per photodiode at tt, from the model's eye margins and the transistors' .noise
+figure (same run). ``doc/model.rst`` explains the model and its fits.

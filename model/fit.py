@@ -1,9 +1,13 @@
 """Parameter fits of the receiver model from ngspice block runs."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import columns  # noqa: E402
 
 
 class FitError(Exception):
@@ -12,25 +16,13 @@ class FitError(Exception):
 
 def read_columns(path, count):
     """Rows of an ngspice wrdata or print file with exactly count numeric columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != count:
-            raise FitError(f"{path}:{number}: {len(values)} columns, expected {count}")
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < 3:
+    try:
+        data = np.column_stack(columns.read_columns(path, count))
+    except columns.ColumnsError as error:
+        raise FitError(str(error)) from None
+    if len(data) < 3:
         raise FitError(f"{path} holds fewer than three rows")
-    return np.array(rows)
+    return data
 
 
 def read_complex(path, names):
