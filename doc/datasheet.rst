@@ -176,9 +176,10 @@ VMID divider is cut and the offset loop's integrator is shorted. CLK is gated in
 keep running. DOUT and READY are 0, and with light on, both inputs are parked at VSS.
 
 When PD falls, the sequencer synchronises the release to CLK with two flops and starts a count.
-The bias settles to within 2 % in at most 116 ns (``bias_start``, ss_cold). ACQ (internal) is 1
-until 80 clocks after the synchronised release, while the fast acquisition path of the offset
-loop cancels the average light from the TIA output and sets the AGC level. ACQ then falls, and
+The bias settles to within 2 % in at most 116 ns (``bias_start``, ss_cold, in the sign-off run
+of commit 86d1b62). ACQ (internal) is 1 until 80 clocks after the synchronised release, while the
+fast acquisition path of the offset loop cancels the average light from the TIA output and sets
+the AGC level. ACQ then falls, and
 the slow tracking path trims what is left from the limiter output. READY rises 110 clocks after
 the synchronised release, and DOUT follows the data from then on.
 
@@ -211,7 +212,7 @@ The diagram is not to scale, and its clocks count from the synchronised release.
      - acquisition of the average light
    * - READY rises
      - 110 clocks after the release
-     - 2.213 us after PD falls at 50 MHz at every corner in the sign-off run of commit d273f2a
+     - 2.213 us after PD falls at 50 MHz at every corner in the sign-off run of commit 86d1b62
        (``wake`` row, limit 3 us). 2.778 us at 40 MHz and 2.026 us at 55 MHz at tt
        (``make run-clock``, ``doc/design_runs.rst``).
    * - PD rises to DOUT at 0
@@ -252,8 +253,9 @@ The receiver's Verilog-A model (``model/cpr_rx.va``, for OpenVAF) has two TIA po
 limiter with one pole, a decision with its offset, the offset loop's single integrator fed by the
 tracking and acquisition paths, and a white input current and voltage noise. Its parameters come
 from block runs at each corner (the TIA core with its photodiodes and its loads, one limiter
-stage, the DSC's trip point, the offset loop with data), and its input noise is fitted to the receiver's .noise spectrum. Its -3 dB
-bandwidth is compared with the whole receiver's ac bench at the same corner (``model_bw``). The
+stage, the DSC's trip point, the offset loop with data), and its input noise is fitted to the
+receiver's .noise spectrum. Its -3 dB bandwidth is compared with the whole receiver's ac bench at
+the same corner (``model_bw``). The
 model carries the PRBS15 eyes and the sensitivity. The noise enters the BER through the .noise
 figure of the transistors, since their devices are silent in transient, so the sensitivity is an
 estimate in the same sense as ``noise_in``. The model's parameters per corner are in the last

@@ -29,8 +29,8 @@ one photodiode, so Zt counts both.
      - V(lim) = V_LIM tanh(A_LA V(tia) / V_LIM), one pole at f_LA
      - a_la, v_lim, f_la
    * - Decision
-     - DOUT is high when V(lim) > V_OS
-     - v_os
+     - V(dout) = VDD (1 + tanh((V(lim) - V_OS) / v_sharp)) / 2, high when V(lim) > V_OS
+     - v_os, v_sharp
    * - Offset loop
      - dV(vint)/dt = k_trk v_trk tanh(V(pf)/v_trk) + k_acq ACQ V(tia), where V(pf) is V(lim)
        through one pole at f_pf
@@ -43,7 +43,9 @@ one photodiode, so Zt counts both.
 The tracking path integrates the model's own limited output, as the circuit does, so with data it
 servos the duty cycle at the limiter and not the mean light (design review R17). The acquisition
 path integrates the TIA output while ACQ is 1. g_vi is a fixed scale of 0.1 mA/V, and only its
-products with k_trk and k_acq matter.
+products with k_trk and k_acq matter. v_sharp is fixed at 50 mV, a transition width well under
+the limiter's swing that keeps the decision smooth for the simulator; the bench takes neither
+from a run, and the datasheet states both once.
 
 Parameters from block runs
 --------------------------

@@ -12,12 +12,13 @@ CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
-def generate(tmp_path, run="run", config="receiver.toml", core_run="core_run"):
+def generate(tmp_path, run="run", config="receiver.toml", core_run="core_run", model="model_fixed.va"):
     output = tmp_path / "tables.rst"
     datasheet_tables.main([
         "--receiver-run", str(CASES / run), "--core-run", str(CASES / core_run),
         "--run", "the test run", "--config", str(CASES / config),
-        "--core-config", str(CASES / "core.toml"), "--root", str(ROOT), "-o", str(output)])
+        "--core-config", str(CASES / "core.toml"), "--root", str(ROOT),
+        "--model", str(CASES / model), "-o", str(output)])
     return output.read_text()
 
 
@@ -136,3 +137,19 @@ def test_model_log_missing_fails(tmp_path):
     (folder / "spec" / "model" / "ss_cold" / "command.log").unlink()
     with pytest.raises(SystemExit, match="ss_cold holds neither command.log nor run.log"):
         generate(tmp_path, run=str(folder), config="receiver_model.toml")
+
+
+def test_fixed_model_parameters_from_source(tmp_path):
+    text = generate(tmp_path, run="model_run", config="receiver_model.toml")
+    assert "``v_sharp`` = 25 mV" in text
+    assert "``g_vi`` = 250 uS" in text
+
+
+def test_fixed_model_parameter_missing_fails(tmp_path):
+    with pytest.raises(SystemExit, match="model_no_gvi.va: no default for g_vi$"):
+        generate(tmp_path, run="model_run", config="receiver_model.toml", model="model_no_gvi.va")
+
+
+def test_model_source_missing_fails(tmp_path):
+    with pytest.raises(SystemExit, match="model source .*absent.va is missing"):
+        generate(tmp_path, run="model_run", config="receiver_model.toml", model="absent.va")

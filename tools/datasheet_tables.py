@@ -24,16 +24,22 @@ MODEL_PARAMETERS = [
     ("v_lim", 1, "V", "limiter output swing"),
     ("f_la", 1e-6, "MHz", "limiter pole"),
     ("v_os", 1e3, "mV", "decision threshold offset"),
-    ("v_sharp", 1e3, "mV", "decision transition width"),
     ("f_pf", 1e-6, "MHz", "tracking pre-filter pole"),
     ("v_trk", 1, "V", "tracking OTA saturation level"),
-    ("g_vi", 1e6, "uS", "V-to-I gain"),
     ("k_trk", 1, "1/s", "tracking integrator gain"),
     ("k_acq", 1, "1/s", "acquisition integrator gain"),
     ("in_white", 1e12, "pA/rtHz", "white input current noise"),
     ("en_white", 1e9, "nV/rtHz", "white input voltage noise"),
     ("cin", 1e12, "pF", "input capacitance of the voltage noise"),
 ]
+
+# Parameters that the model bench does not take from runs: they stay at their defaults in
+# model/cpr_rx.va at every corner, and the table states them once, read from that file.
+FIXED_PARAMETERS = [
+    ("v_sharp", 1e3, "mV", "decision transition width"),
+    ("g_vi", 1e6, "uS", "scale of the correction current; only its products with k_trk and k_acq count"),
+]
+VA_PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)\b")
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 PARAMETER_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -271,6 +277,24 @@ def parameter_rows(run, corners):
             for name, scale, unit, meaning in MODEL_PARAMETERS]
 
 
+def fixed_parameters(model):
+    """The defaults of FIXED_PARAMETERS in the model's source, as one sentence."""
+    model = Path(model)
+    if not model.is_file():
+        raise TableError(f"model source {model} is missing")
+    found = {}
+    for line in model.read_text().splitlines():
+        match = VA_PARAMETER.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name, _, _, _ in FIXED_PARAMETERS if name not in found]
+    if missing:
+        raise TableError(f"{model}: no default for {', '.join(missing)}")
+    parts = [f"``{name}`` = {number(found[name] * scale)} {unit} ({meaning})"
+             for name, scale, unit, meaning in FIXED_PARAMETERS]
+    return f"Fixed at every corner, the defaults of ``{model.name}``: " + "; ".join(parts) + "."
+
+
 def tables(args):
     receiver = read_config(args.config, args.root)
     core = read_config(args.core_config, args.root)
@@ -304,6 +328,7 @@ def tables(args):
     if model_ran:
         lines += list_table("Model parameters per corner", ["Parameter", "Unit"] + corners,
                             parameter_rows(args.receiver_run, corners), [40, 10] + [10] * len(corners))
+        lines += [fixed_parameters(args.model), ""]
     else:
         lines += ["Model parameters: not given, because the model bench did not run in this run.", ""]
     return "\n".join(lines)
@@ -316,6 +341,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="names the run, for example 'the sign-off run of commit abc1234'")
     parser.add_argument("--config", default="signoff/receiver.toml")
     parser.add_argument("--core-config", default="signoff/tia_core.toml")
+    parser.add_argument("--model", default="model/cpr_rx.va", help="the model's source, for its fixed parameters")
     parser.add_argument("--root", default=".", help="the project's root, for included files")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)

@@ -36,48 +36,54 @@ INP, INN, DOUT, READY, PD, CLK, VDDA, VDDD and VSS.
 
 ## Results
 
-Figures from the whole sign-off run that `.ci/run` made on a clean clone of commit d273f2a
+Figures from the whole sign-off run that `.ci/run` made on a clean clone of commit 86d1b62
 (`make test`: `signoff run` of `signoff/receiver.toml` and of `signoff/tia_core.toml`). The TIA
 core is simulated from its extracted layout (capacitance only) in every row; every other block
 from its SPICE netlist with junction areas and estimated wire loads. The corners are tt,
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_lowv (ff, 1.62 V,
 85 C, high passives), with mismatch samples at tt where a row asks for them (20, or 5 for the
 wake row). The status column says "schematic" for every row that signoff judges in a
-configuration of kind models, though the core in them is the extracted one. The last rows are
-the project's own, with the limits of the specification's eye rows, the plan's 6 mV budget at the
-offset loop's sense point, and the offset loop's margin under constant light.
+configuration of kind models, though the core in them is the extracted one; the figures of the
+model_bw and sensitivity rows come from the Verilog-A model, whose parameters the `model` bench
+took from runs of the extracted core and the block schematics at the same corner, and the
+sequencer's bench and flow rows are run once, not per corner. The last rows are the project's
+own, with the limits of the specification's eye rows, the plan's 6 mV budget at the offset loop's
+sense point, the offset loop's margin under constant light, and DOUT when PD rises against a data
+edge.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 78.729 | dBohm | ff_hot | 78.729 | 80.994 | met on the schematic |
 | -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 259.79 | MHz | ff_lowv | 259.79 | 321.61 | met on the schematic |
 | Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.071194 | uA | ff_hot | 0.055823 | 0.071194 | met on the schematic |
-| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.94238 | UI | ss_cold ipp=1e-05 | 0.94238 | 0.98847 | met on the schematic |
-| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.046939 | UI | ss_cold ipp=1e-05 | 0.0028845 | 0.046939 | met on the schematic |
-| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.95068 | UI | ss_cold ipp=0.0002 | 0.95068 | 0.99664 | met on the schematic |
-| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.045867 | UI | ss_cold ipp=0.0002 | 0.00017302 | 0.045867 | met on the schematic |
-| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.97269 | UI | tt ipp=1e-05 sample 10 | 0.97269 | 0.99093 | met on the schematic |
-| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.018833 | UI | tt ipp=1e-05 sample 10 | 0.00075569 | 0.018833 | met on the schematic |
-| Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.4576 | uA | ff_hot | 0.49486 | 1.4576 | met on the schematic |
+| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.93163 | UI | ss_cold ipp=1e-05 | 0.93163 | 0.98742 | met on the schematic |
+| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.057565 | UI | ss_cold ipp=1e-05 | 0.0033456 | 0.057565 | met on the schematic |
+| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.94005 | UI | ss_cold ipp=0.0002 | 0.94005 | 0.99657 | met on the schematic |
+| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.056567 | UI | ss_cold ipp=0.0002 | 0.00093161 | 0.056567 | met on the schematic |
+| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.97134 | UI | tt ipp=1e-05 sample 10 | 0.97134 | 0.99102 | met on the schematic |
+| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.020007 | UI | tt ipp=1e-05 sample 10 | 0.00069582 | 0.020007 | met on the schematic |
+| Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.2367 | uA | ff_hot | 0.49483 | 1.2367 | met on the schematic |
 | PD release, light applied, to READY with an open eye | at most 3 | 2.2137 | us | ss_cold ipp=1e-05 | 2.2133 | 2.2137 | met on the schematic |
-| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.8373 | mA | tt ipp=0.0002 | 3.8373 | 3.8373 | met on the schematic |
-| Sensitivity per photodiode, OMA at BER 1e-12, from the model (stretch) | at most -12 |  | dBm |  |  |  | not measured (stretch) |
+| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.8409 | mA | tt ipp=0.0002 | 3.8409 | 3.8409 | met on the schematic |
+| Sensitivity per photodiode, OMA at BER 1e-12, from the model (stretch) | at most -12 | -13.314 | dBm | ff_hot | -15.696 | -13.314 | met on the schematic (stretch) |
 | Bit errors after READY, whole circuit from PD release, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
 | Bit errors after READY, whole circuit from PD release, every corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
 | Phase margin of the TIA's differential feedback loop | at least 45 | 64.265 | deg | ss_cold | 64.265 | 70.682 | met on the schematic |
 | Phase margin of the TIA's common-mode feedback loop | at least 45 | 64.098 | deg | ff_hot | 64.098 | 80.76 | met on the schematic |
 | Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 68.719 | deg | ff_hot | 68.719 | 76.429 | met on the schematic |
 | Bias start-up to within 2% of final, after PD release and after a supply ramp | at most 500 | 116.02 | ns | ss_cold | 81.688 | 116.02 | met on the schematic |
-| \|model -3 dB bandwidth / transistor -3 dB bandwidth - 1\|, same corner | at most 15 |  | % |  |  |  | not measured |
-| Failed checks of the sequencer bench, including any unknown output after reset | at most 0 |  | checks |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left after detailed routing | at most 0 |  | violations |  |  |  | not measured |
-| Horizontal eye opening at DOUT from READY to the end of the wake run | at least 0.6 | 0.92518 | UI | ss_cold ipp=0.0002 | 0.92518 | 0.98219 | met on the schematic |
-| Pulse-width distortion at DOUT from READY to the end of the wake run | at most 0.15 | 0.067959 | UI | ss_cold ipp=0.0002 | 0.005742 | 0.067959 | met on the schematic |
-| Pulse-width distortion right after READY, 10 uA pp, mismatch samples, untrimmed | at most 0.15 | 0.065984 | UI | tt ipp=1e-05 sample 1 | 0.0067658 | 0.065984 | met on the schematic |
-| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 5.8594 | mV | tt sample 3 | 0.083314 | 5.8594 | met on the schematic |
+| \|model -3 dB bandwidth / transistor -3 dB bandwidth - 1\|, same corner | at most 15 | 3.6366 | % | ff_hot | 0.097633 | 3.6366 | met on the schematic |
+| Failed checks of the sequencer bench, including any unknown output after reset | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 11.096 | ns | tt | 11.096 | 11.096 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1029 | ns | tt | 0.1029 | 0.1029 | met |
+| Violations left after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Horizontal eye opening at DOUT from READY to the end of the wake run | at least 0.6 | 0.91276 | UI | ss_cold ipp=0.0002 | 0.91276 | 0.98207 | met on the schematic |
+| Pulse-width distortion at DOUT from READY to the end of the wake run | at most 0.15 | 0.078586 | UI | ss_cold ipp=0.0002 | 0.0043209 | 0.078586 | met on the schematic |
+| Pulse-width distortion right after READY, 10 uA pp, mismatch samples, untrimmed | at most 0.15 | 0.098109 | UI | tt ipp=1e-05 sample 1 | 0.00099299 | 0.098109 | met on the schematic |
+| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 5.0021 | mV | tt sample 3 | 0.061186 | 5.0021 | met on the schematic |
 | Phase margin of the offset-cancellation loop, lower of both paths, constant light of 30 and 100 uA per photodiode | at least 45 | 49.443 | deg | tt ipp=0.0002 path=1 | 49.443 | 61.242 | met on the schematic |
+| Highest DOUT after PD crosses half the supply, where DOUT was low then, data edge at 61 offsets | at most 0.1 | 0.047336 | VDDD | ff_lowv | 0.023205 | 0.047336 | met on the schematic |
+| PD at half the supply to DOUT under a tenth of VDDD, where DOUT was high or rising then | at most 0.25 | 0.15394 | ns | ss_cold | 0.06011 | 0.15394 | met on the schematic |
 
 The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, four corners):
 
@@ -101,11 +107,8 @@ ones come from the sign-off run above.
 | cmfb_pm | deg | 64.4 / 64.9 | 74.2 / 78.7 | 77.3 / 80.8 | 65.7 / 64.1 | 72.7 / 73.2 |
 | noise_in | uA | 0.0653 / 0.0643 | 0.0576 / 0.0558 | 0.0704 / 0.0677 | 0.0717 / 0.0712 | 0.0690 / 0.0667 |
 
-Not met, and in `signoff/pending`: the model rows, the sequencer's bench and flow rows, and the
-circuit and logic faults, none of them built yet; the run time of the sign-off run (below); and
-one case of `make run-crossings`, where PD rising just as a data bit reaches the output gate cuts
-that bit to a 0.30 ns pulse (`doc/design_runs.rst`). The verdicts of that run were SIGNOFF OPEN
-(receiver) and SIGNOFF PASS (drawn core).
+`signoff/pending` is empty. The verdicts of that run were SIGNOFF PASS (receiver, with its three
+planted faults caught) and SIGNOFF PASS (drawn core, with its planted layout fault caught).
 
 ![eye at tt, 10 uA pp](doc/eye_tt_10u.png) ![eye at tt, 200 uA pp](doc/eye_tt_200u.png)
 
@@ -145,9 +148,9 @@ its RTL and netlist, and `make flow` the stock OpenROAD flow on it (`doc/logic.r
 `run-model-prbs15`) use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`.
 `make plots` draws the plots in `doc/` again from fresh runs: the layout, Zt against frequency at
 the five corners, the eyes, the wake-up and the model's eyes and BER (it needs matplotlib, which
-CI does not install). `make datasheet RUN_NAME="..."`
-writes the tables of the datasheet (`doc/datasheet.rst`) from a whole sign-off run in
-`build/signoff`.
+CI does not install). `make datasheet RUN_NAME="..."` writes the tables of the datasheet
+(`doc/datasheet.rst`) from a whole sign-off run in `build/signoff`, and the model's two fixed
+parameters from `model/cpr_rx.va`.
 
 ## Tools
 
@@ -165,11 +168,12 @@ writes the tables of the datasheet (`doc/datasheet.rst`) from a whole sign-off r
 
 ## Run time
 
-The sign-off run above took 29 min 12 s of wall time and 221.1 CPU minutes on 8 cores (`.ci/run`
-prints both), against the 30 minutes and 200 CPU minutes that the plan allows. The run before
-the core was drawn took 131 CPU minutes at four corners; the fifth corner and the extracted core
-(184 transistors in place of 24 in its schematic, since Magic extracts every finger as its own
-device) make up the rest. The CPU time stands in `signoff/pending`.
+The sign-off run above took 20 min 16 s of wall time and 145.8 CPU minutes (144.3 user, 1.5
+system) on 8 cores, as `.ci/run` printed them, against the 30 minutes and 200 CPU minutes that the
+plan allows; both cover the whole of `.ci/run`, its installation steps too. The run of commit d273f2a took 221.1 CPU
+minutes; the eye bench's step ceiling of 15 ps (`doc/design_runs.rst`, "Eye bench step ceiling")
+cut the eye rows from 133 to 43 CPU minutes, and the model, the sequencer's bench and flow and the
+three receiver faults added the rest.
 
 ## Layout of the repository
 
