@@ -250,3 +250,12 @@ Three numerical faults were met while writing the model, and each has a workarou
 * At the 100 ps step ceiling of the PRBS15 runs the trapezoidal rule rang on the two-pole TIA and
   read the vertical margins 30 % low against a 25 ps run. Those runs use gear, which reads within
   0.3 % of the 25 ps figures in a third of the time.
+
+Datasheet tables against a real model run
+-----------------------------------------
+``make datasheet`` on the sign-off run of commit 86d1b62 stopped with "no value for v_sharp,
+g_vi". Cause: the table generator listed every parameter of ``model/cpr_rx.va`` as taken per
+corner, and its test cases printed them too, while the model bench takes neither from a run and
+leaves both at the model's defaults. Fix: the generator's per-corner table holds the parameters
+that the bench prints, it reads the two fixed ones from ``model/cpr_rx.va`` and states them once,
+and its test cases no longer print them; a model source without one of them fails.
