@@ -54,28 +54,29 @@ def light_points(bits, start, unit, edge):
     return cleaned
 
 
-def write_light(path, periods, start, unit, edge):
-    points = light_points(prbs7(periods * PERIOD), start, unit, edge)
+def write_pwl(path, name, header, points):
+    """A subcircuit NAME with one PWL source from light to vss, under two comment lines."""
     body = "\n".join(f"+ {time:.6e} {value:g}" for time, value in points)
     text = (
-        f"* PRBS7 light, 0 to 1, written by tools/prbs.py: {periods} periods from {start * 1e9:g} ns,\n"
-        f"* {unit * 1e12:g} ps a bit, {edge * 1e12:g} ps linear edges (150 ps from 20 to 80 %)\n"
-        ".subckt cpr_prbs7_light light vss\n"
-        "Vlight light vss pwl(\n" + body + "\n+ )\n.ends cpr_prbs7_light\n"
+        "".join(f"* {line}\n" for line in header)
+        + f".subckt {name} light vss\n"
+        + "Vlight light vss pwl(\n" + body + f"\n+ )\n.ends {name}\n"
     )
     Path(path).write_text(text)
+
+
+def write_light(path, periods, start, unit, edge):
+    write_pwl(path, "cpr_prbs7_light", [
+        f"PRBS7 light, 0 to 1, written by tools/prbs.py: {periods} periods from {start * 1e9:g} ns,",
+        f"{unit * 1e12:g} ps a bit, {edge * 1e12:g} ps linear edges (150 ps from 20 to 80 %)"],
+        light_points(prbs7(periods * PERIOD), start, unit, edge))
 
 
 def write_light15(path, count, start, unit, edge):
-    points = light_points(prbs15(count), start, unit, edge)
-    body = "\n".join(f"+ {time:.6e} {value:g}" for time, value in points)
-    text = (
-        f"* PRBS15 light, 0 to 1, written by tools/prbs.py: the first {count} bits from the all-ones\n"
-        f"* state, from {start * 1e9:g} ns, {unit * 1e12:g} ps a bit, {edge * 1e12:g} ps linear edges\n"
-        ".subckt cpr_prbs15_light light vss\n"
-        "Vlight light vss pwl(\n" + body + "\n+ )\n.ends cpr_prbs15_light\n"
-    )
-    Path(path).write_text(text)
+    write_pwl(path, "cpr_prbs15_light", [
+        f"PRBS15 light, 0 to 1, written by tools/prbs.py: the first {count} bits from the all-ones",
+        f"state, from {start * 1e9:g} ns, {unit * 1e12:g} ps a bit, {edge * 1e12:g} ps linear edges"],
+        light_points(prbs15(count), start, unit, edge))
 
 
 def main():
