@@ -36,7 +36,7 @@ Rready ready_src ready 1k
 * The offset loop's tracking ladders load the limiter output and set part of its common mode.
 * The loop stays open: its correction outputs go into the bench's stand-in for the TIA inputs.
 Vcorr vcorr 0 {vdd/2}
-Xocl lap lan tiap tian 0 ib_ocl pda pdb vcorr vcorr agc vdda 0 cpr_ocl
+Xocl lap lan tiap tian 0 0 0 ib_ocl pda pdb vcorr vcorr agc vdda 0 cpr_ocl
 Cw_agc agc 0 20f
 
 * DOUT load

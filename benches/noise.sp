@@ -22,11 +22,15 @@ XD2 vpd inn light cpr_photodiode ipp={ipp}
 Rpd_src 0 pd_in 1k
 Rready_src vbench ready_in 1k
 Racq_src 0 acq_in 1k
+Rfast_src 0 fast_in 1k
+Rslow_src 0 slow_in 1k
 Xbpd pd_in 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 Xbready ready_in 0 0 vbench vbench ready sky130_fd_sc_hd__buf_2
 Xbacq acq_in 0 0 vbench vbench acq sky130_fd_sc_hd__buf_2
+Xbfast fast_in 0 0 vbench vbench fast sky130_fd_sc_hd__buf_2
+Xbslow slow_in 0 0 vbench vbench slow sky130_fd_sc_hd__buf_2
 
-Xdut inp inn dout ready acq pd vdda vddd 0 cpr_rx
+Xdut inp inn dout ready acq fast slow pd vdda vddd 0 cpr_rx
 Xload dout 0 0 vddd vddd dout_load sky130_fd_sc_hd__inv_2
 Cwire dout 0 30f
 

@@ -24,8 +24,10 @@ Rclk clk_src clk_in 100
 Rpdn vbench pd_in 100
 Xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 Xbpd pd_in 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
+Rburst_src 0 burst_in 100
+Xbburst burst_in 0 0 vbench vbench burst sky130_fd_sc_hd__buf_2
 
-Xdut inp inn dout ready pd clk vdda vddd 0 cpr_top
+Xdut inp inn dout ready pd clk burst vdda vddd 0 cpr_top
 Xload dout 0 0 vddd vddd dout_load sky130_fd_sc_hd__inv_2
 Cwire dout 0 30f
 

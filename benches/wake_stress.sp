@@ -10,14 +10,14 @@
 .param tclk=20n
 
 * cpr_rx with the offset source, otherwise as design/cpr_rx.sp
-.subckt rx_offset INP INN DOUT READY ACQ PD VDDA VDDD VSS
+.subckt rx_offset INP INN DOUT READY ACQ FAST SLOW PD VDDA VDDD VSS
 Xbias VDDA VSS PD PDA PDB VMID IB_TIA IB_LA1 IB_LA2 IB_LA3 IB_DSC IB_OCL cpr_bias
 Xtia INP INN TIAP TIAN INP INN CMO CMO VMID AGC IB_TIA PDA PDB VDDA VSS cpr_tia
 Vos TIAP TIAP_LA dc {vos}
 Xla TIAP_LA TIAN LAP LAN IB_LA1 IB_LA2 IB_LA3 VDDA VSS cpr_la
 Xdsc LAP LAN DATA IB_DSC PDA PDB VDDA VSS cpr_dsc
 Xout DATA PD READY DOUT VDDD VSS cpr_outbuf
-Xocl LAP LAN TIAP TIAN ACQ IB_OCL PDA PDB INP INN AGC VDDA VSS cpr_ocl
+Xocl LAP LAN TIAP TIAN ACQ FAST SLOW IB_OCL PDA PDB INP INN AGC VDDA VSS cpr_ocl
 
 * estimated wire loads
 * Signal nets at about 0.1 fF/um of metal 2, bias lines run across the macro.
@@ -40,8 +40,8 @@ Cw_pda PDA VSS 30f
 Cw_pdb PDB VSS 30f
 .ends rx_offset
 
-.subckt top_offset INP INN DOUT READY PD CLK VDDA VDDD VSS
-Xrx INP INN DOUT READY ACQ PD VDDA VDDD VSS rx_offset
+.subckt top_offset INP INN DOUT READY PD CLK BURST VDDA VDDD VSS
+Xrx INP INN DOUT READY ACQ VSS READY PD VDDA VDDD VSS rx_offset
 Xseq CLK PD ACQ READY VDDD VSS cpr_wake_seq
 Cw_acq ACQ VSS 20f
 Cw_ready READY VSS 20f
@@ -69,8 +69,10 @@ Rclk clk_src clk_in 100
 Rpdn pd_src pd_in 100
 Xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 Xbpd pd_in 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
+Rburst_src 0 burst_in 100
+Xbburst burst_in 0 0 vbench vbench burst sky130_fd_sc_hd__buf_2
 
-Xdut inp inn dout ready pd clk vdda vddd 0 top_offset
+Xdut inp inn dout ready pd clk burst vdda vddd 0 top_offset
 Xload dout 0 0 vddd vddd dout_load sky130_fd_sc_hd__inv_2
 Cwire dout 0 30f
 

@@ -1,5 +1,5 @@
 * cpr_ocl: offset-cancellation loop, one integrator fed by a tracking and an acquisition path
-.subckt cpr_ocl LAP LAN TIAP TIAN ACQ IB PDA PDB INP INN AGC VDDA VSS
+.subckt cpr_ocl LAP LAN TIAP TIAN ACQ FAST SLOW IB PDA PDB INP INN AGC VDDA VSS
 
 * bias, 20 uA in
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

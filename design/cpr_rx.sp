@@ -1,11 +1,11 @@
 * receiver analog chain, every analog leaf
-.subckt cpr_rx INP INN DOUT READY ACQ PD VDDA VDDD VSS
+.subckt cpr_rx INP INN DOUT READY ACQ FAST SLOW PD VDDA VDDD VSS
 Xbias VDDA VSS PD PDA PDB VMID IB_TIA IB_LA1 IB_LA2 IB_LA3 IB_DSC IB_OCL cpr_bias
 Xtia INP INN TIAP TIAN INP INN CMO CMO VMID AGC IB_TIA PDA PDB VDDA VSS cpr_tia
 Xla TIAP TIAN LAP LAN IB_LA1 IB_LA2 IB_LA3 VDDA VSS cpr_la
 Xdsc LAP LAN DATA IB_DSC PDA PDB VDDA VSS cpr_dsc
 Xout DATA PD READY DOUT VDDD VSS cpr_outbuf
-Xocl LAP LAN TIAP TIAN ACQ IB_OCL PDA PDB INP INN AGC VDDA VSS cpr_ocl
+Xocl LAP LAN TIAP TIAN ACQ FAST SLOW IB_OCL PDA PDB INP INN AGC VDDA VSS cpr_ocl
 
 * estimated wire loads
 * Signal nets at about 0.1 fF/um of metal 2, bias lines run across the macro.

@@ -1,6 +1,6 @@
 * receiver macro, analog chain and wake-up sequencer
-.subckt cpr_top INP INN DOUT READY PD CLK VDDA VDDD VSS
-Xrx INP INN DOUT READY ACQ PD VDDA VDDD VSS cpr_rx
+.subckt cpr_top INP INN DOUT READY PD CLK BURST VDDA VDDD VSS
+Xrx INP INN DOUT READY ACQ VSS READY PD VDDA VDDD VSS cpr_rx
 Xseq CLK PD ACQ READY VDDD VSS cpr_wake_seq
 
 * estimated wire loads

@@ -22,6 +22,8 @@ XD2 vpd inn light cpr_photodiode ipp={ipp}
 Rpd_src 0 pd_in 1k
 Xbpd pd_in 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 Vacq acq 0 0
+Vfast fast 0 0
+Vslow slow 0 0
 
 * The shunt is held off as in the dark, not driven by cpr_ocl's AGC level, so the model's TIA
 * is the one that the specification's 5 uA rows describe whatever that level does.
@@ -31,7 +33,7 @@ Ragc agc_src agc_tia 10k
 Xbias vdda 0 pd pda pdb vmid ib_tia ib_la1 ib_la2 ib_la3 ib_dsc ib_ocl cpr_bias
 Xtia inp inn outp outn inp inn cmo cmo vmid agc_tia ib_tia pda pdb vdda 0 cpr_tia
 Xla outp outn lap lan ib_la1 vdda 0 cpr_la_stage
-Xocl lap lan outp outn acq ib_ocl pda pdb inp inn agc vdda 0 cpr_ocl
+Xocl lap lan outp outn acq fast slow ib_ocl pda pdb inp inn agc vdda 0 cpr_ocl
 
 * estimated wire loads of cpr_rx on the core's nets
 Cw_inp inp 0 15f

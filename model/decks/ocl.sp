@@ -5,12 +5,14 @@
 .include $ROOT/benches/lib/photodiode.sp
 .include $ROOT/design/cpr_la.sp
 
-.subckt model_ocl_chain LAP LAN TIAP TIAN SLP SLN STP STN CP CN acq=0 ipp=1e-5 light=0.5
+.subckt model_ocl_chain LAP LAN TIAP TIAN SLP SLN STP STN CP CN acq=0 fast=0 slow=0 ipp=1e-5 light=0.5
 VSUP VSRC 0 {vdd}
 RSA VSRC VDDA 0.5
 RSP VSRC VPD 0.5
 VPD PD 0 0
 VACQ ACQ 0 {acq}
+VFAST FAST 0 {fast}
+VSLOW SLOW 0 {slow}
 VL LIGHT 0 {light}
 XBIAS VDDA 0 PD PDA PDB VMID IBT IBL1 IBL2 IBL3 IBD IBO cpr_bias
 XTIA INP INN TIAP TIAN INP INN CMO CMO VMID AGC IBT PDA PDB VDDA 0 cpr_tia
@@ -18,7 +20,7 @@ XD1 INP 0 LIGHT cpr_photodiode ipp={ipp}
 XD2 VPD INN LIGHT cpr_photodiode ipp={ipp}
 XLA TIAP TIAN LAP LAN IBL1 IBL2 IBL3 VDDA 0 cpr_la
 XDSC LAP LAN DATA IBD PDA PDB VDDA 0 cpr_dsc
-XOCL SLP SLN STP STN ACQ IBO PDA PDB CP CN AGC VDDA 0 cpr_ocl
+XOCL SLP SLN STP STN ACQ FAST SLOW IBO PDA PDB CP CN AGC VDDA 0 cpr_ocl
 * correction current probes, and the wire loads of cpr_rx
 VCP CP INP 0
 VCN CN INN 0

@@ -28,8 +28,10 @@ Cw_lan lan 0 15f
 
 * offset loop, tracking only, correction outputs held at mid-supply
 Vacq acq 0 0
+Vfast fast 0 0
+Vslow slow 0 0
 Vcorr vcorr 0 {vdd/2}
-Xocl lap lan tiap tian acq ib_ocl pda pdb vcorr vcorr agc vdda 0 cpr_ocl
+Xocl lap lan tiap tian acq fast slow ib_ocl pda pdb vcorr vcorr agc vdda 0 cpr_ocl
 Cw_agc agc 0 20f
 
 .ic v(xocl.vint)=0.6
