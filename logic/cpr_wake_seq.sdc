@@ -8,16 +8,20 @@ set_clock_uncertainty 0.1 [get_clocks CLK]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# kit buffers drive CLK and PD in the receiver
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK PD}]
+# kit buffers drive CLK, PD and BURST in the receiver
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK PD BURST}]
 
-# ACQ and READY go to the analog blocks, which do not sample them on CLK. The output
-# budget of a fifth of the period keeps the paths from the flops short anyway.
-set_output_delay [expr {0.2 * 18.182}] -clock CLK [get_ports {ACQ READY}]
-set_load 0.02 [get_ports {ACQ READY}]
+# The host launches BURST from the same clock, up to a fifth of the period after the edge.
+set_input_delay [expr {0.2 * 18.182}] -clock CLK [get_ports BURST]
+
+# ACQ, FAST, SLOW and READY go to the analog blocks, which do not sample them on CLK. The
+# output budget of a fifth of the period keeps the paths from the flops short anyway.
+set_output_delay [expr {0.2 * 18.182}] -clock CLK [get_ports {ACQ FAST SLOW READY}]
+set_load 0.02 [get_ports {ACQ FAST SLOW READY}]
 
 # PD is asynchronous to CLK, so none of its paths is timed. Its release reaches every flop at
-# once, but only the synchroniser's first flop then has a D input other than its reset value,
-# and the count waits for the second. A release while CLK is high gives the gated clock an edge
-# at the release, which that first flop may or may not take.
+# once, but only the synchroniser's first flop and the BURST sample can then have a D input
+# other than their reset values. The count waits for the second synchroniser flop, and the
+# BURST sample is not read before READY. A release while CLK is high gives the gated clock an
+# edge at the release, which those two flops may or may not take.
 set_false_path -from [get_ports PD]

@@ -20,6 +20,14 @@ iverilog -g2012 -DNETLIST -DFUNCTIONAL '-DUNIT_DELAY=#1' -o "$work/netlist.vvp" 
   "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$netlist" logic/tb_cpr_wake_seq.sv
 
 vvp -n "$work/rtl.vvp" > "$work/rtl.log"
-vvp -n "$work/netlist.vvp" > "$work/netlist.log"
+
+# The netlist has no parameters left, so it is checked against the window lengths of the RTL.
+lengths=$(sed -n 's/^window lengths: //p' "$work/rtl.log")
+if [ -z "$lengths" ]; then
+  echo "run_bench: the RTL run printed no window lengths" >&2
+  exit 1
+fi
+# shellcheck disable=SC2086
+vvp -n "$work/netlist.vvp" $lengths > "$work/netlist.log"
 
 python3 logic/figures.py bench "$work/rtl.log" "$work/netlist.log"
