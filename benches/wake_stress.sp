@@ -41,9 +41,11 @@ Cw_pdb PDB VSS 30f
 .ends rx_offset
 
 .subckt top_offset INP INN DOUT READY PD CLK BURST VDDA VDDD VSS
-Xrx INP INN DOUT READY ACQ VSS READY PD VDDA VDDD VSS rx_offset
-Xseq CLK PD ACQ READY VDDD VSS cpr_wake_seq
+Xrx INP INN DOUT READY ACQ FAST SLOW PD VDDA VDDD VSS rx_offset
+Xseq CLK PD BURST ACQ FAST SLOW READY VDDD VSS cpr_wake_seq
 Cw_acq ACQ VSS 20f
+Cw_fast FAST VSS 20f
+Cw_slow SLOW VSS 20f
 Cw_ready READY VSS 20f
 .ends top_offset
 
