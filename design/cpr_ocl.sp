@@ -5,9 +5,10 @@
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2.5:1, acquisition tail 50 uA, enough to slew 25 pF at 2 V/us
 XMTA TAILA IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* 1:40, tracking tail 0.5 uA
-* Below about 0.3 uA the operating point fails to converge at ss_cold.
-XMTT TAILT IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* tracking tail, 0.5 uA, or 0.125 uA while SLOW
+XMTT TAILT IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTU TAILU IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTS TAILT SL_B TAILU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tracking pre-filter
 * The ladders only shift the common mode to about 0.8 V, where VINT can fall below the V-to-I
@@ -26,7 +27,15 @@ XCT SP SN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * acquisition pre-filter, 2 x 20 kOhm and 0.5 pF, 8 MHz
 XRA1 TIAP AP VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
 XRA2 TIAN AN VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
-XCA AP AN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* The fast OTA takes CA out, which moves the pole to about 40 MHz. CA is shorted meanwhile and
+* comes back only after the fast OTA has let go of VINT: it held the level from the start of the
+* window, and putting it back while the fast gain faded kicked the correction by 6 uA.
+XCA CAP CAN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XMCA1 AP SWOPEN CAP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCA2 AP SWCLOSE CAP VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCA3 AN SWOPEN CAN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCA4 AN SWCLOSE CAN VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCA5 CAP SWCLOSE CAN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tracking OTA, 0.25 uA a side
 * The pair is long and narrow, at gm/ID 11 (L=2 table at the same current per square, 2 uA/um),
@@ -62,6 +71,103 @@ XMAG2 AQ_G ACQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.1
 XMAG3 AQ_GB AQ_G VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMAG4 AQ_GB AQ_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* ---- fast acquisition ----
+
+* FAST and SLOW buffers
+XMFG1 FA_B FAST VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMFG2 FA_B FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFG3 FA_G FA_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMFG4 FA_G FA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSG1 SL_B SLOW VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSG2 SL_B SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSG3 SL_G SL_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSG4 SL_G SL_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* store of the pre-filtered TIA output, 1 MOhm and 9.8 pF a side, 10 us
+* It follows only while SLOW or ACQ, so it holds the level from before the burst. Each side has
+* its own capacitor to VSS: the stored pair's sources fall by about 0.5 V when its tail starts,
+* and a differential capacitor alone let that edge pull the store down through Cgs.
+XRS1 AP STOREPR VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRS2 AN STORENR VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XMS1 STOREPR SL_G STOREP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 STOREPR AQ_GB STOREP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3 STORENR SL_G STOREN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4 STORENR AQ_GB STOREN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCS1 STOREP VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCS2 STOREN VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* fast tail reference, 40 uA
+* FREF carries 2 pF, which hands the tails' gates their charge when FAST rises, so the tails
+* start within a few ns; at 10 uA without it they took 40 ns.
+XMFN FASTPM IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP FASTPM FASTPM VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFQ FREF FASTPM VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMFD FREF FREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XCFR FREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* fade at the end of the window
+* FADE falls at once with FAST and rises through RRAMP when FAST ends. Above the pairs' common
+* mode it steers each tail from its pair to two devices that feed both sides of the mirror
+* alike, so the fast gain fades over about 10 ns at constant mirror current and the preamble's
+* ripple is not frozen into VINT. Cutting the tails instead left the large mirror node lagging,
+* which fed up to 0.5 pC into VINT on the way out.
+XMRD FADE FA_G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRU RAMPTOP FA_G VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRRAMP RAMPTOP FADE VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XCRAMP FADE VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* fast OTA: live pair on the acquisition pre-filter, stored pair against it
+* 230 uA a tail slews 25 pF at 9 V/us. The live pair is small for the pre-filter, LVT for the
+* common mode at ss_cold; the stored pair is twice as long and wide, so the same gm at a quarter
+* of the offset.
+XMFTA SOURCEA TAILBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=85 l=0.5 nf=17 ad=24.65 as=24.65 pd=177.6 ps=177.6
+XMFBA1 DRAIN1 FADE SOURCEA VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XMFBA2 DRAIN2 FADE SOURCEA VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XRDA1 SOURCEA1 SOURCEA VSS sky130_fd_pr__res_high_po w=5.73 l=3
+XRDA2 SOURCEA2 SOURCEA VSS sky130_fd_pr__res_high_po w=5.73 l=3
+XMFA1 DRAIN1 AP SOURCEA1 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.6 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
+XMFA2 DRAIN2 AN SOURCEA2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.6 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
+XMFTB SOURCEB TAILBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=85 l=0.5 nf=17 ad=24.65 as=24.65 pd=177.6 ps=177.6
+XMFBB1 DRAIN1 FADE SOURCEB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XMFBB2 DRAIN2 FADE SOURCEB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XRDB1 SOURCEB1 SOURCEB VSS sky130_fd_pr__res_high_po w=5.73 l=3
+XRDB2 SOURCEB2 SOURCEB VSS sky130_fd_pr__res_high_po w=5.73 l=3
+XMFB1 DRAIN2 STOREP SOURCEB1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1.2 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+XMFB2 DRAIN1 STOREN SOURCEB2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1.2 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+
+* cascodes
+XMFC1 MIRF CASN DRAIN1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+XMFC2 FOUT CASN DRAIN2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+XMFM1 MIRFS MIRF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=29 as=29 pd=211 ps=211
+XMFM2 OUTFS MIRF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=29 as=29 pd=211 ps=211
+XMFP1 MIRF CASP MIRFS VDDA sky130_fd_pr__pfet_01v8_lvt w=150 l=2 nf=30 ad=43.5 as=43.5 pd=316 ps=316
+XMFP2 FOUT CASP OUTFS VDDA sky130_fd_pr__pfet_01v8_lvt w=150 l=2 nf=30 ad=43.5 as=43.5 pd=316 ps=316
+
+* output switch and tail bias
+* An inverter with a high trip point on FADE opens the switch once the tails feed the mirror
+* alone, and only then are the tails cut, so their turn-off stays inside.
+XMOI1 SWCLOSE FADE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOI2 SWCLOSE FADE VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMOI3 SWOPEN SWCLOSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOI4 SWOPEN SWCLOSE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMOS1 FOUT SWCLOSE VINT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOS2 FOUT SWOPEN VINT VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.58 ps=10.58
+XMTB1 FREF SWCLOSE TAILBIAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB2 TAILBIAS SWOPEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* cascode bias
+* CASN sits at VDDA/2 plus half an LVT diode drop, about 0.25 V above the pair's common mode,
+* which follows VDDA/2. CASP is a diode at five times the cascodes' current density, which
+* leaves the mirror about 0.3 V.
+XMCH CASNTOP PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRCN1 CASNTOP CASN VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRCN2 CASN CASND VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XMCND CASND CASND VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCCN CASN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XMCPD CASP CASP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCPS CASP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCCP CASP VDDA sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
 * integrator, 25 pF
 XCI VINT VSS sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 * tracking lead, 4 kOhm and 3.3 pF: zero near 1.4 MHz with CI, pole near 12 MHz
@@ -81,6 +187,13 @@ XCP VT VINT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * 30 um (4.5 uA/um at 140 uA, gm/ID 11.5, L=1), which leaves about 0.3 V for the resistor.
 XMV CD VT SV VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 XRV SV VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8
+* lift of VT at high supply
+* A diode and 10 kOhm from VDDA push about 90 uA into RV at 1.98 V and almost none at 1.62 V,
+* which lifts VT and VINT by up to 0.18 V without passing through the mirrors. At 1.98 V the
+* fast OTA's pair sits near 0.5 V, and VINT must stay 0.2 V above it in the dark.
+XMLH LIFTTOP PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLD LIFTD LIFTD LIFTTOP VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XRL LIFTD SV VSS sky130_fd_pr__res_high_po w=1.41 l=33
 XMD CD CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
 * correction outputs, 1:1 with the diode, 1.6 uA/um at 130 uA
@@ -111,4 +224,11 @@ XMP5 QP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XMP6 MIR PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP7 MIRA PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP8 AOUT PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP9 FADE PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP15 FASTPM PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP10 FREF PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP11 MIRF PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP12 CASN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP13 STOREP PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP14 STOREN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cpr_ocl
