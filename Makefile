@@ -6,7 +6,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 JOBS ?= 2
 CROSSINGS := ss_cold_lowrc,ff_lowv,sf_lowv_cold,sf_highv_hot,fs_lowv_cold,fs_highv_hot
 
-.PHONY: all logic layout tables light test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch plots
+.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch plots
 
 all: logic layout
 
@@ -30,6 +30,11 @@ tables:
 # the longest deck; a shorter run uses the same file.
 light:
 	$(PYTHON) tools/prbs.py benches/lib/prbs7_light.sp
+
+# The burst benches' light is committed as well; this target writes it again.
+light-burst:
+	$(PYTHON) tools/prbs.py benches/lib/burst_light.sp --pattern burst --start-ns 20 --bits 160
+	$(PYTHON) tools/prbs.py benches/lib/burst_cid_light.sp --pattern burst --identical 72 --start-ns 20 --bits 240
 
 # every configuration in signoff/, each to its own verdict; .ci/run counts one verdict for
 # each configuration that stands there

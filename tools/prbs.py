@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""PRBS7 and PRBS15 patterns and the light stimulus of the benches."""
+"""PRBS7, PRBS15 and burst patterns and the light stimulus of the benches."""
 
 import argparse
 from pathlib import Path
 
 PERIOD = 127
 PERIOD15 = 32767
+PREAMBLE_BITS = 128
 
 
 def lfsr(count, width, seed):
@@ -32,13 +33,28 @@ def prbs15(count=PERIOD15, seed=0x7FFF):
     return lfsr(count, 15, seed)
 
 
-def light_points(bits, start, unit, edge):
-    """Time and level pairs of a light signal that sits at its average until start, then follows bits.
+def burst_payload(count, identical=0):
+    """The first count payload bits of a burst: PRBS7 from the all-ones register, after a run of ones.
+
+    The run is exactly identical ones long. PRBS7 from the all-ones register begins with seven
+    ones, so these end the run.
+    """
+    pattern = prbs7(count)
+    if identical:
+        leading = pattern.index(0)
+        if identical < leading:
+            raise ValueError(f"a run of ones shorter than {leading} bits can't precede this PRBS7")
+        pattern = ([1] * (identical - leading) + pattern)[:count]
+    return pattern
+
+
+def light_points(bits, start, unit, edge, rest=0.5):
+    """Time and level pairs of a light signal that sits at rest until start, then follows bits.
 
     Edges are linear ramps of length edge centred on each bit boundary.
     """
-    points = [(0.0, 0.5), (start - edge / 2, 0.5)]
-    level = 0.5
+    points = [(0.0, rest), (start - edge / 2, rest)]
+    level = rest
     for index, bit in enumerate(bits):
         boundary = start + index * unit
         if bit != level:
@@ -79,19 +95,39 @@ def write_light15(path, count, start, unit, edge):
         light_points(prbs15(count), start, unit, edge))
 
 
+def write_burst(path, count, identical, start, unit, edge):
+    payload = burst_payload(count, identical)
+    if identical:
+        name, options = "cpr_burst_cid_light", f"--pattern burst --identical {identical}"
+        extra = identical - prbs7(count).index(0)
+        content = f"PRBS7 from the all-ones state after {extra} more ones, so {identical} ones in a row"
+    else:
+        name, options, content = "cpr_burst_light", "--pattern burst", "PRBS7 from the all-ones state"
+    write_pwl(path, name, [
+        f"Burst light, 0 to 1, written by make light-burst (tools/prbs.py {options}): dark until",
+        f"{start * 1e9:g} ns, then {PREAMBLE_BITS} bits of 1010 from a one and {count} payload bits, {content},",
+        f"{unit * 1e12:g} ps a bit, {edge * 1e12:g} ps linear edges"],
+        light_points([1, 0] * (PREAMBLE_BITS // 2) + payload, start, unit, edge, rest=0.0))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
-    parser.add_argument("--pattern", choices=["prbs7", "prbs15"], default="prbs7")
+    parser.add_argument("--pattern", choices=["prbs7", "prbs15", "burst"], default="prbs7")
     parser.add_argument("--periods", type=int, default=24, help="PRBS7 periods")
-    parser.add_argument("--bits", type=int, default=1400, help="PRBS15 bits")
+    parser.add_argument("--bits", type=int, default=None, help="PRBS15 bits (1400), or payload bits of a burst (160)")
+    parser.add_argument("--identical", type=int, default=0, help="ones in a row that open the burst's payload")
     parser.add_argument("--start-ns", type=float, default=10.0)
     parser.add_argument("--unit-ps", type=float, default=2500.0)
     parser.add_argument("--edge-ps", type=float, default=250.0)
     args = parser.parse_args()
+    if args.identical and args.pattern != "burst":
+        parser.error("--identical needs --pattern burst")
     timing = (args.start_ns * 1e-9, args.unit_ps * 1e-12, args.edge_ps * 1e-12)
     if args.pattern == "prbs15":
-        write_light15(args.output, args.bits, *timing)
+        write_light15(args.output, args.bits or 1400, *timing)
+    elif args.pattern == "burst":
+        write_burst(args.output, args.bits or 160, args.identical, *timing)
     else:
         write_light(args.output, args.periods, *timing)
 
