@@ -3,10 +3,11 @@ KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/receiver.toml
 RUNS := runs/receiver_runs.toml
 CORNERS := tt,ss_cold,ss_hot,ff_hot
+RECEIVER_CORNERS := $(CORNERS),ff_lowv
 JOBS ?= 2
 CROSSINGS := ss_cold_lowrc,ff_lowv,sf_lowv_cold,sf_highv_hot,fs_lowv_cold,fs_highv_hot
 
-.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch plots
+.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch run-burst-cid run-prbs15 plots
 
 all: logic layout
 
@@ -88,6 +89,16 @@ run-dsc-trip: all
 run-pd-glitch: all
 	signoff sim $(RUNS) pd_glitch --corner ss_cold,ff_hot --at phase=0,1,2,3,4,5,6,7 --at state=0,1 --samples 0 -j $(JOBS) \
 		--out build/signoff/run-pd-glitch
+
+# a burst whose payload opens with 72 ones, at 10 uA pp after dark and after 200 uA pp
+run-burst-cid: all
+	signoff sim $(RUNS) burst_cid --corner $(RECEIVER_CORNERS) --at ipp=1e-5 --at ipp_prev=0,2e-4 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-burst-cid
+
+# the transistors' eye on the first 1400 bits of PRBS15 at the five corners of the receiver configuration
+run-prbs15: all
+	signoff sim $(RUNS) prbs15_eye --corner $(RECEIVER_CORNERS) --at ipp=1e-5,2e-4 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-prbs15
 
 # The plots in doc/ are written by this target (matplotlib), from fresh runs at tt (the Zt
 # curves at every corner). The model's plots come last and fail while the model bench is missing.

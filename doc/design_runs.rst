@@ -524,3 +524,72 @@ Two earlier cuts of the model read 0.060 UI (tracking gain taken in the dark) an
 
 The target took 17.4 CPU minutes at ``JOBS=1`` (user and system time of ``make`` under
 ``time``): about 7.6 minutes for each transistor run and 2 minutes for the model bench.
+
+Burst bench
+-----------
+``burst.sp`` starts cpr_rx from the operating point at the previous light level (``ipp_prev`` pp
+per photodiode, 0 for dark), awake and tracking: READY is 1, ACQ and PD are 0, and SLOW is 1 as
+it is during a payload. At 20 ns the light ramps from the previous average to a burst at ``ipp``
+pp, which is 128 bits of 1010 from a one (320 ns) and then PRBS7 from the all-ones state
+(``benches/lib/burst_light.sp``, written by ``make light-burst``). A second source in series with
+the pattern holds the previous average and steps to 0 across the preamble's first edge. FAST and
+SLOW come from kit buffers, timed as the sequencer drives them with CLK at ``tclk``.
+
+==================================  ===============================  ================
+Event                               Time                             At 55 MHz
+==================================  ===============================  ================
+Preamble starts, BURST rises        ``tburst``                       20 ns
+FAST rises, SLOW falls              ``tburst + tclk + 0.3 ns``       38.5 ns
+FAST falls                          8 ``tclk`` later                 183.9 ns
+SLOW rises                          4 ``tclk`` later                 256.7 ns
+Payload starts                      ``tburst`` + 320 ns              340 ns
+Run ends                                                             670 ns
+==================================  ===============================  ================
+
+The 0.3 ns stands for the sequencer's clock-to-output delay. ``tclk`` is 18.182 ns unless a run
+sets it. At 40 MHz the 13 clocks from the preamble's start to SLOW take 325 ns, so SLOW rises at
+345.3 ns, 5.3 ns into the payload.
+
+``tools/burst.py`` reads DOUT at half the supply. The sampling phase comes from the crossings
+from the fourth payload bit on, so the preamble's last edges, which reach DOUT after the payload
+has started, are left out. Every payload bit in the run is compared with PRBS7 at the whole-bit
+delay of the chain (0 to 3 bits) that gives the fewest errors. The opening and PWD are those of
+``tools/eye.py``, taken over the crossings between the centres of the first and the 127th
+payload bit. Like the eye bench's, they fold a pulse-width error beyond half a bit back into
+the bit, so a DOUT that far off is caught by its bit errors.
+
+``burst_cid.sp`` is the same bench with a payload that opens with exactly 72 ones (65 ones and
+then PRBS7 from the all-ones state, whose first seven bits are ones), run to 850 ns. Its eye is
+read over the 127 bits after the run of ones (``--identical 72``).
+
+Before the fast and slow modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench was run on commit 8331a34, in which FAST and SLOW reach cpr_ocl and do nothing there,
+with ``signoff sim signoff/receiver.toml burst --corner tt --at ipp=... --at ipp_prev=... --samples 0``,
+and the bench burst_cid once with ``signoff sim runs/receiver_runs.toml``. Only the tracking path
+moves the correction. Over the whole run the AGC level moves by 3 to 7 mV, and by 39 mV from
+1.59 V after 200 uA pp.
+
+==============  ============  ===========  ==========  ==========  =============  ==========
+Bench           Change        Opening      PWD         Payload     Bits a single  CPU (s)
+                (uA pp)       (UI)         (UI)        bit errors  one lasts
+==============  ============  ===========  ==========  ==========  =============  ==========
+burst           dark to 10    0.587        0.355       32          1.6 to 1.7     100
+burst           200 to 10     no figure    no figure   no figure   DOUT low       70
+burst           dark to 200   0.189        0.581       51          2.2 or more    90
+burst           10 to 200     0.567        0.065       32          1.9 or more    91
+burst_cid       dark to 10    0.525        0.431       32                         118
+==============  ============  ===========  ==========  ==========  =============  ==========
+
+With the average light uncancelled, DOUT is high for most of each bit: after dark a single one
+at 10 uA pp lasts 1.6 to 1.7 bits and a single zero 0.33 to 0.42. That is a PWD of about
++0.64 UI, which the eye reads folded back as -0.355 UI. At 200 uA pp the single zeros are mostly
+gone from DOUT, and 200 to 10 uA pp leaves DOUT low from the preamble on, so the measurement stops
+with "DOUT does not cross 0.9 V in the payload, it stays low" and the rows get no figure. The CPU
+column is the user time of ``signoff sim`` under ``/usr/bin/time``, one run a command.
+
+run-burst-cid and run-prbs15
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``make run-burst-cid`` runs burst_cid at the five corners of the receiver configuration at
+10 uA pp, after dark and after 200 uA pp. ``make run-prbs15`` runs ``prbs15_eye.sp`` at the same
+five corners at 10 and 200 uA pp. Neither has been run yet.

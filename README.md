@@ -107,8 +107,10 @@ ones come from the sign-off run above.
 | cmfb_pm | deg | 64.4 / 64.9 | 74.2 / 78.7 | 77.3 / 80.8 | 65.7 / 64.1 | 72.7 / 73.2 |
 | noise_in | uA | 0.0653 / 0.0643 | 0.0576 / 0.0558 | 0.0704 / 0.0677 | 0.0717 / 0.0712 | 0.0690 / 0.0667 |
 
-`signoff/pending` is empty. The verdicts of that run were SIGNOFF PASS (receiver, with its three
-planted faults caught) and SIGNOFF PASS (drawn core, with its planted layout fault caught).
+`signoff/pending` was empty at that run. The verdicts of that run were SIGNOFF PASS (receiver, with
+its three planted faults caught) and SIGNOFF PASS (drawn core, with its planted layout fault
+caught). The burst rows came later and are pending, because they fail until cpr_ocl has its fast
+and slow modes (`doc/design_runs.rst`, "Burst bench").
 
 ![eye at tt, 10 uA pp](doc/eye_tt_10u.png) ![eye at tt, 200 uA pp](doc/eye_tt_200u.png)
 
@@ -145,7 +147,8 @@ its RTL and netlist, and `make flow` the stock OpenROAD flow on it (`doc/logic.r
 `make tables` writes the gm/ID and inverter-delay tables that the device comments cite into
 `build/tables/`. The design runs (`make run-crossings`, `run-dsc-trip`, `run-pd-glitch`,
 `run-overload`, `run-wake-long`, `run-clock`, `run-powerup`, `run-offset-wake`, `run-acq-phase`,
-`run-model-prbs15`) use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`.
+`run-model-prbs15`, `run-burst-cid`, `run-prbs15`) use `runs/receiver_runs.toml` and are recorded in
+`doc/design_runs.rst`.
 `make plots` draws the plots in `doc/` again from fresh runs: the layout, Zt against frequency at
 the five corners, the eyes, the wake-up and the model's eyes and BER (it needs matplotlib, which
 CI does not install). `make datasheet RUN_NAME="..."` writes the tables of the datasheet
@@ -183,9 +186,9 @@ three receiver faults added the rest.
 | `layout/` | the gdstk script of the TIA core and the Magic script that writes its kit devices |
 | `logic/` | the wake-up sequencer in SystemVerilog, its synthesis script, the netlist converter, its testbench, the flow script and constraints |
 | `model/` | the Verilog-A model, its command bench, decks, fitting and BER code |
-| `benches/` | ngspice decks, the photodiode model and the PRBS7 light stimulus |
+| `benches/` | ngspice decks, the photodiode model and the light stimuli (PRBS7, PRBS15, bursts) |
 | `sizing/` | scripts that build the gm/ID and inverter-delay tables in ngspice |
-| `tools/` | PRBS7 generator, the eye, PWD, bit-error, wake-up and PD-glitch measurement, plots, datasheet tables |
+| `tools/` | light pattern generator, the eye, PWD, bit-error, burst, wake-up and PD-glitch measurement, plots, datasheet tables |
 | `tests/` | tests of the measurement, fitting and table code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (receiver and drawn core), the locked limits, `pending` |
 | `runs/` | the configuration of the design runs, which CI does not run |
