@@ -6,7 +6,7 @@
 .csparam ipp_a={ipp}
 
 * supplies
-Vdda vdda_src 0 {vdd}
+Vdda vdda_src 0 dc {vdd} ac 0
 Vpd vpd_src 0 {vdd}
 Vbench vbench 0 {vdd}
 Rdda vdda_src vdda 0.5
@@ -30,13 +30,27 @@ Xla outp outn lap lan ib_la1 vdda 0 cpr_la_stage
 
 .control
 set num_threads=1
+save v(outp) v(outn) v(vdda)
+
 * systematic offset with both inputs at the same current: both diodes dark
 alter vlight dc=0
 op
 let offset_dark_mv = abs(v(outp) - v(outn)) * 1000
 print offset_dark_mv
+
+* supply rejection, still dark
+* Ripple on VDDA only. The diode supply stays clean, because D2's 1.48 pF would couple its
+* ripple straight into INN.
+alter vlight acmag=0
+alter vdda acmag=1
+ac lin 1 100meg 100meg
+let psrr_100meg_db = db(abs(v(vdda)) / abs(v(outp) - v(outn)))
+print psrr_100meg_db
+
+* transimpedance at the average light
+alter vdda acmag=0
+alter vlight acmag=1
 alter vlight dc=0.5
-save v(outp) v(outn)
 ac dec 100 1meg 3g
 let zt = abs(v(outp) - v(outn)) / ipp_a
 let zt_db = db(zt)
