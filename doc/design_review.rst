@@ -153,7 +153,9 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
      - minor
      - Equal length and equal neighbours for the differential nets; P and N rise on opposite
        sides.
-     - core_offset in ``signoff/tia_core.toml`` (at most 2 mV, both photodiodes dark).
+     - core_psrr in ``signoff/tia_core.toml`` (at least 20 dB at 100 MHz, both photodiodes
+       dark), which 20 fF on one output of the extracted core lowers by 1.3 to 9.1 dB over
+       the four corners (``doc/layout.rst``).
    * - R15
      - The model's offset loop must use the tracking gain with data, or a PRBS15 run droops.
      - minor

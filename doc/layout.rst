@@ -138,24 +138,62 @@ it on IB, which spans the 80-finger tail.
 What was run
 ------------
 
-``signoff run signoff/tia_core.toml`` ends SIGNOFF PASS: lock, DRC (KLayout deck and Magic
-full rules, zero errors), LVS (matched), extraction, both rows at the four corners of that
-configuration, and the planted fault. The table gives ``core_ac`` on the extracted core from the
-sign-off run named in the README, and on its schematic from ``signoff sim signoff/tia_core.toml
-core_ac --schematic`` with the tail at 8.6 um fingers (1.98 mA).
+``signoff run signoff/tia_core.toml`` on commit 231191a ends SIGNOFF PASS: lock, DRC (KLayout
+deck and Magic full rules, zero errors), LVS (matched), extraction, both rows (bw_3db and
+core_psrr) at the four corners of that configuration, and the planted fault. The table gives
+``core_ac`` on the extracted core from that run, and on its schematic from ``signoff sim
+signoff/tia_core.toml core_ac --schematic`` on the same commit.
 
-=========  ====================  ====================  ================
-Corner     bw_3db_mhz extracted  bw_3db_mhz schematic  offset_dark_mv
-=========  ====================  ====================  ================
-tt         350.8                 386.1                 0.00001
-ss_cold    328.2                 368.7                 0.00001
-ss_hot     293.7 (limit 250)     324.3                 0.00003
-ff_hot     365.7                 392.3                 0.00002
-=========  ====================  ====================  ================
+=========  ===========  ===========  ==============  ==============  ==============
+Corner     bw_3db_mhz   bw_3db_mhz   psrr_100meg_db  psrr_100meg_db  offset_dark_mv
+           extracted    schematic    extracted       schematic       extracted
+=========  ===========  ===========  ==============  ==============  ==============
+tt         350.8        386.6        54.06           73.74           0.00001
+ss_cold    328.2        369.3        53.85           73.85           0.00001
+ss_hot     293.7        324.7        53.48           73.89           0.00003
+ff_hot     365.7        392.5        54.83           73.81           0.00002
+=========  ===========  ===========  ==============  ==============  ==============
 
-The core loses about 10 % of its bandwidth to the layout. On the earlier sizes about 4 % of it
-was the split Rf and the rest wiring. The offset row reads the DC operating point, where a capacitance-only extraction
-changes nothing, so it only shows that the drawn devices match the schematic's.
+The limits are 250 MHz and 20 dB. The core loses about 10 % of its bandwidth to the layout. On
+the earlier sizes about 4 % of it was the split Rf and the rest wiring.
+
+Supply rejection
+----------------
+
+The second row, core_psrr, puts a ripple on VDDA and reads it over the differential output at
+100 MHz, with both photodiodes dark. Every block of the bench that hangs on VDDA (cpr_bias,
+cpr_tia and the cpr_la_stage load) sees the ripple. The diode supply that D2 returns to is a
+separate bench supply and stays clean, because D2's 1.48 pF would couple its ripple straight into
+INN. A symmetric core turns the ripple into common mode only (each output moves by about half the
+ripple at tt), so the differential part measures how far the two drawn halves differ. At 20 dB,
+10 mV of ripple moves the output by at most 1 mV, about 1 % of the 94 mV pp that 10 uA pp gives
+the core at tt.
+
+The schematic's 73.8 dB is a floor set by the bench: D2 returns through the 0.5 ohm of the diode
+supply while D1 returns to VSS directly, and with that resistor taken out the schematic reads
+181 dB. The extraction brings the figure down to about 54 dB, so the drawn nets and devices set
+it. The row replaced the dark offset (``offset_dark_mv``, still printed), which reads the DC
+operating point. A capacitance-only extraction changes nothing there, so no drawing asymmetry
+could move it.
+
+To see that the row can move, one element was added to the extracted ``cpr_tia`` in copies of
+the run folders of the sign-off run above, and each deck was run again in ngspice. These copies
+are not part of any configuration.
+
+==============================================  =======  =======  =======  =======
+Extracted core with                             tt       ss_cold  ss_hot   ff_hot
+==============================================  =======  =======  =======  =======
+nothing added                                   54.06    53.85    53.48    54.83
+20 fF from OUTP to VSS                          51.01    48.45    47.77    53.57
+20 fF from OUTN to VSS                          46.52    44.93    44.39    48.11
+M3F (fixed load on OUTP) 3 % wider              44.32    43.01    42.56    45.77
+M4F (fixed load on OUTN) 3 % wider              51.78    49.52    48.57    53.19
+==============================================  =======  =======  =======  =======
+
+The figures are psrr_100meg_db in dB. The same changes move bw_3db_mhz by at most 0.4 %. At
+tt, 20 fF from OUTP to VDDA reads 46.44 dB and from OUTN to VDDA 55.94 dB, and M3F reads 49.58,
+36.04 and 27.44 dB at 1, 10 and 30 % wider. The row comes near its limit only with a gross slip,
+such as 500 fF from OUTN to VSS at tt (20.74 dB), which also takes the bandwidth to 274 MHz.
 
 The planted fault (``tests/faults/rf_on_other_output.patch``) lands the first end of each
 resistor string on the other side's node, and LVS reports the mismatch.

@@ -85,12 +85,18 @@ edge.
 | Highest DOUT after PD crosses half the supply, where DOUT was low then, data edge at 61 offsets | at most 0.1 | 0.047336 | VDDD | ff_lowv | 0.023205 | 0.047336 | met on the schematic |
 | PD at half the supply to DOUT under a tenth of VDDD, where DOUT was high or rising then | at most 0.25 | 0.15394 | ns | ss_cold | 0.06011 | 0.15394 | met on the schematic |
 
-The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, four corners):
+The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, four corners) comes
+from `signoff run signoff/tia_core.toml` on commit 231191a, which ended SIGNOFF PASS with its
+planted layout fault caught. Its bandwidth row reads as in the run of 86d1b62. The second row
+replaced the systematic offset of the extracted core, which reads the DC operating point of a
+capacitance-only extraction (about 0.00003 mV) and which no drawing asymmetry can move. The
+supply rejection of the extracted core drops by 3.1 dB at tt with 20 fF added on OUTP, and by
+7.5 dB with 20 fF on OUTN (`doc/layout.rst`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | -3 dB bandwidth of the transimpedance of the drawn TIA core alone, both photodiode models attached, extracted | at least 250 | 293.75 | MHz | ss_hot | 293.75 | 365.7 | met |
-| Systematic differential output offset of the extracted core, both photodiodes dark | at most 2 | 2.8246e-05 | mV | ss_hot | 8.4135e-06 | 2.8246e-05 | met |
+| Supply rejection at 100 MHz of the extracted core, VDDA ripple over the differential output, both photodiodes dark | at least 20 | 53.477 | dB | ss_hot | 53.477 | 54.831 | met |
 
 Schematic and extracted core side by side, schematic / extracted. The schematic figures come from
 `signoff sim signoff/receiver.toml BENCH --schematic --samples 0` on commit d731c07 (the core's
