@@ -139,9 +139,14 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
      - A model fitted to the figure that it is compared with cannot fail; a fault in the drawn
        core cannot move a model figure.
      - serious
-     - The model's parameters come from block runs and the circuit fault goes into an undrawn
-       block. The model is not built yet.
-     - Open (``signoff/pending``).
+     - The model bench takes every parameter from block runs at its own corner (the core with
+       its loads, one limiter stage, the DSC's trip point, the offset loop's decks, the noise
+       bench), never from the receiver's ac bench that model_bw compares it with
+       (``doc/model.rst``). The circuit fault ``fault_circuit_model`` sits in cpr_ocl, which is
+       not drawn.
+     - model_bw (bench ``model``, every corner). The fault is caught by zt_10meg, and on the
+       faulty copy the model bench read bw_error_pct of 27.72 % at tt and 30.65 % at ff_hot
+       against 2.27 % and 3.64 % clean (``doc/design_runs.rst``, core extracted).
    * - R13
      - The loop benches must still break the drawn core's loops; the CMFB is the thinnest loop.
      - minor
@@ -159,8 +164,12 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
    * - R15
      - The model's offset loop must use the tracking gain with data, or a PRBS15 run droops.
      - minor
-     - Part of the model, which is not built yet.
-     - Open (``signoff/pending``).
+     - k_trk is set so that the model's tracking crossover with data equals the transistors'
+       (``model/decks/data_gain.sp`` with the correction gain of ``ocl.sp``, 16.6 to 57.6 kHz
+       over the corners). With the dark gain the model read 0.060 UI of PWD on the PRBS15
+       segment (``doc/design_failures.rst``).
+     - The model bench at every corner (model_bw, sensitivity_oma), which prints the tracking
+       crossover with data (fc_track_data_khz), and ``make run-model-prbs15`` at tt.
    * - R16
      - The design-run configuration sat in ``signoff/``, where CI runs every configuration.
      - minor
@@ -170,5 +179,8 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
    * - R17
      - A linear high-pass cannot stand for the tracking path in the model.
      - serious
-     - Part of the model, which is not built yet.
-     - Open (``signoff/pending``).
+     - The model's tracking path integrates its own limited output and its acquisition path
+       integrates the TIA output while ACQ is 1, as in the circuit (``model/cpr_rx.va``).
+     - ``make run-model-prbs15`` (``doc/design_runs.rst``, tt only, core extracted): on the
+       first 1400 bits of PRBS15 at 10 uA pp the model reads 0.862 UI and 0.107 UI of PWD,
+       the transistors 0.875 UI and 0.093 UI.
