@@ -18,12 +18,12 @@ Vlight light 0 dc 0.5 ac 1
 XD1 inp 0 light cpr_photodiode ipp={ipp}
 XD2 vpd inn light cpr_photodiode ipp={ipp}
 
-* controls from kit buffers: awake, tracking only
+* controls from kit buffers: awake, slow tracking as in the payload
 Rpd_src 0 pd_in 1k
 Rready_src vbench ready_in 1k
 Racq_src 0 acq_in 1k
 Rfast_src 0 fast_in 1k
-Rslow_src 0 slow_in 1k
+Rslow_src vbench slow_in 1k
 Xbpd pd_in 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 Xbready ready_in 0 0 vbench vbench ready sky130_fd_sc_hd__buf_2
 Xbacq acq_in 0 0 vbench vbench acq sky130_fd_sc_hd__buf_2

@@ -1,19 +1,23 @@
-* offset-cancellation loop gain under constant light, tracking (path 0) or acquisition (path 1)
+* offset-cancellation loop gain under constant light: tracking (path 0), acquisition (path 1) or
+* the fast loop (path 2)
 * The light is held at half of ipp with no data, so each photodiode carries ipp/2 of average current.
 * The limiter is then linear and the V-to-I converter carries the whole correction, which is where
 * the tracking gain is highest. One chain holds both breaks of ocl_loop: the one under test has the
 * 1 GH choke and 1 F injection, the other a 1 pH choke and 1 aF, which close it at every frequency.
+* The fast loop senses the TIA output as the acquisition path does, so it uses the same break.
 .include $ROOT/benches/lib/photodiode.sp
 .include $ROOT/benches/lib/ocl_chain.sp
 .include $ROOT/design/cpr_la.sp
 
-.param chokt = {1g * (1 - path) + 1p * path}
-.param injt = {1 * (1 - path) + 1a * path}
-.param choka = {1g * path + 1p * (1 - path)}
-.param inja = {1 * path + 1a * (1 - path)}
-.csparam under = {path}
+.param chokt = {path == 0 ? 1g : 1p}
+.param injt = {path == 0 ? 1 : 1a}
+.param choka = {path == 0 ? 1p : 1g}
+.param inja = {path == 0 ? 1a : 1}
+.param fastmode = {path == 2 ? 1 : 0}
+.csparam under = {min(path, 1)}
 
-XRX LAP LAN TIAP TIAN SLP SLN STP STN ocl_chain acq={path * vdd} ipp={ipp} light=0.5
+XRX LAP LAN TIAP TIAN SLP SLN STP STN ocl_chain acq={(path == 1 ? 1 : 0) * vdd} fast={fastmode * vdd}
++ slow={fastmode * vdd} ipp={ipp} light=0.5
 
 * tracking break, between the limiter outputs and cpr_ocl
 LTP LAP SLP {chokt}
@@ -33,12 +37,22 @@ VAN INJAN 0 dc 0 ac 0.5 180
 
 * start Newton near the working point
 * The closed loop also has a DC solution with VINT near VSS and the limiter railed, which an
-* operating point at ss_cold reached without this hint. VINT sits near 0.6 V in the dark and
-* rises by about 6 mV per uA of average current.
-.nodeset v(xrx.xocl.vint)={0.6 + 3000 * ipp} v(xrx.xocl.vt)={0.6 + 3000 * ipp}
+* operating point at ss_cold reached without this hint. VINT sits near 0.7 V in the dark and
+* rises by about 4.4 mV per uA of average current.
+* The fast OTA compares the pre-filtered TIA output with its store, which SLOW lets follow at
+* 1 MOhm. A choke joins the store's two sides at DC only, so the operating point is the fast
+* loop's own null, as at the end of a window, and the store holds at every frequency shown. The
+* choke is a short at DC and open above a few hertz in every path; outside the fast loop the
+* store's pair is off.
+LST xrx.xocl.storep xrx.xocl.storen 1g
+
+.nodeset v(xrx.xocl.vint)={0.7 + 2200 * ipp} v(xrx.xocl.vt)={0.7 + 2200 * ipp}
 
 .control
 set num_threads=1
+* An operating point of its own first: the one that ac works out alone lost the hint at ss_cold
+* with 100 uA.
+op
 ac dec 50 100 1g
 
 * loop gain T = -(returned / injected); phase margin is 180 deg plus the phase of T at |T| = 1

@@ -123,15 +123,15 @@ XCRAMP FADE VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMFTA SOURCEA TAILBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=85 l=0.5 nf=17 ad=24.65 as=24.65 pd=177.6 ps=177.6
 XMFBA1 DRAIN1 FADE SOURCEA VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 XMFBA2 DRAIN2 FADE SOURCEA VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-XRDA1 SOURCEA1 SOURCEA VSS sky130_fd_pr__res_high_po w=5.73 l=3
-XRDA2 SOURCEA2 SOURCEA VSS sky130_fd_pr__res_high_po w=5.73 l=3
+XRDA1 SOURCEA1 SOURCEA VSS sky130_fd_pr__res_high_po w=5.73 l=6
+XRDA2 SOURCEA2 SOURCEA VSS sky130_fd_pr__res_high_po w=5.73 l=6
 XMFA1 DRAIN1 AP SOURCEA1 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.6 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
 XMFA2 DRAIN2 AN SOURCEA2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.6 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
 XMFTB SOURCEB TAILBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=85 l=0.5 nf=17 ad=24.65 as=24.65 pd=177.6 ps=177.6
 XMFBB1 DRAIN1 FADE SOURCEB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 XMFBB2 DRAIN2 FADE SOURCEB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-XRDB1 SOURCEB1 SOURCEB VSS sky130_fd_pr__res_high_po w=5.73 l=3
-XRDB2 SOURCEB2 SOURCEB VSS sky130_fd_pr__res_high_po w=5.73 l=3
+XRDB1 SOURCEB1 SOURCEB VSS sky130_fd_pr__res_high_po w=5.73 l=6
+XRDB2 SOURCEB2 SOURCEB VSS sky130_fd_pr__res_high_po w=5.73 l=6
 XMFB1 DRAIN2 STOREP SOURCEB1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1.2 nf=12 ad=17.4 as=17.4 pd=127 ps=127
 XMFB2 DRAIN1 STOREN SOURCEB2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1.2 nf=12 ad=17.4 as=17.4 pd=127 ps=127
 
