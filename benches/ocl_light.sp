@@ -35,10 +35,6 @@ CAN1 STN INJAN {inja}
 VAP INJAP 0 dc 0 ac 0.5
 VAN INJAN 0 dc 0 ac 0.5 180
 
-* start Newton near the working point
-* The closed loop also has a DC solution with VINT near VSS and the limiter railed, which an
-* operating point at ss_cold reached without this hint. VINT sits near 0.7 V in the dark and
-* rises by about 4.4 mV per uA of average current.
 * The fast OTA compares the pre-filtered TIA output with its store, which SLOW lets follow at
 * 1 MOhm. A choke joins the store's two sides at DC only, so the operating point is the fast
 * loop's own null, as at the end of a window, and the store holds at every frequency shown. The
@@ -46,7 +42,12 @@ VAN INJAN 0 dc 0 ac 0.5 180
 * store's pair is off.
 LST xrx.xocl.storep xrx.xocl.storen 1g
 
+* start Newton near the working point
+* The closed loop also has a DC solution with VINT near VSS and the limiter railed, which an
+* operating point at ss_cold reached without these hints. VINT sits near 0.7 V in the dark and
+* rises by about 4.4 mV per uA of average current.
 .nodeset v(xrx.xocl.vint)={0.7 + 2200 * ipp} v(xrx.xocl.vt)={0.7 + 2200 * ipp}
++ v(tiap)={vdd/2} v(tian)={vdd/2} v(lap)={vdd - 0.4} v(lan)={vdd - 0.4} v(xrx.xocl.aout)={0.7 + 2200 * ipp}
 
 .control
 set num_threads=1

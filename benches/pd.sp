@@ -24,7 +24,9 @@ Rclk clk_src clk_in 100
 Rpdn vbench pd_in 100
 Xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 Xbpd pd_in 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
-Rburst_src 0 burst_in 100
+* BURST is 0 for the first window and 1 for the second
+Vburst burst_src 0 pwl(0 0 60n 0 60.3n {vdd})
+Rburst_src burst_src burst_in 100
 Xbburst burst_in 0 0 vbench vbench burst sky130_fd_sc_hd__buf_2
 
 Xdut inp inn dout ready pd clk burst vdda vddd 0 cpr_top
@@ -34,13 +36,17 @@ Cwire dout 0 30f
 .control
 set num_threads=1
 save i(Vdda) i(Vddd)
-tran 100p 60n
-* Averaged over the second and third clock periods. The first still carries the settling
-* from the operating point and reads up to 0.07 uA high. This window reads within 0.005 uA
-* of a 2 us run averaged from 1 to 2 us, at every corner of the receiver.
-meas tran idda avg i(Vdda) from=20n to=60n
-meas tran iddd avg i(Vddd) from=20n to=60n
-let idd_pd_ua = -(idda + iddd) * 1e6
-print idd_pd_ua
+tran 100p 120n
+* Averaged over whole clock periods, from the second on. The first still carries the settling
+* from the operating point and reads up to 0.07 uA high. The window with BURST at 0 reads
+* within 0.005 uA of a 2 us run averaged from 1 to 2 us, at every corner of the receiver.
+meas tran idda0 avg i(Vdda) from=20n to=60n
+meas tran iddd0 avg i(Vddd) from=20n to=60n
+meas tran idda1 avg i(Vdda) from=80n to=120n
+meas tran iddd1 avg i(Vddd) from=80n to=120n
+let idd_pd_burst0_ua = -(idda0 + iddd0) * 1e6
+let idd_pd_burst1_ua = -(idda1 + iddd1) * 1e6
+let idd_pd_ua = max(idd_pd_burst0_ua, idd_pd_burst1_ua)
+print idd_pd_burst0_ua idd_pd_burst1_ua idd_pd_ua
 .endc
 .end

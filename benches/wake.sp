@@ -39,7 +39,8 @@ set num_threads=1
 save v(dout) v(ready) v(pd)
 * A 0.5 ns step ceiling read 0.06 UI more PWD at 10 uA pp than 100 ps does; 100 ps agrees
 * with the eye bench's 5 ps within 0.01 UI.
-tran 10p 2.7u 0 100p
+* READY rises near 1.29 us at 50 MHz, so 1.8 us leaves about 200 bits of eye after it.
+tran 10p 1.8u 0 100p
 wrdata wake.txt v(dout) v(ready) v(pd)
 .endc
 .end
