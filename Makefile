@@ -7,7 +7,7 @@ RECEIVER_CORNERS := $(CORNERS),ff_lowv
 JOBS ?= 2
 CROSSINGS := ss_cold_lowrc,ff_lowv,sf_lowv_cold,sf_highv_hot,fs_lowv_cold,fs_highv_hot
 
-.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch run-burst-cid run-prbs15 plots
+.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch run-burst-cid run-burst-top run-prbs15 plots
 
 all: logic layout
 
@@ -36,6 +36,7 @@ light:
 light-burst:
 	$(PYTHON) tools/prbs.py benches/lib/burst_light.sp --pattern burst --start-ns 20 --bits 160
 	$(PYTHON) tools/prbs.py benches/lib/burst_cid_light.sp --pattern burst --identical 72 --start-ns 20 --bits 240
+	$(PYTHON) tools/prbs.py benches/lib/burst_top_light.sp --pattern burst --start-ns 2003 --bits 160
 
 # every configuration in signoff/, each to its own verdict; .ci/run counts one verdict for
 # each configuration that stands there
@@ -89,6 +90,18 @@ run-dsc-trip: all
 run-pd-glitch: all
 	signoff sim $(RUNS) pd_glitch --corner ss_cold,ff_hot --at phase=0,1,2,3,4,5,6,7 --at state=0,1 --samples 0 -j $(JOBS) \
 		--out build/signoff/run-pd-glitch
+
+# cpr_top with its sequencer at both clock ends: a one-clock BURST after the wake-up, BURST held
+# for 30 clocks, a BURST during the wake-up as well, and PD raised inside the fast window
+run-burst-top: all
+	signoff sim $(RUNS) burst_top --corner tt --at ipp=1e-5 --at tclk=25n,18.182n --at hold=1,30 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-burst-top
+	signoff sim $(RUNS) burst_top --corner tt --at ipp=1e-5 --at tclk=25n,18.182n --at early=1 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-burst-top-early
+	signoff sim $(RUNS) burst_top_pd --corner tt --at ipp=1e-5 --at tclk=25n --at pdedge=85 --at tend=2.2u --samples 0 \
+		--out build/signoff/run-burst-top-pd40
+	signoff sim $(RUNS) burst_top_pd --corner tt --at ipp=1e-5 --at tclk=18.182n --at pdedge=115 --at tend=2.2u --samples 0 \
+		--out build/signoff/run-burst-top-pd55
 
 # a burst whose payload opens with 72 ones, at 10 uA pp after dark and after 200 uA pp
 run-burst-cid: all

@@ -5,9 +5,14 @@
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2.5:1, acquisition tail 50 uA, enough to slew 25 pF at 2 V/us
 XMTA TAILA IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* tracking tail, 0.5 uA, or 0.125 uA while SLOW
-XMTT TAILT IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTU TAILU IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* tracking tail, 0.4 uA, or 0.07 uA while SLOW
+* The slow part runs from its own 10 uA reference at half the density of IB, so that no device
+* of the tail is longer than 17 um; a 40 um stack for the same current lost the operating
+* point at ss_cold.
+XMTQ TSREF FASTPM VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTD TSREF TSREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTT TAILT TSREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTU TAILU IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMTS TAILT SL_B TAILU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tracking pre-filter
@@ -99,13 +104,10 @@ XCS1 STOREP VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCS2 STOREN VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * fast tail reference, 40 uA
-* FREF carries 2 pF, which hands the tails' gates their charge when FAST rises, so the tails
-* start within a few ns; at 10 uA without it they took 40 ns.
 XMFN FASTPM IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFP FASTPM FASTPM VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFQ FREF FASTPM VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMFD FREF FREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XCFR FREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * fade at the end of the window
 * FADE falls at once with FAST and rises through RRAMP when FAST ends. Above the pairs' common
@@ -122,14 +124,16 @@ XCRAMP FADE VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * 230 uA a tail slews 25 pF at 9 V/us. The live pair is small for the pre-filter, LVT for the
 * common mode at ss_cold; the stored pair is twice as long and wide, so the same gm at a quarter
 * of the offset.
-XMFTA SOURCEA TAILBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=85 l=0.5 nf=17 ad=24.65 as=24.65 pd=177.6 ps=177.6
+XMFTA TAILFA FREF VSS VSS sky130_fd_pr__nfet_01v8 w=85 l=0.5 nf=17 ad=24.65 as=24.65 pd=177.6 ps=177.6
+XMFSA SOURCEA SWCLOSE TAILFA VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=47.6 ps=47.6
 XMFBA1 DRAIN1 FADE SOURCEA VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 XMFBA2 DRAIN2 FADE SOURCEA VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 XRDA1 SOURCEA1 SOURCEA VSS sky130_fd_pr__res_high_po w=5.73 l=6
 XRDA2 SOURCEA2 SOURCEA VSS sky130_fd_pr__res_high_po w=5.73 l=6
 XMFA1 DRAIN1 AP SOURCEA1 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.6 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
 XMFA2 DRAIN2 AN SOURCEA2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.6 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
-XMFTB SOURCEB TAILBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=85 l=0.5 nf=17 ad=24.65 as=24.65 pd=177.6 ps=177.6
+XMFTB TAILFB FREF VSS VSS sky130_fd_pr__nfet_01v8 w=85 l=0.5 nf=17 ad=24.65 as=24.65 pd=177.6 ps=177.6
+XMFSB SOURCEB SWCLOSE TAILFB VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=47.6 ps=47.6
 XMFBB1 DRAIN1 FADE SOURCEB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 XMFBB2 DRAIN2 FADE SOURCEB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 XRDB1 SOURCEB1 SOURCEB VSS sky130_fd_pr__res_high_po w=5.73 l=6
@@ -145,17 +149,17 @@ XMFM2 OUTFS MIRF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=29 as=
 XMFP1 MIRF CASP MIRFS VDDA sky130_fd_pr__pfet_01v8_lvt w=150 l=2 nf=30 ad=43.5 as=43.5 pd=316 ps=316
 XMFP2 FOUT CASP OUTFS VDDA sky130_fd_pr__pfet_01v8_lvt w=150 l=2 nf=30 ad=43.5 as=43.5 pd=316 ps=316
 
-* output switch and tail bias
-* An inverter with a high trip point on FADE opens the switch once the tails feed the mirror
-* alone, and only then are the tails cut, so their turn-off stays inside.
+* output switch and tail switches
+* An inverter with a high trip point on FADE opens the output switch once the tails feed the
+* mirror alone, and the tails are cut at their drains at the same moment, so that their turn-off
+* stays inside. Their gates stay at FREF, so they start at full current when FAST rises; cut at
+* the gate, they took 20 ns to start at ss_cold.
 XMOI1 SWCLOSE FADE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOI2 SWCLOSE FADE VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMOI3 SWOPEN SWCLOSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOI4 SWOPEN SWCLOSE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOS1 FOUT SWCLOSE VINT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOS2 FOUT SWOPEN VINT VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.58 ps=10.58
-XMTB1 FREF SWCLOSE TAILBIAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTB2 TAILBIAS SWOPEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOS1 FOUT SWCLOSE VINT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.58 ps=10.58
+XMOS2 FOUT SWOPEN VINT VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=20.32 ps=20.32
 
 * cascode bias
 * CASN sits at VDDA/2 plus half an LVT diode drop, about 0.25 V above the pair's common mode,
@@ -228,6 +232,7 @@ XMP7 MIRA PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XMP8 AOUT PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP9 FADE PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP15 FASTPM PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP16 TSREF PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP10 FREF PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP11 MIRF PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP12 CASN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
