@@ -185,3 +185,12 @@ light15:
 run-model-prbs15: all
 	signoff sim $(RUNS) prbs15_eye --corner tt --at ipp=1e-5,2e-4 --samples 0 -j $(JOBS) --out build/signoff/run-model-prbs15
 	signoff sim $(RUNS) model --corner tt --out build/signoff/run-model-prbs15-model
+
+# The model's burst settling against the transistors' at tt, at 10 uA pp after dark and after
+# 200 uA pp; recorded in doc/design_runs.rst. burst_settle is the burst bench with the
+# correction current probed.
+.PHONY: run-model-burst
+run-model-burst: all
+	signoff sim $(RUNS) burst_settle --corner tt --at ipp=1e-5 --at ipp_prev=0,2e-4 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-model-burst
+	signoff sim $(RUNS) model --corner tt --out build/signoff/run-model-burst-model

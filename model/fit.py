@@ -191,3 +191,32 @@ def saturation(level, rate):
     if slope <= 0:
         raise FitError("the rate does not rise with the level")
     return slope, v_s
+
+
+def vtoi_slope(level, current, high):
+    """Slope of a degenerated follower's V-to-I: 1/G(i) = r + b / sqrt(i + i0), from a swept curve.
+
+    The slope of each step of the sweep is taken at the mean current of its ends, between 0 and
+    high. r and b are linear for each i0 on a logarithmic grid, and the fit is relative, so every
+    current counts alike. Returns r (ohm), b (V/sqrt(A)) and i0 (A).
+    """
+    level = np.asarray(level, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(level) < 6 or np.any(np.diff(level) <= 0):
+        raise FitError("the V-to-I sweep must rise in at least five steps")
+    slope = np.diff(current) / np.diff(level)
+    current = (current[1:] + current[:-1]) / 2
+    use = (current >= 0) & (current <= high)
+    if use.sum() < 5 or np.any(slope[use] <= 0):
+        raise FitError(f"the V-to-I curve does not rise over 0 to {high:.3g} A in five points")
+    best = None
+    for i0 in np.logspace(-9, -4, 501):
+        matrix = np.column_stack([np.ones(use.sum()), 1 / np.sqrt(current[use] + i0)]) * slope[use, None]
+        (r, b), *_ = np.linalg.lstsq(matrix, np.ones(use.sum()), rcond=None)
+        residual = np.sum((matrix @ (r, b) - 1) ** 2)
+        if best is None or residual < best[0]:
+            best = (residual, r, b, i0)
+    _, r, b, i0 = best
+    if r < 0 or b < 0:
+        raise FitError(f"the V-to-I slope does not rise with the current (r {r:.3g}, b {b:.3g})")
+    return r, b, i0

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tools"))
 import ber  # noqa: E402
+import burst  # noqa: E402
 import fit  # noqa: E402
 import prbs  # noqa: E402
 import waves  # noqa: E402
@@ -30,6 +31,20 @@ SEGMENT_BITS = 1400
 # The offset loop's correction still counts at 1 MHz in the core's run; above 10 MHz it is gone.
 FIT_BAND = (10e6, 1e9)
 TRACK_LEVELS = 13
+FAST_LEVELS = 13
+# the V-to-I's slope is fitted up to the correction of 200 uA pp and a tenth more
+VTOI_HIGH = 110e-6
+# burst timing of benches/burst.sp: CLK at 55 MHz, 8 clocks of FAST and 4 of tracking before SLOW
+BURST_START = 20e-9
+CLOCK = 18.182e-9
+FAST_START = BURST_START + CLOCK + 0.3e-9
+FAST_END = FAST_START + 8 * CLOCK
+SLOW_START = FAST_START + 12 * CLOCK
+PAYLOAD = BURST_START + prbs.PREAMBLE_BITS * UNIT
+BURST_END = 670e-9
+# The fast gain fades over about 10 ns once FAST falls (design/cpr_ocl.sp); the model's FAST input
+# ramps down over that time.
+FADE = 10e-9
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FAILURE = re.compile(r"\berror\b|timestep too small|aborted|no simulations run|singular", re.IGNORECASE)
 
@@ -132,9 +147,23 @@ def decision_offset(bench):
 
 
 def offset_loop(bench):
+    """Correction per volt at the sense input of each path: tracking, acquisition, slow tracking, fast.
+
+    Also the acquisition pre-filter's response with FAST at 1.
+    """
     bench.run("ocl", bench.deck("ocl"))
-    frequency, vectors = fit.read_complex(bench.folder / "ocl_ac.txt", ["ktrk", "kacq"])
-    return frequency, vectors["ktrk"], vectors["kacq"]
+    names = ["ktrk", "kacq", "kslow", "kfast", "prefast"]
+    frequency, vectors = fit.read_complex(bench.folder / "ocl_ac.txt", names)
+    return frequency, vectors
+
+
+def rates(log, tag, count):
+    """Level and rate pairs that a deck printed as lines of tag, level, rate."""
+    rows = re.findall(rf"^{tag}\s+({NUMBER})\s+({NUMBER})\s*$", log, flags=re.MULTILINE)
+    if len(rows) != count:
+        raise BenchError(f"{len(rows)} lines of {tag}, expected {count}")
+    levels, values = zip(*[(float(a), float(b)) for a, b in rows])
+    return levels, values
 
 
 def tracking_path(bench):
@@ -142,12 +171,29 @@ def tracking_path(bench):
     log = bench.run("ocl_track", bench.deck("ocl_track"))
     frequency, vectors = fit.read_complex(bench.folder / "prefilter.txt", ["prefilter"])
     pole = fit.bandwidth(frequency, np.abs(vectors["prefilter"]), frequency[0])
-    rows = re.findall(rf"^track_rate\s+({NUMBER})\s+({NUMBER})\s*$", log, flags=re.MULTILINE)
-    if len(rows) != TRACK_LEVELS:
-        raise BenchError(f"deck ocl_track printed {len(rows)} rates, expected {TRACK_LEVELS}")
-    levels, rates = zip(*[(float(a), float(b)) for a, b in rows])
-    _, v_sat = fit.saturation(levels, rates)
+    _, v_sat = fit.saturation(*rates(log, "track_rate", TRACK_LEVELS))
     return pole, v_sat
+
+
+def fast_path(bench):
+    """Level of the TIA output's step at which the fast OTA saturates, and the integrator's slew (V/s)."""
+    log = bench.run("ocl_fast", bench.deck("ocl_fast"))
+    slope, v_sat = fit.saturation(*rates(log, "fast_rate", FAST_LEVELS))
+    return v_sat, slope * v_sat
+
+
+def vtoi(bench):
+    """Shape of the V-to-I's slope against the correction current, from a sweep of the integrator."""
+    bench.run("vtoi", bench.deck("vtoi"))
+    data = fit.read_columns(bench.folder / "vtoi.txt", 2)
+    return fit.vtoi_slope(data[:, 0], data[:, 1], VTOI_HIGH)
+
+
+def vtoi_ratio(parameters, current):
+    """The model's V-to-I slope at current against its slope at i_ref."""
+    def slope(i):
+        return 1 / (parameters["r_vi"] + parameters["b_vi"] / math.sqrt(max(i, 0) + parameters["i_vi"]))
+    return slope(current) / slope(parameters["i_ref"])
 
 
 def data_gain(bench):
@@ -194,12 +240,25 @@ def light_source(points):
     return f"Vlight light 0 dc 0.5 pwl(\n{body}\n+ )"
 
 
+def controls(acq=0, fast=0, slow=0):
+    """Sources of ACQ, FAST and SLOW, each a level or a list of PWL points, and the model's instance."""
+    lines = []
+    for name, value in (("acq", acq), ("fast", fast), ("slow", slow)):
+        if isinstance(value, (int, float)):
+            lines.append(f"V{name} {name} 0 {value:g}")
+        else:
+            points = " ".join(f"{time:.6e} {level:g}" for time, level in value)
+            lines.append(f"V{name} {name} 0 pwl({points})")
+    lines.append("Nrx light acq fast slow tia lim dout rxm")
+    return "\n".join(lines)
+
+
 def model_small_signal(bench, parameters):
+    """Bandwidth, Zt at 10 MHz and input-referred noise, with SLOW at 1 as in benches/ac.sp."""
     text = f"""* model: transimpedance and noise at 5 uA average
 {model_card(parameters)}
 Vlight light 0 dc 0.5 ac 1
-Vacq acq 0 0
-Nrx light acq tia lim dout rxm
+{controls(slow=1)}
 .control
 set num_threads=1
 ac dec 100 1meg 3g
@@ -225,12 +284,11 @@ def model_data_gain(bench, parameters):
     points = prbs.light_points(bits, START, UNIT, 250e-12)
     averages = []
     for sign, name in ((1, "plus"), (-1, "minus")):
-        card = dict(parameters, k_trk=0, k_acq=0, i_cancel=parameters["ipp"] / 2 + sign * DELTA)
+        card = dict(parameters, k_trk=0, k_acq=0, k_fast=0, i_cancel=parameters["ipp"] / 2 + sign * DELTA)
         text = f"""* model: open-loop limited output with data, offset {name}
 {model_card(card)}
 {light_source(points)}
-Vacq acq 0 0
-Nrx light acq tia lim dout rxm
+{controls()}
 .control
 set num_threads=1
 save v(lim)
@@ -245,40 +303,51 @@ print average
     return abs(averages[0] - averages[1]) / (2 * DELTA)
 
 
-def model_eye(bench, parameters, ipp, label):
-    bits = prbs.prbs15()
-    points = prbs.light_points(bits, START, UNIT, 250e-12)
-    end = START + (len(bits) + 4) * UNIT
-    card = dict(parameters, ipp=ipp)
-    text = f"""* model: PRBS15 eye at {ipp * 1e6:g} uA pp
+def model_wave(bench, name, title, card, points, end, sources, step=100e-12):
+    """Run the model on a light pattern and return its time, TIA output, decision-point voltage and integrator.
+
+    sources holds the control sources and the model's instance, from controls().
+    """
+    text = f"""* model: {title}
 {model_card(card)}
 {light_source(points)}
-Vacq acq 0 0
-Nrx light acq tia lim dout rxm
+{sources}
 * Gear at a 100 ps ceiling reads the vertical margins within 0.3 % of a 25 ps run. The trapezoidal
 * rule rings at that step and read them 30 % low.
 .option method=gear
 .control
 set num_threads=1
-save v(tia) v(lim)
-tran 100p {end:.6e} 0 100p
-linearize v(tia) v(lim)
-let decision = v(lim) - {parameters['v_os']:.6g}
+save v(tia) v(lim) v(nrx#vint)
+tran {step:.3g} {end:.6e} 0 {step:.3g}
+linearize v(tia) v(lim) v(nrx#vint)
+let decision = v(lim) - {card['v_os']:.6g}
 set wr_singlescale
-wrdata model_wave_{label}.txt v(tia) decision
+wrdata {name}_wave.txt v(tia) decision v(nrx#vint)
 .endc
 .end
 """
-    bench.run(f"model_eye_{label}", text, blocks=False)
-    path = bench.folder / f"model_wave_{label}.txt"
+    bench.run(name, text, blocks=False)
+    path = bench.folder / f"{name}_wave.txt"
     try:
         data = np.array(path.read_text().split(), dtype=float)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: {error}") from None
-    if data.size % 3 or data.size < 3000:
-        raise BenchError(f"{path}: not three columns of a whole run")
-    data = data.reshape(-1, 3)
-    time, tia, decision = data[:, 0], data[:, 1], data[:, 2]
+    if data.size % 4 or data.size < 400:
+        raise BenchError(f"{path}: not four columns of a whole run")
+    data = data.reshape(-1, 4)
+    if data[-1, 0] < end * (1 - 1e-6):
+        raise BenchError(f"{path}: the run ends at {data[-1, 0]:.4g} s, short of {end:.4g} s")
+    path.unlink()
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def model_eye(bench, parameters, ipp, label):
+    """PRBS15 eye over a whole period and over its first SEGMENT_BITS, in normal tracking."""
+    bits = prbs.prbs15()
+    points = prbs.light_points(bits, START, UNIT, 250e-12)
+    end = START + (len(bits) + 4) * UNIT
+    time, tia, decision, _ = model_wave(bench, f"model_eye_{label}", f"PRBS15 eye at {ipp * 1e6:g} uA pp",
+                                        dict(parameters, ipp=ipp), points, end, controls())
     whole = waves.eye_report(time, decision, 0.0, bits, START, UNIT)
     segment_end = START + (SEGMENT_BITS + 4) * UNIT
     cut = time <= segment_end
@@ -289,8 +358,50 @@ wrdata model_wave_{label}.txt v(tia) decision
     np.savetxt(bench.folder / f"model_eye_{label}.txt", np.column_stack([time[cut], decision[cut]]),
                fmt="%.6e", header=f"model PRBS15 at {ipp * 1e6:g} uA pp, first {SEGMENT_BITS} bits: "
                "time (s), decision-point voltage (V)")
-    path.unlink()
     return whole, segment, vertical
+
+
+def model_slow_segment(bench, parameters, ipp, label):
+    """PRBS15 eye over the first SEGMENT_BITS from the all-ones state, with SLOW at 1 as in the payload."""
+    bits = prbs.prbs15(SEGMENT_BITS)
+    points = prbs.light_points(bits, START, UNIT, 250e-12)
+    end = START + (SEGMENT_BITS + 4) * UNIT
+    time, _, decision, _ = model_wave(bench, f"model_slow_{label}", f"PRBS15, first {SEGMENT_BITS} bits, "
+                                      f"slow tracking, {ipp * 1e6:g} uA pp", dict(parameters, ipp=ipp),
+                                      points, end, controls(slow=1))
+    return waves.eye_report(time, decision, 0.0, bits, START, UNIT)
+
+
+def burst_controls():
+    """FAST and SLOW of benches/burst.sp, with FAST's fade."""
+    edge = 0.3e-9
+    fast = [(0, 0), (FAST_START, 0), (FAST_START + edge, 1), (FAST_END, 1), (FAST_END + FADE, 0)]
+    slow = [(0, 1), (FAST_START, 1), (FAST_START + edge, 0), (SLOW_START, 0), (SLOW_START + edge, 1)]
+    return controls(fast=fast, slow=slow)
+
+
+def model_burst(bench, parameters, ipp, previous, label):
+    """Settling of the model's offset loop in a burst at ipp after the average light of previous pp.
+
+    The uncancelled current is the burst's average light less the correction, against the
+    correction before the burst, so the model's null before the burst counts as cancelled.
+    """
+    payload = prbs.burst_payload(int((BURST_END - PAYLOAD) / UNIT) + 2)
+    bits = [1, 0] * (prbs.PREAMBLE_BITS // 2) + payload
+    points = prbs.light_points(bits, BURST_START, UNIT, 250e-12, rest=previous / (2 * ipp))
+    card = dict(parameters, ipp=ipp)
+    time, _, _, vint = model_wave(bench, f"model_burst_{label}", f"burst at {ipp * 1e6:g} uA pp after "
+                                  f"{previous * 1e6:g} uA pp", card, points, BURST_END, burst_controls(),
+                                  step=50e-12)
+    correction = parameters["g_vi"] * vint
+    uncancelled = correction[0] + (ipp - previous) / 2 - correction
+    np.savetxt(bench.folder / f"model_burst_{label}.txt", np.column_stack([time, uncancelled]), fmt="%.6e",
+               header=f"model burst at {ipp * 1e6:g} uA pp after {previous * 1e6:g} uA pp: time (s), "
+               "uncancelled current per photodiode (A)")
+    figures, note = burst.settling_figures(time, uncancelled, BURST_START, PAYLOAD)
+    times, mean = burst.running_mean(time, uncancelled)
+    figures["unc_fast_end_ua"] = float(np.interp(FAST_END + FADE, times, mean)) * 1e6
+    return figures, note
 
 
 def main():
@@ -319,7 +430,7 @@ def run(bench):
     for name in ("a0", "f_a", "rf", "cf"):
         show(f"core_{name}", core[name])
     show("core_bw_mhz", core["core_bw"] / 1e6)
-    frequency, k_track, k_acquire = offset_loop(bench)
+    frequency, k_paths = offset_loop(bench)
 
     # limiter and decision
     stage = limiter_stage(bench)
@@ -327,34 +438,50 @@ def run(bench):
         show(f"la_{name}", stage[name])
     v_os = decision_offset(bench)
 
-    # offset loop: V-to-I and path gains, tracking gain with data
+    # offset loop: V-to-I and path gains, tracking gain with data, normal and slow
     f_pf, v_trk = tracking_path(bench)
     g_data, zt_step = data_gain(bench)
-    fc_data = crossover(frequency, g_data * k_track)
-    fc_linear = crossover(frequency, zt * stage["a_la"] * k_track)
-    fc_acq = crossover(frequency, zt * k_acquire)
+    fc_data = crossover(frequency, g_data * k_paths["ktrk"])
+    fc_slow = crossover(frequency, g_data * k_paths["kslow"])
+    fc_linear = crossover(frequency, zt * stage["a_la"] * k_paths["ktrk"])
+    fc_acq = crossover(frequency, zt * k_paths["kacq"])
     show("data_gain_v_per_ua", g_data * 1e-6)
     show("data_zt_ohm", zt_step)
     show("fc_track_data_khz", fc_data / 1e3)
+    show("fc_track_slow_khz", fc_slow / 1e3)
+    show("track_slow_ratio", fc_data / fc_slow)
     show("fc_track_linear_khz", fc_linear / 1e3)
     show("fc_acq_khz", fc_acq / 1e3)
+
+    # fast path: crossover and pre-filter with FAST at 1, saturation from the integrator's slew
+    fc_fast = crossover(frequency, zt * k_paths["kfast"])
+    f_ap = fit.bandwidth(frequency, np.abs(k_paths["prefast"]), 1e6)
+    v_fast, slew = fast_path(bench)
+    show("fc_fast_khz", fc_fast / 1e3)
+    show("fast_slew_v_per_us", slew * 1e-6)
+    r_vi, b_vi, i_vi = vtoi(bench)
 
     parameters = {
         "ipp": IPP_LOW, "i_cancel": 0.0, "zt": zt, "f0": f0, "q": q,
         "a_la": stage["a_la"], "v_lim": stage["v_lim"], "f_la": stage["f_la"], "v_os": v_os, "vdd": bench.vdd,
-        "f_pf": f_pf, "v_trk": v_trk, "g_vi": 1e-4, "k_trk": 0.0, "k_acq": 0.0,
-        "in_white": 0.0, "en_white": 0.0, "cin": cin}
+        "f_pf": f_pf, "v_trk": v_trk, "g_vi": 1e-4, "k_trk": 0.0, "k_slow": 0.0, "k_acq": 0.0,
+        "k_fast": 0.0, "v_fast": v_fast, "f_ap": f_ap, "i_ref": IPP_LOW / 2, "r_vi": r_vi, "b_vi": b_vi,
+        "i_vi": i_vi, "in_white": 0.0, "en_white": 0.0, "cin": cin}
     g_model = model_data_gain(bench, parameters)
     parameters["k_trk"] = 2 * math.pi * fc_data / (g_model * parameters["g_vi"])
+    parameters["k_slow"] = 2 * math.pi * fc_slow / (g_model * parameters["g_vi"])
     parameters["k_acq"] = 2 * math.pi * fc_acq / (zt * parameters["g_vi"])
+    parameters["k_fast"] = 2 * math.pi * fc_fast / (zt * parameters["g_vi"])
     show("model_data_gain_v_per_ua", g_model * 1e-6)
+    show("vtoi_dark_ratio", vtoi_ratio(parameters, 0.0))
+    show("vtoi_100u_ratio", vtoi_ratio(parameters, IPP_HIGH / 2))
 
     # noise fitted to the receiver's .noise spectrum
     in_rms_ua, noise_frequency, spectrum = receiver_noise(bench)
     response = fit.two_pole(noise_frequency, zt, f0, q)
     parameters["in_white"], parameters["en_white"] = fit.noise_fit(noise_frequency, spectrum, response, cin)
 
-    # g_vi is the model's fixed scale of the correction; only its products with k_trk and k_acq count
+    # g_vi is the model's fixed scale of the correction; only its products with the path gains count
     for name, value in parameters.items():
         if name not in ("ipp", "i_cancel", "vdd", "g_vi"):
             show(name, value)
@@ -388,6 +515,25 @@ def run(bench):
     curve = ber.ber_curve(margins[0], margins[1], sigma, np.arange(-24, -8.9, 0.25))
     np.savetxt(bench.folder / "ber_oma.txt", np.array(curve), fmt="%.6g",
                header="model BER against OMA per photodiode: OMA (dBm), log10 BER")
+
+    # first bits of PRBS15 in slow tracking, as in the payload
+    for ipp, label in ((IPP_LOW, "10u"), (IPP_HIGH, "200u")):
+        segment = model_slow_segment(bench, parameters, ipp, label)
+        show(f"model_seg_eye_h_slow_{label}_ui", segment["eye_h_ui"])
+        show(f"model_seg_pwd_slow_{label}_ui", segment["pwd_ui"])
+        show(f"model_seg_bit_errors_slow_{label}", segment["bit_errors"])
+
+    # bursts at 10 uA pp after dark and after 200 uA pp
+    for previous, label in ((0.0, "dark_10u"), (IPP_HIGH, "200u_10u")):
+        figures, note = model_burst(bench, parameters, IPP_LOW, previous, label)
+        if note:
+            print(f"model_settle_{label}: none, {note}", flush=True)
+        else:
+            show(f"model_settle_{label}_ns", figures["settle_ns"])
+        show(f"model_unc_fast_end_{label}_ua", figures["unc_fast_end_ua"])
+        show(f"model_unc_payload_{label}_ua", figures["unc_payload_ua"])
+        show(f"model_unc_payload_max_{label}_ua", figures["unc_payload_max_ua"])
+        show(f"model_unc_end_{label}_ua", figures["unc_end_ua"])
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Eye, pulse-width distortion and bit errors of a burst's payload at DOUT."""
+"""Eye, pulse-width distortion and bit errors of a burst's payload at DOUT, and how the offset loop settles."""
 
 import argparse
 import sys
@@ -14,6 +14,15 @@ import prbs  # noqa: E402
 WaveformError = eye.WaveformError
 EYE_BITS = prbs.PERIOD
 DELAYS = 4
+UNIT = 2.5e-9
+SETTLED = 0.3e-6
+# one period of the preamble's 1010, so its ripple averages out
+WINDOW = 2 * UNIT
+HOLD = 100e-9
+
+
+class UnsettledError(WaveformError):
+    """The uncancelled current does not settle with enough of the run left to tell."""
 
 
 def payload_figures(time, dout, threshold, start, unit, identical=0):
@@ -59,6 +68,71 @@ def payload_figures(time, dout, threshold, start, unit, identical=0):
             "burst_bit_errors": errors, "burst_delay_bits": delay}
 
 
+def running_mean(time, value, window=WINDOW):
+    """Mean of value over the window before each sample, from the first sample a whole window in."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or time[-1] - time[0] < window:
+        raise WaveformError(f"the run is shorter than the {window * 1e9:g} ns averaging window")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    use = time >= time[0] + window
+    earlier = np.interp(time[use] - window, time, area)
+    return time[use], (area[use] - earlier) / window
+
+
+def settling(time, uncancelled, start, tolerance=SETTLED, window=WINDOW, hold=HOLD):
+    """Time from start until the averaged uncancelled current stays within tolerance to the run's end.
+
+    The last excursion of either sign counts. The run must hold at least hold after it.
+    """
+    times, mean = running_mean(time, uncancelled, window)
+    use = times >= start
+    times, mean = times[use], mean[use]
+    if len(times) < 2:
+        raise WaveformError("the run ends before the burst starts")
+    outside = np.abs(mean) > tolerance
+    if outside[-1]:
+        raise UnsettledError(f"the uncancelled current is {mean[-1] * 1e6:.3g} uA at the run's end, "
+                             f"not within {tolerance * 1e6:g} uA")
+    if not outside.any():
+        return 0.0
+    k = int(np.nonzero(outside)[0][-1])
+    level = np.abs(mean)
+    fraction = (level[k] - tolerance) / (level[k] - level[k + 1])
+    settled = times[k] + fraction * (times[k + 1] - times[k])
+    if times[-1] - settled < hold:
+        raise UnsettledError(f"the uncancelled current settles {(times[-1] - settled) * 1e9:.3g} ns before "
+                             f"the run's end, less than the {hold * 1e9:g} ns needed to tell")
+    return settled - start
+
+
+def payload_offset(time, uncancelled, payload, window=WINDOW):
+    """Averaged uncancelled current at the payload's start, and its largest size over the first EYE_BITS bits."""
+    times, mean = running_mean(time, uncancelled, window)
+    end = payload + EYE_BITS * UNIT
+    if times[0] > payload or times[-1] < end:
+        raise WaveformError(f"the run does not cover the payload from {payload * 1e9:g} to {end * 1e9:g} ns")
+    inside = (times >= payload) & (times <= end)
+    return float(np.interp(payload, times, mean)), float(np.max(np.abs(mean[inside])))
+
+
+def settling_figures(time, uncancelled, start, payload):
+    """Settling time from start where there is one, with the note why not where there is none.
+
+    Also the averaged uncancelled current at the payload's start, its largest size over the first
+    EYE_BITS payload bits, and its value at the run's end.
+    """
+    at_payload, largest = payload_offset(time, uncancelled, payload)
+    _, mean = running_mean(time, uncancelled)
+    figures = {"unc_payload_ua": at_payload * 1e6, "unc_payload_max_ua": largest * 1e6, "unc_end_ua": mean[-1] * 1e6}
+    try:
+        figures["settle_ns"] = settling(time, uncancelled, start) * 1e9
+        note = None
+    except UnsettledError as error:
+        note = str(error)
+    return figures, note
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", help="ngspice wrdata file of time and DOUT")
@@ -66,6 +140,8 @@ def main():
     parser.add_argument("--unit-ps", type=float, default=2500.0)
     parser.add_argument("--identical", type=int, default=0, help="ones in a row that open the payload")
     parser.add_argument("--threshold", type=float, default=None, help="default: half the supply in SIGNOFF_VDD")
+    parser.add_argument("--uncancelled", help="ngspice wrdata file of time and the uncancelled current per photodiode")
+    parser.add_argument("--burst-ns", type=float, default=20.0, help="start of the preamble in the light")
     args = parser.parse_args()
     threshold = args.threshold
     if threshold is None:
@@ -76,6 +152,16 @@ def main():
                                   args.unit_ps * 1e-12, args.identical)
     except WaveformError as error:
         sys.exit(f"burst: {error}")
+    if args.uncancelled:
+        try:
+            time, current = eye.load(args.uncancelled, ["uncancelled"])
+            settled, note = settling_figures(time, current["uncancelled"], args.burst_ns * 1e-9,
+                                             args.payload_ns * 1e-9)
+        except WaveformError as error:
+            sys.exit(f"burst: {error}")
+        figures.update({f"burst_{name}": value for name, value in settled.items()})
+        if note:
+            print(f"burst: no settling time, {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,4 +1,4 @@
-* offset loop at the average light of 10 uA pp, tracking and acquisition paths broken at their
+* offset loop at the average light of 10 uA pp, tracking, acquisition and fast paths broken at their
 * sense inputs as in benches/ocl_loop.sp, with the correction current probed at the TIA inputs
 * The V-to-I converter is several times steeper at 5 uA of correction than at its dark bias, so
 * the loop's gain is taken at the light that the eye runs use.
@@ -51,14 +51,40 @@ CAN1 STNB INJNB 1
 VAP INJPB 0 dc 0 ac 0.5
 VAN INJNB 0 dc 0 ac 0.5 180
 
+* tracking path in slow mode, SLOW at 1
+XSLW LAPD LAND TIAPD TIAND SLPD SLND TIAPD TIAND CPD CND model_ocl_chain acq=0 slow={vdd}
+LSP LAPD SLPD 1g
+LSN LAND SLND 1g
+CSP SLPD INJPD 1
+CSN SLND INJND 1
+VSP INJPD 0 dc 0 ac 0.5
+VSN INJND 0 dc 0 ac 0.5 180
+
+* fast path, FAST at 1, broken as the acquisition path
+* SLOW is held at 1 and a choke joins the store's two sides at DC only, as in benches/ocl_loop.sp,
+* so the operating point is the fast loop's own null and the store holds at every frequency shown.
+XFST LAPC LANC TIAPC TIANC LAPC LANC STPC STNC CPC CNC model_ocl_chain acq=0 fast={vdd} slow={vdd}
+LAP2 TIAPC STPC 1g
+LAN2 TIANC STNC 1g
+CAP2 STPC INJPC 1
+CAN2 STNC INJNC 1
+VFP INJPC 0 dc 0 ac 0.5
+VFN INJNC 0 dc 0 ac 0.5 180
+LST xfst.xocl.storep xfst.xocl.storen 1g
+
 .control
 set num_threads=1
-save v(slpa) v(slna) v(stpb) v(stnb) v(tiapb) v(tianb) i(v.xtrk.vcp) i(v.xtrk.vcn) i(v.xacq.vcp) i(v.xacq.vcn)
-ac dec 20 100 100meg
+save v(slpa) v(slna) v(stpb) v(stnb) v(slpd) v(slnd) v(stpc) v(stnc) v(xfst.xocl.ap) v(xfst.xocl.an)
+save i(v.xtrk.vcp) i(v.xtrk.vcn) i(v.xacq.vcp) i(v.xacq.vcn) i(v.xslw.vcp) i(v.xslw.vcn) i(v.xfst.vcp) i(v.xfst.vcn)
+ac dec 20 100 1g
 * correction current per photodiode over the sense voltage, each path
 let ktrk = (i(v.xtrk.vcp) - i(v.xtrk.vcn)) / 2 / (v(slpa) - v(slna))
 let kacq = (i(v.xacq.vcp) - i(v.xacq.vcn)) / 2 / (v(stpb) - v(stnb))
-wrdata ocl_ac.txt ktrk kacq
+let kslow = (i(v.xslw.vcp) - i(v.xslw.vcn)) / 2 / (v(slpd) - v(slnd))
+let kfast = (i(v.xfst.vcp) - i(v.xfst.vcn)) / 2 / (v(stpc) - v(stnc))
+* acquisition pre-filter with FAST at 1
+let prefast = (v(xfst.xocl.ap) - v(xfst.xocl.an)) / (v(stpc) - v(stnc))
+wrdata ocl_ac.txt ktrk kacq kslow kfast prefast
 
 .endc
 .end
