@@ -482,6 +482,7 @@ run-wake-long      34.0          two 7.5 us wake runs
 run-dsc-trip       3.6           ten DC sweeps
 run-crossings      46.7          block benches, twelve eye runs, six pd_glitch runs
 run-pd-glitch      78.1          32 wake runs of 2.3 us, over the 30 minutes aimed at (89.5 before)
+run-model-burst    6.5           two burst runs of cpr_rx and the model bench at tt
 =================  ============  ==============================================
 
 Not run
@@ -517,6 +518,11 @@ Over the whole PRBS15 period the model reads 0.862 UI and 0.0013 UI of PWD at 10
 wander comes from the segment's start, and a PRBS7 run or a linear high-pass in the model would
 not show it. At 200 uA pp the transistors read 0.011 UI more PWD than the model, which has no
 AGC shunt and no TIA nonlinearity.
+
+Both sides of this table ran in normal tracking. The eye benches now drive SLOW at 1, as in a
+payload, and the model prints its own eye in slow tracking on the same bits
+(``model_seg_pwd_slow_10u_ui``, 0.060 UI at tt, ``doc/model.rst``). The target was not run
+again since.
 
 Two earlier cuts of the model read 0.060 UI (tracking gain taken in the dark) and 0.118 UI
 (tracking gain at the right light, with a linear integrator) at 10 uA pp. Both are noted in
@@ -587,6 +593,52 @@ at 10 uA pp lasts 1.6 to 1.7 bits and a single zero 0.33 to 0.42. That is a PWD 
 gone from DOUT, and 200 to 10 uA pp leaves DOUT low from the preamble on, so the measurement stops
 with "DOUT does not cross 0.9 V in the payload, it stays low" and the rows get no figure. The CPU
 column is the user time of ``signoff sim`` under ``/usr/bin/time``, one run a command.
+
+run-model-burst
+~~~~~~~~~~~~~~~
+The model's burst settling against the transistors' at tt, for a burst at 10 uA pp after dark
+and after 200 uA pp. ``burst_settle.sp`` is ``burst.sp`` with its own copy of cpr_rx, in which a
+0 V source sits in each of cpr_ocl's correction outputs (``tests/test_model.py`` holds the copy
+to ``design/cpr_rx.sp``). It writes the uncancelled current per photodiode, the burst's average
+light less the correction, against the correction before the burst. ``tools/burst.py`` reads it
+as the model bench reads the model's own: averaged over the 5 ns before each moment (one
+preamble period), the settling time runs from the preamble's start until that average stays
+within 0.3 uA to the end of the run at 670 ns. The model's side is the bench ``model`` at tt
+(``doc/model.rst``), whose burst runs follow ``burst.sp``'s light and FAST and SLOW timing.
+
+Command: ``make run-model-burst`` (``JOBS=2``), 6.5 CPU minutes (user and system time of
+``make`` under ``time``): about 2 minutes for each transistor run and 2.3 for the model bench.
+
+==============  ============  ==============  ==============  ==============  ===========
+Change          Run           Settling (ns)   At 193.9 ns     At 340 ns       Eye, PWD
+                                              (uA)            (uA)            (UI)
+==============  ============  ==============  ==============  ==============  ===========
+dark to 10      transistors   126.8           -0.08           -0.08           0.974, 0.018
+dark to 10      model         111.0           0.01            -0.02
+200 to 10       transistors   127.0           0.03            0.00            0.987, 0.005
+200 to 10       model         157.3           -0.20           -0.09
+==============  ============  ==============  ==============  ==============  ===========
+
+The uncancelled current is the 5 ns average at the moment that FAST's gain has faded (193.9 ns)
+and at the payload's start. The transistors' payload has no bit errors in either run. Through the
+burst the averaged uncancelled current reads (uA):
+
+===========  =======  =======  =======  =======  =======  =======  =======
+Run          40 ns    60 ns    80 ns    100 ns   120 ns   140 ns   160 ns
+===========  =======  =======  =======  =======  =======  =======  =======
+dark, tr.    5.02     2.50     4.02     3.22     1.61     0.51     0.06
+dark, model  4.99     3.60     2.07     1.04     0.47     0.20     0.08
+200, tr.     -94.92   -92.95   -50.61   -19.64   -4.24    -0.71    0.03
+200, model   -94.64   -61.61   -31.32   -11.10   -3.47    -1.29    -0.56
+===========  =======  =======  =======  =======  =======  =======  =======
+
+Both settle within the 8 clocks of FAST, and the model is within 16 ns of the transistors after
+dark and 30 ns after 200 uA pp. The shapes differ in two ways. Within about 15 ns of FAST rising,
+the transistors' correction first jumps by 2.7 uA after dark and by 12 uA after 200 uA pp (to
+-107 uA uncancelled at 50 ns) and then falls back, which costs them about 30 ns after dark. The
+model has no such step. Near the end the transistors settle with a small overshoot and a time
+constant of 10 to 20 ns, while the model's single integrator approaches with 20 to 30 ns, so it
+arrives later after 200 uA pp. Only tt was run.
 
 run-burst-cid and run-prbs15
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

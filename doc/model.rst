@@ -2,11 +2,27 @@ Receiver model
 ==============
 
 ``model/cpr_rx.va`` is a behavioural model of the receive lane for OpenVAF, continuous-time only.
-It carries the TIA's transimpedance and poles, the limiter and decision, the offset loop and the
-input noise, and it is what the long PRBS15 eyes and the BER sensitivity are run on. Make compiles
-it to ``build/model/cpr_rx.osdi``. Its parameters are not typed in anywhere: the command bench
-``model`` of ``signoff/receiver.toml`` takes them from block runs at the corner that it runs at,
-then runs the model and compares it with the whole receiver.
+It carries the TIA's transimpedance and poles, the limiter and decision, the offset loop with its
+fast and slow modes, and the input noise. The long PRBS15 eyes, the BER sensitivity and the burst
+settling are run on it. Make compiles it to ``build/model/cpr_rx.osdi``. Its parameters are not
+typed in anywhere: the command bench ``model`` of ``signoff/receiver.toml`` takes them from block
+runs at the corner that it runs at, then runs the model and compares it with the whole receiver.
+
+Pins
+----
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Meaning
+   * - light
+     - Light on each photodiode as a fraction of ipp (0 dark, 1 a one)
+   * - acq, fast, slow
+     - ACQ, FAST and SLOW of cpr_ocl, from 0 to 1
+   * - tia, lim
+     - TIA output and limiter output (V), single-ended stand-ins for the differential ones
+   * - dout
+     - Decision, 0 to vdd
 
 Equations
 ---------
@@ -20,8 +36,8 @@ one photodiode, so Zt counts both.
      - Equation
      - Parameters
    * - Input
-     - i = ipp light - g_vi V(vint), plus the two noise currents
-     - ipp
+     - i = ipp light - i_corr, with i_corr = i_cancel + g_vi V(vint), plus the two noise currents
+     - ipp, i_cancel
    * - TIA
      - V(tia) = Zt i / (1 + s/(w0 Q) + s^2/w0^2)
      - zt, f0, q
@@ -32,20 +48,45 @@ one photodiode, so Zt counts both.
      - V(dout) = VDD (1 + tanh((V(lim) - V_OS) / v_sharp)) / 2, high when V(lim) > V_OS
      - v_os, v_sharp
    * - Offset loop
-     - dV(vint)/dt = k_trk v_trk tanh(V(pf)/v_trk) + k_acq ACQ V(tia), where V(pf) is V(lim)
-       through one pole at f_pf
-     - k_trk, v_trk, f_pf, k_acq, g_vi
+     - dV(vint)/dt = m(i_corr) [k_track v_trk tanh(V(pf)/v_trk) + k_acq ACQ V(tia)
+       + k_fast FAST v_fast tanh((V(ap) - V(store))/v_fast)], with k_track = k_trk + (k_slow - k_trk) SLOW.
+       V(pf) is V(lim) through one pole at f_pf, V(ap) is V(tia) through one pole at f_ap
+     - k_trk, k_slow, v_trk, f_pf, k_acq, k_fast, v_fast, f_ap, g_vi
+   * - Store
+     - tau_store dV(store)/dt = F (V(ap) - V(store)), with F = SLOW + ACQ - SLOW ACQ, so it follows
+       while either is 1 and holds otherwise
+     - tau_store
+   * - V-to-I slope
+     - m(i) = G(i) / G(i_ref), with G(i) = 1 / (r_vi + b_vi / sqrt(i + i_vi))
+     - i_ref, r_vi, b_vi, i_vi
    * - Noise
      - white current in, and white voltage en across Cin, which gives a current density of
        2 pi f Cin en
      - in_white, en_white, cin
 
 The tracking path integrates the model's own limited output, as the circuit does, so with data it
-servos the duty cycle at the limiter and not the mean light (design review R17). The acquisition
-path integrates the TIA output while ACQ is 1. g_vi is a fixed scale of 0.1 mA/V, and only its
-products with k_trk and k_acq matter. v_sharp is fixed at 50 mV, a transition width well under
-the limiter's swing that keeps the decision smooth for the simulator; the bench takes neither
-from a run, and the datasheet states both once.
+servos the duty cycle at the limiter and not the mean light (design review R17). SLOW scales its
+gain to k_slow. The acquisition path integrates the TIA output while ACQ is 1.
+
+The fast path is cpr_ocl's differential-difference OTA. It integrates the pre-filtered TIA output
+against the store while FAST is 1, so it servoes the TIA output back to the level that it had
+before the burst, not to zero. Its current saturates like a tanh, so the integrator slews at
+k_fast v_fast at most. The store is a copy of the pre-filtered TIA output that follows with its
+10 us time constant while SLOW or ACQ is 1 and holds otherwise. At the operating point it equals
+the TIA output, as the circuit's store does after a long time at one light level.
+
+cpr_ocl's V-to-I converter is about two and a half times steeper at 100 uA of correction than at
+5 uA, and half as steep or less with no correction. Every path gain of the model is taken at 5 uA
+(i_ref), and m scales the rate of correction with the slope at the present correction. The
+correction itself stays linear in V(vint), so the loop behaves as the circuit's does at any light
+without a curve for the converter itself. Without m the model's correction fell from 100 to 11 uA in
+145 ns at tt after 200 uA pp, where the transistors take 60 ns from 98 to 9 uA.
+
+g_vi is a fixed scale of 0.1 mA/V, and only its products with the path gains matter. v_sharp is
+fixed at 50 mV, a transition width well under the limiter's swing that keeps the decision smooth
+for the simulator. tau_store is fixed at 10 us (1 MOhm and 9.8 pF in cpr_ocl): the store only
+sets the level that the fast path returns to, and no run of the bench lasts long enough for it to
+move. The bench takes none of the three from a run, and the datasheet states g_vi and v_sharp.
 
 Parameters from block runs
 --------------------------
@@ -67,15 +108,25 @@ the extracted one and the corner is the bench's. Its decks are in ``model/decks/
        (three equal poles)
    * - ``benches/dsc_trip.sp``
      - v_os, the DSC's trip point at the limiter output
-   * - ``ocl.sp``: the offset loop at the average light of 10 uA pp, tracking and acquisition paths
-       broken at their sense inputs, .ac
-     - The correction current per volt at each sense input
+   * - ``ocl.sp``: the offset loop at the average light of 10 uA pp, each path broken at its sense
+       input as in ``benches/ocl_loop.sp``: tracking, acquisition (ACQ at 1), tracking with SLOW at
+       1, and the fast path (FAST at 1, its store's sides joined at DC by a 1 GH choke), .ac
+     - The correction current per volt at each sense input, and f_ap, the -3 dB point of the
+       acquisition pre-filter with FAST at 1
    * - ``ocl_track.sp``: the tracking path alone, .ac and thirteen short runs
      - f_pf, the pre-filter pole, and v_trk, the level at which the tracking OTA saturates
+   * - ``ocl_fast.sp``: the receiver chain at 10 uA pp with FAST at 1, the fast path's sense input
+       stepped by -0.6 to +0.6 V, thirteen runs of 20 ns
+     - v_fast, the level at which the fast OTA saturates, from a tanh fitted to the integrator's
+       rate from 10 to 20 ns
+   * - ``vtoi.sp``: cpr_ocl with its integrator held by a source and swept from 0.55 to 1.3 V, its
+       correction outputs at mid-supply, DC sweep
+     - r_vi, b_vi and i_vi, fitted to the slope of the correction current from 0 to 110 uA
    * - ``data_gain.sp``: TIA core and limiter with the loop open, PRBS7 at 10 uA pp with
        +-0.5 uA of offset, .tran
      - The change of the limited output's average per ampere of offset with data. With the
-       correction gain of ``ocl.sp`` it gives the tracking crossover with data, which sets k_trk.
+       correction gains of ``ocl.sp`` it gives the tracking crossovers with data, normal and slow,
+       which set k_trk and k_slow.
    * - ``benches/noise.sp`` with its spectrum written out
      - in_white and en_white, fitted to the shape of the output noise and scaled so that its
        integral from 1 to 400 MHz matches
@@ -86,43 +137,104 @@ The core's loads matter: cpr_ocl's acquisition pre-filter loads the TIA outputs 
 average light at about a twentieth of the receiver's loop gain, and the fit starts at 10 MHz
 where its correction no longer counts.
 
-k_trk comes from the loop's behaviour with data, not from its small-signal gain: the model's own
-open-loop data gain is measured the same way on the model (two short runs), and k_trk is set so
-that the model's tracking crossover with data equals the transistors'. k_acq is set so that the
-model's acquisition crossover equals the transistors' one with ACQ at 1.
+k_trk and k_slow come from the loop's behaviour with data, not from its small-signal gain: the
+model's own open-loop data gain is measured the same way on the model (two short runs), and each is
+set so that the model's tracking crossover with data equals the transistors', with SLOW at 0 and 1.
+k_acq and k_fast are set so that the model's acquisition and fast crossovers equal the
+transistors' ones, Zt times the correction per volt of ``ocl.sp`` crossing 1.
+
+The fast path's break in ``ocl.sp`` holds SLOW at 1, as ``benches/ocl_loop.sp`` does, while the
+circuit runs FAST with SLOW at 0. That inner tracking loop stays closed there, and at
+5 MHz its gain is 0.05 with SLOW at 1 and 0.07 with SLOW at 0 (tt), so the fast gain reads about
+2 % high against the circuit in a burst. In ``ocl_fast.sp`` the
+chokes are 1 mH and the injection 1 nF. With the 1 GH and 1 F of ``ocl.sp`` each 20 ns run took
+thirty Newton iterations a time step and read a 2 % higher rate. The fitted V-to-I slope reads
+the transistors' within about 10 % from 5 to 60 uA of correction at tt, ss_cold and ff_hot, and
+within 20 % from 2 to 100 uA. ss_cold is the worst, because its slope falls again above 80 uA,
+and below 2 uA the fit reads low (30 against 37 uA/V at no correction there). Against the closed loop at constant light from 0 to
+110 uA, ``vtoi.sp`` read the same correction within 0.1 uA at tt, ss_cold and ff_hot.
 
 Model against the transistors
 -----------------------------
 The bench runs ``benches/ac.sp`` and ``benches/noise.sp`` at the same corner and prints
 
-* ``bw_error_pct``, the model's -3 dB bandwidth (.ac of the model, taken from its Zt at 10 MHz as
-  the ac bench does) against the receiver's, for the row model_bw (at most 15 %),
+* ``bw_error_pct``, the model's -3 dB bandwidth (.ac of the model with SLOW at 1, as in the ac
+  bench, taken from its Zt at 10 MHz as the ac bench does) against the receiver's, for the row
+  model_bw (at most 15 %),
 * ``sens_oma_dbm``, the sensitivity per photodiode at BER 1e-12, for the stretch row
-  sensitivity_oma (at most -12 dBm).
+  sensitivity_oma (at most -12 dBm),
+* ``model_seg_pwd_slow_10u_ui`` and ``model_seg_pwd_slow_200u_ui``, the PWD of the model's eye on
+  the first 1400 bits of PRBS15 from the all-ones state with SLOW at 1, for the project's rows
+  model_prbs15_pwd_slow_10u and model_prbs15_pwd_slow_200u (at most 0.15 UI, design review R18).
 
 The sensitivity comes from the model's .noise and its eye, because ngspice's devices are silent
 in transient. The model runs one whole PRBS15 period (32767 bits, 82 us) at 10 uA pp from the
-operating point at average light. At the eye centre the lowest one and the highest zero at the
-TIA output are read against the decision threshold (v_os referred back through the limiter), as
-fractions of Zt ipp. These margins are taken to scale with the light, and the BER is
-0.5 Q(m1 ipp / sigma) + 0.5 Q(m0 ipp / sigma), with sigma the model's input-referred noise from 1
-to 400 MHz. The OMA per photodiode is ipp over 0.0378 A/W where the BER equals that of a centred
+operating point at average light, in normal tracking. At the eye centre the lowest one and the
+highest zero at the TIA output are read against the decision threshold (v_os referred back through
+the limiter), as fractions of Zt ipp. These margins are taken to scale with the light, and the BER
+is 0.5 Q(m1 ipp / sigma) + 0.5 Q(m0 ipp / sigma), with sigma the model's input-referred noise from
+1 to 400 MHz. The OMA per photodiode is ipp over 0.0378 A/W where the BER equals that of a centred
 eye at Q = 7.03. The scaling of the margins is an estimate: the threshold wander of the offset
 loop does not shrink with the light, so the eye near the sensitivity may be closed more than at
-10 uA pp.
+10 uA pp. The payload runs in slow tracking, which wanders less, so the figure in normal tracking
+errs on the safe side.
 
-The bench also prints every parameter that it took, the eye of both PRBS15 runs (10 and 200 uA pp)
-over the whole period and over its first 1400 bits, and these figures of the transistors and the
-model side by side. It leaves three text files in its run folder for plots:
-``model_eye_10u.txt`` and ``model_eye_200u.txt`` (time and the decision-point voltage, first 1400
-bits) and ``ber_oma.txt`` (OMA in dBm and log10 BER). It exits non-zero when a deck fails, an
-ngspice error appears in a log, or a figure or file can't be read.
+The burst runs start from the operating point at the previous light level, 0 or 200 uA pp (its
+average, 100 uA, held constant) with SLOW at 1. At 20 ns the light ramps to a burst at 10 uA pp:
+128 bits of 1010 from a one, then PRBS7 from the all-ones state, as in ``benches/burst.sp``. FAST
+and SLOW follow that bench at 55 MHz: FAST rises and SLOW falls at 38.5 ns, FAST falls 8 clocks
+later and its gain ramps to 0 over 10 ns (the fade of cpr_ocl), and SLOW returns 4 clocks after
+that. The run ends at 670 ns. The uncancelled current is the burst's average light (ipp/2) less
+the correction, against the correction before the burst, so that the null before the burst
+counts as cancelled. It is averaged over the 5 ns before each moment, one period of the
+preamble. The burst settling time is the time from the preamble's start until that average stays
+within 0.3 uA to the end of the run. Where it is still outside at the end, or settles within the
+last 100 ns, there is no settling time, and the bench prints a line that says so with the current
+at the run's end. ``tools/burst.py`` measures the transistors' ``benches/burst_settle.sp`` the same
+way (``doc/design_runs.rst``, run-model-burst).
+
+The bench also prints every parameter that it took, the eye of both PRBS15 runs over the whole
+period and over its first 1400 bits, and these figures of the transistors and the model side by
+side. It leaves text files in its run folder for plots: ``model_eye_10u.txt`` and
+``model_eye_200u.txt`` (time and the decision-point voltage, first 1400 bits in normal tracking),
+``ber_oma.txt`` (OMA in dBm and log10 BER), and ``model_burst_dark_10u.txt`` and
+``model_burst_200u_10u.txt`` (time and the uncancelled current). It exits non-zero when a deck
+fails, an ngspice error appears in a log, or a figure or file can't be read.
+
+Printed figures
+~~~~~~~~~~~~~~~
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - fc_track_data_khz, fc_track_slow_khz
+     - Tracking crossover with data at 10 uA pp, SLOW at 0 and at 1
+   * - track_slow_ratio
+     - The first over the second
+   * - fc_fast_khz
+     - Fast-loop crossover at 5 uA of average light
+   * - fast_slew_v_per_us
+     - The fast OTA's largest rate at the integrator, from the tanh fit
+   * - vtoi_dark_ratio, vtoi_100u_ratio
+     - m at no correction and at 100 uA
+   * - model_seg_eye_h_slow_10u_ui, model_seg_pwd_slow_10u_ui, and the same at 200u
+     - Opening and PWD on the first 1400 bits of PRBS15, SLOW at 1
+   * - model_settle_dark_10u_ns, model_settle_200u_10u_ns
+     - Burst settling time
+   * - model_unc_fast_end_LABEL_ua
+     - Averaged uncancelled current when FAST's gain has faded (193.9 ns)
+   * - model_unc_payload_LABEL_ua, model_unc_payload_max_LABEL_ua
+     - The same at the payload's start (340 ns), and its largest size over the first 127 payload bits
+   * - model_unc_end_LABEL_ua
+     - The same at the run's end
 
 Results
 -------
-From ``signoff sim signoff/receiver.toml model --corner CORNER`` with the TIA core extracted and
-every other block from its schematic, on the design as committed with this file. The model's
-figures are the model's, and the receiver's are transistor runs of the same command.
+From ``signoff sim signoff/receiver.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_lowv
+--samples 0 -j 3`` with the TIA core extracted and every other block from its schematic, on the
+design as committed with this file. The model's figures are the model's, and the receiver's are
+transistor runs of the same command.
 
 .. list-table::
    :header-rows: 1
@@ -134,100 +246,189 @@ figures are the model's, and the receiver's are transistor runs of the same comm
      - ff_hot
      - ff_lowv
    * - Receiver -3 dB bandwidth (MHz)
-     - 314.1
-     - 295.1
-     - 267.5
-     - 321.6
-     - 259.8
+     - 317.6
+     - 297.6
+     - 269.3
+     - 328.3
+     - 261.7
    * - Model -3 dB bandwidth (MHz)
-     - 321.3
-     - 303.0
-     - 269.4
-     - 333.3
-     - 260.0
+     - 326.7
+     - 310.0
+     - 274.0
+     - 338.1
+     - 262.7
    * - bw_error_pct (%)
-     - 2.27
-     - 2.66
-     - 0.74
-     - 3.64
-     - 0.10
+     - 2.86
+     - 4.14
+     - 1.73
+     - 2.99
+     - 0.39
    * - Receiver Zt at 10 MHz (dBohm)
-     - 79.75
-     - 80.49
-     - 80.88
-     - 78.73
-     - 80.99
+     - 79.74
+     - 80.48
+     - 80.90
+     - 78.63
+     - 80.97
    * - Model Zt at 10 MHz (dBohm)
-     - 79.54
-     - 80.32
+     - 79.49
+     - 80.31
      - 80.75
-     - 78.49
-     - 80.89
+     - 78.43
+     - 80.87
    * - Receiver noise, 1-400 MHz (uA rms)
-     - 0.0643
-     - 0.0558
-     - 0.0677
-     - 0.0712
-     - 0.0667
+     - 0.0647
+     - 0.0564
+     - 0.0681
+     - 0.0725
+     - 0.0672
    * - Model noise, 1-400 MHz (uA rms)
-     - 0.0660
-     - 0.0570
-     - 0.0688
-     - 0.0734
-     - 0.0676
+     - 0.0666
+     - 0.0575
+     - 0.0693
+     - 0.0742
+     - 0.0680
    * - Tracking crossover with data, 10 uA pp (kHz)
-     - 34.0
-     - 16.6
+     - 36.8
      - 18.0
-     - 57.6
-     - 25.0
+     - 19.2
+     - 62.0
+     - 26.8
+   * - Same in slow tracking (kHz)
+     - 17.99
+     - 9.25
+     - 9.79
+     - 30.15
+     - 13.16
+   * - Ratio of the two
+     - 2.05
+     - 1.95
+     - 1.96
+     - 2.05
+     - 2.04
+   * - Fast-loop crossover, 5 uA average (MHz)
+     - 5.16
+     - 3.98
+     - 3.68
+     - 6.59
+     - 3.96
+   * - Fast OTA's slew at the integrator (V/us)
+     - 5.94
+     - 3.34
+     - 4.72
+     - 9.60
+     - 4.53
+   * - V-to-I slope in the dark / at 100 uA, against 5 uA
+     - 0.36 / 2.68
+     - 0.25 / 2.39
+     - 0.32 / 2.72
+     - 0.46 / 2.65
+     - 0.38 / 2.58
    * - Model eye, PRBS15, 10 uA pp (UI, opening / PWD)
-     - 0.862 / 0.0013
-     - 0.914 / 0.0034
-     - 0.907 / 0.0033
-     - 0.810 / 0.0036
-     - 0.885 / 0.0050
+     - 0.860 / 0.0013
+     - 0.910 / 0.0032
+     - 0.904 / 0.0032
+     - 0.813 / 0.0035
+     - 0.883 / 0.0049
    * - Same, first 1400 bits
-     - 0.862 / 0.107
-     - 0.916 / 0.059
-     - 0.909 / 0.063
-     - 0.810 / 0.147
-     - 0.887 / 0.085
+     - 0.860 / 0.109
+     - 0.912 / 0.062
+     - 0.906 / 0.066
+     - 0.813 / 0.147
+     - 0.884 / 0.088
+   * - Same, first 1400 bits in slow tracking
+     - 0.918 / 0.060
+     - 0.949 / 0.034
+     - 0.946 / 0.036
+     - 0.887 / 0.089
+     - 0.931 / 0.048
    * - Model eye, PRBS15, 200 uA pp (UI, opening / PWD)
-     - 0.970 / 0.0012
-     - 0.967 / 0.0039
-     - 0.972 / 0.0028
-     - 0.964 / 0.0039
-     - 0.971 / 0.0053
+     - 0.958 / 0.0053
+     - 0.959 / 0.0054
+     - 0.961 / 0.0052
+     - 0.946 / 0.0079
+     - 0.965 / 0.0067
+   * - Same, first 1400 bits
+     - 0.961 / 0.028
+     - 0.970 / 0.011
+     - 0.970 / 0.010
+     - 0.947 / 0.029
+     - 0.977 / 0.013
+   * - Same, first 1400 bits in slow tracking
+     - 0.971 / 0.0044
+     - 0.976 / 0.0045
+     - 0.979 / 0.0050
+     - 0.970 / 0.0094
+     - 0.975 / 0.0095
    * - Vertical margins at 10 uA pp (ones / zeros, of Zt ipp)
-     - 0.420 / 0.338
-     - 0.433 / 0.388
-     - 0.395 / 0.351
-     - 0.406 / 0.289
-     - 0.440 / 0.381
+     - 0.418 / 0.339
+     - 0.440 / 0.392
+     - 0.398 / 0.353
+     - 0.397 / 0.290
+     - 0.439 / 0.380
    * - sens_oma_dbm (dBm)
-     - -14.46
+     - -14.44
      - -15.70
      - -14.44
-     - -13.31
-     - -14.88
-   * - CPU time of the bench (minutes)
-     - 1.70
-     - 2.18
-     - 1.64
-     - 1.64
-     - 1.72
+     - -13.29
+     - -14.84
+   * - Burst settling, dark to 10 uA pp (ns)
+     - 111
+     - 147
+     - 155
+     - 87
+     - 140
+   * - Uncancelled current when FAST has faded (uA)
+     - 0.01
+     - 0.14
+     - 0.19
+     - -0.01
+     - 0.11
+   * - Burst settling, 200 to 10 uA pp (ns)
+     - 157
+     - none (-2.30 uA at 670 ns)
+     - none (-1.05 uA at 670 ns)
+     - 112
+     - none (-0.81 uA at 670 ns)
+   * - Uncancelled current when FAST has faded (uA)
+     - -0.20
+     - -2.56
+     - -1.22
+     - -0.09
+     - -1.00
+   * - Same at the payload's start (uA)
+     - -0.09
+     - -2.40
+     - -1.11
+     - -0.01
+     - -0.87
+   * - ngspice CPU time of the bench (s)
+     - 138.5
+     - 201.6
+     - 126.8
+     - 136.5
+     - 121.6
 
 The noise is matched on the output, so the model's input-referred figure differs from the
 receiver's by the ratio of their Zt at 10 MHz. The model reads no bit errors in any PRBS15 run.
-The CPU time is the user and system time of ``signoff sim``. The ss_hot and ff_hot columns
-come from the commit before the core run held the TIA's shunt off itself (it took the level of
-cpr_ocl, which sits at VSS at this light). At tt, ss_cold and ff_lowv that change moved no
-figure in its fourth digit.
+The whole command took 12.4 CPU minutes (user and system time of ``signoff sim``), against 10.0
+minutes for the bench before the fast and slow modes.
 
-Note the first 1400 bits of PRBS15 at ff_hot: the model reads 0.147 UI of PWD there, next to the
-0.15 UI of the eye rows, because the tracking loop is fastest at that corner (58 kHz with data).
-No transistor run of PRBS15 was made at ff_hot.
+SLOW lowers the tracking crossover with data by a factor of 1.95 to 2.06, not the factor of three
+that design review R18 asks for: the tracking OTA's gain falls by about half when
+its tail falls to a quarter. In slow tracking the model's PWD on the first 1400 bits of PRBS15 is
+0.034 to 0.089 UI at 10 uA pp, highest at ff_hot, against 0.062 to 0.147 UI in normal tracking.
+
+At 200 uA pp the first 1400 bits read more PWD in normal tracking than before the V-to-I slope
+entered the model (0.028 against 0.0005 UI at tt): the tracking loop runs about 2.7 times faster at
+100 uA of correction. In slow tracking they read 0.004 to 0.009 UI.
+
+Burst settling: a burst at 10 uA pp after dark settles within the 8 clocks of FAST at every corner
+(87 to 155 ns from the preamble's start; FAST's gain has faded 174 ns after it). After 200 uA pp it
+settles at tt (157 ns) and ff_hot (112 ns). At the three 1.62 V corners the fast OTA slews more
+slowly (3.3 to 4.7 V/us at the integrator against 5.9 at tt), FAST ends with 1.0 to 2.6 uA left,
+and the tracking path does not remove it before the run ends, so the model has no settling time
+there. The transistors at tt settle later after dark and sooner after 200 uA pp than the model
+(``doc/design_runs.rst``, run-model-burst).
 
 Parameters
 ----------
@@ -241,23 +442,23 @@ Parameters
      - ff_hot
      - ff_lowv
    * - zt (ohm)
-     - 9371
-     - 10313
-     - 10862
-     - 8276
-     - 11031
+     - 9378
+     - 10334
+     - 10876
+     - 8279
+     - 11038
    * - f0 (MHz)
-     - 368.6
-     - 323.4
-     - 310.5
-     - 418.2
-     - 318.6
+     - 367.6
+     - 321.8
+     - 309.4
+     - 417.9
+     - 318.1
    * - q
-     - 0.634
-     - 0.670
-     - 0.626
-     - 0.594
-     - 0.597
+     - 0.640
+     - 0.685
+     - 0.636
+     - 0.596
+     - 0.601
    * - a_la
      - 75.3
      - 69.0
@@ -280,72 +481,114 @@ Parameters
      - 3.09
      - 0.48
      - 0.94
-     - -8.30
-     - -4.40
+     - -8.29
+     - -4.39
    * - f_pf (MHz)
      - 1.445
-     - 1.160
+     - 1.159
      - 1.109
-     - 1.866
-     - 1.094
+     - 1.867
+     - 1.095
    * - v_trk (V)
-     - 0.416
-     - 0.343
-     - 0.565
-     - 0.533
+     - 0.421
+     - 0.355
+     - 0.571
+     - 0.540
      - 0.517
    * - k_trk (1/s)
-     - 72554
-     - 43476
-     - 29337
-     - 96642
-     - 41366
+     - 79034
+     - 47967
+     - 31749
+     - 104112
+     - 44642
+   * - k_slow (1/s)
+     - 38611
+     - 24583
+     - 16158
+     - 50664
+     - 21884
    * - k_acq (1/s)
-     - 1.56e+07
-     - 1.09e+07
-     - 9.49e+06
-     - 2.14e+07
-     - 1e+07
+     - 1.62e+07
+     - 9.97e+06
+     - 9.28e+06
+     - 2.25e+07
+     - 1.02e+07
+   * - k_fast (1/s)
+     - 3.46e+07
+     - 2.42e+07
+     - 2.13e+07
+     - 5e+07
+     - 2.25e+07
+   * - v_fast (V)
+     - 0.201
+     - 0.160
+     - 0.220
+     - 0.250
+     - 0.215
+   * - f_ap (MHz)
+     - 33.8
+     - 31.0
+     - 30.1
+     - 40.1
+     - 29.0
+   * - r_vi (ohm)
+     - 1456
+     - 2038
+     - 1684
+     - 1308
+     - 1801
+   * - b_vi (V/sqrt(A))
+     - 15.51
+     - 14.15
+     - 18.33
+     - 14.99
+     - 17.26
+   * - i_vi (uA)
+     - 0.55
+     - 0.20
+     - 0.42
+     - 1.00
+     - 0.62
    * - in_white (pA/rtHz)
-     - 3.156
-     - 2.652
-     - 3.163
-     - 3.718
-     - 3.283
+     - 3.174
+     - 2.664
+     - 3.179
+     - 3.750
+     - 3.311
    * - en_white (nV/rtHz)
-     - 1.032
-     - 0.987
-     - 1.408
-     - 0.973
-     - 1.335
+     - 1.020
+     - 0.966
+     - 1.393
+     - 0.964
+     - 1.322
    * - cin (pF)
      - 1.694
-     - 1.697
+     - 1.696
      - 1.695
-     - 1.692
+     - 1.691
      - 1.692
    * - Core: A0
-     - 14.98
-     - 15.31
-     - 14.25
-     - 13.94
-     - 14.25
+     - 15.14
+     - 15.71
+     - 14.48
+     - 13.99
+     - 14.37
    * - Core: amplifier pole (MHz)
-     - 459
-     - 381
-     - 397
-     - 561
-     - 424
+     - 452
+     - 368
+     - 389
+     - 558
+     - 420
    * - Core: Rf (ohm)
-     - 4998
-     - 5493
-     - 5812
+     - 4999
+     - 5496
+     - 5814
      - 4435
-     - 5902
+     - 5903
    * - Core: feedback capacitance (fF)
      - 26.0
-     - 25.1
-     - 25.1
+     - 25.2
+     - 25.2
      - 27.0
      - 26.7
    * - Limiter stage: gain
