@@ -122,7 +122,7 @@ def test_every_light_file_is_what_make_writes(tmp_path):
     commands = generator_commands()
     assert {output for output, _ in commands} == {
         "benches/lib/prbs7_light.sp", "benches/lib/prbs15_light.sp",
-        "benches/lib/burst_light.sp", "benches/lib/burst_cid_light.sp"}
+        "benches/lib/burst_light.sp", "benches/lib/burst_cid_light.sp", "benches/lib/burst_top_light.sp"}
     for output, arguments in commands:
         written = tmp_path / Path(output).name
         subprocess.run([sys.executable, str(ROOT / "tools" / "prbs.py"), str(written), *arguments], check=True)
@@ -141,6 +141,20 @@ def test_deck_light_and_measurement_agree_on_the_payload_start():
     payload_ns = float(re.search(r"--payload-ns (\S+)", post)[1])
     assert payload_ns * 1e-9 == pytest.approx(tburst + prbs.PREAMBLE_BITS * UNIT, abs=1e-15)
 
+
+
+def test_top_deck_light_and_measurement_agree_on_the_payload_start():
+    deck = (ROOT / "benches" / "burst_top.sp").read_text()
+    assert ".include $ROOT/benches/lib/burst_top_light.sp" in deck
+    pairs = light_pairs(ROOT / "benches" / "lib" / "burst_top_light.sp")
+    lit = pairs[np.argmax(pairs[:, 1] > 0)]
+    start = lit[0] - 125e-12
+    assert start == pytest.approx(2003e-9, abs=1e-15)
+    assert "(2003n - tedge0)" in deck
+    configuration = tomllib.loads((ROOT / "runs" / "receiver_runs.toml").read_text())
+    post = next(bench["post"] for bench in configuration["bench"] if bench["name"] == "burst_top")
+    payload_ns = float(re.search(r"--payload-ns (\S+)", post)[1])
+    assert payload_ns * 1e-9 == pytest.approx(start + prbs.PREAMBLE_BITS * UNIT, abs=1e-15)
 
 # measurement
 
