@@ -7,7 +7,7 @@ RECEIVER_CORNERS := $(CORNERS),ff_lowv
 JOBS ?= 2
 CROSSINGS := ss_cold_lowrc,ff_lowv,sf_lowv_cold,sf_highv_hot,fs_lowv_cold,fs_highv_hot
 
-.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch run-burst-cid run-burst-top run-prbs15 plots
+.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch run-burst-cid run-burst-top run-burst-settle run-prbs15 plots
 
 all: logic layout
 
@@ -102,6 +102,14 @@ run-burst-top: all
 		--out build/signoff/run-burst-top-pd40
 	signoff sim $(RUNS) burst_top_pd --corner tt --at ipp=1e-5 --at tclk=18.182n --at pdedge=115 --at tend=2.2u --samples 0 \
 		--out build/signoff/run-burst-top-pd55
+
+# the offset loop's settling in a burst at the five corners, for the four changes of level:
+# the uncancelled current and the AGC level when FAST has ended (193.9 ns at 55 MHz)
+run-burst-settle: all
+	signoff sim $(RUNS) burst_settle --corner $(RECEIVER_CORNERS) --at ipp=1e-5 --at ipp_prev=0,2e-4 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-burst-settle-10u
+	signoff sim $(RUNS) burst_settle --corner $(RECEIVER_CORNERS) --at ipp=2e-4 --at ipp_prev=0,1e-5 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-burst-settle-200u
 
 # a burst whose payload opens with 72 ones, at 10 uA pp after dark and after 200 uA pp
 run-burst-cid: all

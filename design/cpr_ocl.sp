@@ -121,9 +121,11 @@ XRRAMP RAMPTOP FADE VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XCRAMP FADE VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * fast OTA: live pair on the acquisition pre-filter, stored pair against it
-* 230 uA a tail slews 25 pF at 9 V/us. The live pair is small for the pre-filter, LVT for the
-* common mode at ss_cold; the stored pair is twice as long and wide, so the same gm at a quarter
-* of the offset.
+* Each tail carries 4.25 times the 40 uA reference, about 170 uA; with both pairs steered the
+* output drives 340 uA into the 25 pF integrator, about 14 V/us, while the degeneration alone
+* sets the gain, so the slew does not follow the gain. The live pair is small for the
+* pre-filter, LVT for the common mode at ss_cold; the stored pair is twice as long and wide,
+* four times the area, so half the offset.
 XMFTA TAILFA FREF VSS VSS sky130_fd_pr__nfet_01v8 w=85 l=0.5 nf=17 ad=24.65 as=24.65 pd=177.6 ps=177.6
 XMFSA SOURCEA SWCLOSE TAILFA VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=47.6 ps=47.6
 XMFBA1 DRAIN1 FADE SOURCEA VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3

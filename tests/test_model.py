@@ -389,14 +389,44 @@ def test_payload_offset_needs_the_whole_payload():
         burst.payload_offset(time, np.zeros_like(time), 340e-9)
 
 
-def burst_cli(tmp_path, uncancelled):
+def agc_ramp(start, final, end=670e-9):
+    """AGC level at start until 150 ns, a straight ramp to final at 250 ns, then final."""
+    time = np.arange(0, end, 50e-12)
+    return time, np.interp(time, [150e-9, 250e-9], [start, final])
+
+
+@pytest.mark.parametrize("start, final", [(1.55, 1.58), (1.58, 1.55)])
+def test_fast_end_reads_the_level_and_the_step_with_its_sign(start, final):
+    time, agc = agc_ramp(start, final)
+    level, step = burst.at_fast_end(time, agc, 193.9e-9)
+    # the 5 ns mean before 193.9 ns is the ramp's value at 191.4 ns
+    expected = start + (final - start) * 41.4 / 100
+    assert level == pytest.approx(expected, abs=1e-6)
+    assert step == pytest.approx(expected - final, abs=1e-6)
+    assert abs(step) == pytest.approx(0.01758, abs=1e-5)
+
+
+def test_fast_end_needs_a_final_value():
+    time, agc = agc_ramp(1.55, 1.58, end=250e-9)
+    with pytest.raises(burst.WaveformError, match="needed for a final value"):
+        burst.at_fast_end(time, agc, 193.9e-9)
+
+
+def test_fast_end_before_the_first_window_fails():
+    time, agc = agc_ramp(1.55, 1.58)
+    with pytest.raises(burst.WaveformError, match="past the end of FAST"):
+        burst.at_fast_end(time, agc, 2e-9)
+
+
+def burst_cli(tmp_path, uncancelled, *extra):
     time = np.arange(0, 670e-9, 10e-12)
     bits = [1, 0] * (prbs.PREAMBLE_BITS // 2) + prbs.burst_payload(140)
     level = np.array(bits)[np.clip(((time - 20e-9) / UNIT).astype(int) - 1, 0, len(bits) - 1)] * 1.8
     dout = tmp_path / "dout.txt"
     np.savetxt(dout, np.column_stack([time, level]))
     return subprocess.run([sys.executable, str(ROOT / "tools" / "burst.py"), str(dout), "--payload-ns", "340",
-                           "--threshold", "0.9", "--uncancelled", str(uncancelled)], capture_output=True, text=True)
+                           "--threshold", "0.9", "--uncancelled", str(uncancelled), *extra],
+                          capture_output=True, text=True)
 
 
 def test_cli_prints_the_settling(tmp_path):
@@ -422,6 +452,48 @@ def test_cli_without_settling_prints_the_rest(tmp_path):
     expected = 5 * math.exp(-(time[-1] - SETTLE_START) / 400e-9) * decay_gain(400e-9)
     assert float(printed["burst_unc_end_ua"]) == pytest.approx(expected, rel=0.001)
     assert "no settling time" in result.stderr
+
+
+def test_cli_prints_the_fast_end_figures(tmp_path):
+    time, value = decay(5e-6, 60e-9)
+    path = tmp_path / "unc.txt"
+    np.savetxt(path, np.column_stack([time, value]))
+    time, agc = agc_ramp(1.55, 1.58)
+    agc_path = tmp_path / "agc.txt"
+    np.savetxt(agc_path, np.column_stack([time, agc]))
+    result = burst_cli(tmp_path, path, "--fast-end-ns", "193.9", "--agc", str(agc_path))
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    # 5 uA x exp(-173.9 / 60) x 1.0425, about 0.287 uA
+    expected = 5 * math.exp(-(193.9e-9 - SETTLE_START) / 60e-9) * decay_gain(60e-9)
+    assert expected == pytest.approx(0.287, abs=0.001)
+    assert float(printed["burst_unc_fast_end_ua"]) == pytest.approx(expected, rel=0.01)
+    assert float(printed["burst_agc_fast_end_mv"]) == pytest.approx(-17.58, abs=0.02)
+
+
+def test_cli_agc_without_fast_end_fails(tmp_path):
+    time, value = decay(5e-6, 20e-9)
+    path = tmp_path / "unc.txt"
+    np.savetxt(path, np.column_stack([time, value]))
+    time, agc = agc_ramp(1.55, 1.58)
+    agc_path = tmp_path / "agc.txt"
+    np.savetxt(agc_path, np.column_stack([time, agc]))
+    result = burst_cli(tmp_path, path, "--agc", str(agc_path))
+    assert result.returncode != 0
+    assert "needs --fast-end-ns" in result.stderr
+    assert "burst_" not in result.stdout
+
+
+@pytest.mark.parametrize("name, words", [("absent.txt", "missing"), ("garbled", "not a row of numbers")])
+def test_cli_with_missing_or_garbled_agc_fails(tmp_path, name, words):
+    time, value = decay(5e-6, 20e-9)
+    path = tmp_path / "unc.txt"
+    np.savetxt(path, np.column_stack([time, value]))
+    agc_path = CASES / "garbled_waveform.txt" if name == "garbled" else tmp_path / name
+    result = burst_cli(tmp_path, path, "--fast-end-ns", "193.9", "--agc", str(agc_path))
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert "burst_" not in result.stdout
 
 
 @pytest.mark.parametrize("name, words", [("absent.txt", "missing"), ("garbled", "not a row of numbers")])

@@ -133,6 +133,22 @@ def settling_figures(time, uncancelled, start, payload):
     return figures, note
 
 
+def at_fast_end(time, value, fast_end, window=WINDOW, hold=HOLD):
+    """Averaged value at fast_end, and that less the average over the run's last window.
+
+    The run must hold at least hold after fast_end, so that its end stands for the final value.
+    """
+    times, mean = running_mean(time, value, window)
+    if times[0] > fast_end:
+        raise WaveformError(f"the run starts a window after {times[0] * 1e9:g} ns, past the end of FAST at "
+                            f"{fast_end * 1e9:g} ns")
+    if times[-1] - fast_end < hold:
+        raise WaveformError(f"the run ends {(times[-1] - fast_end) * 1e9:.3g} ns after FAST, less than the "
+                            f"{hold * 1e9:g} ns needed for a final value")
+    level = float(np.interp(fast_end, times, mean))
+    return level, level - float(mean[-1])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", help="ngspice wrdata file of time and DOUT")
@@ -142,7 +158,12 @@ def main():
     parser.add_argument("--threshold", type=float, default=None, help="default: half the supply in SIGNOFF_VDD")
     parser.add_argument("--uncancelled", help="ngspice wrdata file of time and the uncancelled current per photodiode")
     parser.add_argument("--burst-ns", type=float, default=20.0, help="start of the preamble in the light")
+    parser.add_argument("--fast-end-ns", type=float, default=None,
+                        help="end of FAST with its fade, where the uncancelled current and the AGC step are read")
+    parser.add_argument("--agc", help="ngspice wrdata file of time and the AGC level; needs --fast-end-ns")
     args = parser.parse_args()
+    if args.agc and args.fast_end_ns is None:
+        sys.exit("burst: --agc needs --fast-end-ns")
     threshold = args.threshold
     if threshold is None:
         threshold = eye.corner_supply("burst", "--threshold") / 2
@@ -162,6 +183,20 @@ def main():
         figures.update({f"burst_{name}": value for name, value in settled.items()})
         if note:
             print(f"burst: no settling time, {note}", file=sys.stderr)
+        if args.fast_end_ns is not None:
+            try:
+                level, _ = at_fast_end(time, current["uncancelled"], args.fast_end_ns * 1e-9)
+            except WaveformError as error:
+                sys.exit(f"burst: {error}")
+            figures["burst_unc_fast_end_ua"] = level * 1e6
+    if args.agc:
+        try:
+            time, agc = eye.load(args.agc, ["agc"])
+            _, step = at_fast_end(time, agc["agc"], args.fast_end_ns * 1e-9)
+        except WaveformError as error:
+            sys.exit(f"burst: {error}")
+        # AGC level when FAST ends less its final value
+        figures["burst_agc_fast_end_mv"] = step * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
