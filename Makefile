@@ -140,6 +140,10 @@ plots: all
 	signoff sim $(CONFIG) wake --corner tt --at ipp=1e-5 --samples 0 --out build/signoff/plots-wake
 	$(PYTHON) tools/plot_wake.py build/signoff/plots-wake/spec/wake/tt_ipp_1e-05/wake.txt doc/wake_tt_10u.png \
 		--threshold 0.9 --title "wake bench, tt, 10 uA pp, TIA core extracted"
+	signoff sim $(RUNS) burst_settle --corner tt --at ipp=1e-5 --at ipp_prev=2e-4 --samples 0 --out build/signoff/plots-burst
+	$(PYTHON) tools/plot_burst.py build/signoff/plots-burst/spec/burst_settle/tt_ipp_1e-05_ipp_prev_0.0002 \
+		doc/burst_tt_200to10u.png --fast-ns 38.5 183.9 --slow-ns 256.7 --payload-ns 340 \
+		--title "burst_settle bench, tt, 200 to 10 uA pp, 55 MHz, TIA core extracted"
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/plots-model
 	$(PYTHON) tools/plot_eye.py $(MODEL_RUN)/model_eye_10u.txt doc/model_eye_tt_10u.png --threshold 0 \
 		--settle-ns 50 --title "model, first 1400 bits of PRBS15, tt, 10 uA pp"

@@ -121,31 +121,51 @@ XRRAMP RAMPTOP FADE VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XCRAMP FADE VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * fast OTA: live pair on the acquisition pre-filter, stored pair against it
-* Each tail carries 4.25 times the 40 uA reference, about 170 uA; with both pairs steered the
-* output drives 340 uA into the 25 pF integrator, about 14 V/us, while the degeneration alone
-* sets the gain, so the slew does not follow the gain. The live pair is small for the
-* pre-filter, LVT for the common mode at ss_cold; the stored pair is twice as long and wide,
-* four times the area, so half the offset.
-XMFTA TAILFA FREF VSS VSS sky130_fd_pr__nfet_01v8 w=85 l=0.5 nf=17 ad=24.65 as=24.65 pd=177.6 ps=177.6
-XMFSA SOURCEA SWCLOSE TAILFA VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=47.6 ps=47.6
-XMFBA1 DRAIN1 FADE SOURCEA VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-XMFBA2 DRAIN2 FADE SOURCEA VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-XRDA1 SOURCEA1 SOURCEA VSS sky130_fd_pr__res_high_po w=5.73 l=6
-XRDA2 SOURCEA2 SOURCEA VSS sky130_fd_pr__res_high_po w=5.73 l=6
+* Each pair has a tail on each side, 3 times the 40 uA reference, about 120 uA, and its
+* degeneration is one resistor between the two sources, so no DC current flows in it and the
+* pairs keep their tails' headroom at 1.62 V, where 0.8 V of common mode leaves the sources near
+* 0.2 V. Fully steered, a pair gives its output one tail and what the resistor draws from the
+* other; at ss_cold VINT then slews at about 4.4 V/us on the 25 pF integrator (burst, dark to
+* 200 uA pp), and the degeneration, not the tail current, sets the gain. With one tail a pair
+* and a resistor in each leg, the fast loop slewed at 3 V/us at ss_cold and left 25 uA uncancelled
+* when FAST ended after dark to 200 uA pp; with 170 uA a side, the loop stopped 2.6 uA short at
+* ss_hot, an offset that grows with the tail current. The live pair is small for the pre-filter, LVT
+* for the common mode at ss_cold; the stored pair is twice as long and wide, four times the
+* area, so half the offset.
+* The tails' switches sit at their drains, so they start at full current when FAST rises; cut at
+* the gate, they took 20 ns to start at ss_cold. When the fade has ended they open after the
+* output switch, so their turn-off stays inside.
+XMFTA1 TAILFA1 FREF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=125.5 ps=125.5
+XMFTA2 TAILFA2 FREF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=125.5 ps=125.5
+XMFSA1 SOURCEA1 SWTAIL TAILFA1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=47.6 ps=47.6
+XMFSA2 SOURCEA2 SWTAIL TAILFA2 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=47.6 ps=47.6
+* bypass: at the end of the window FADE steers each tail into both sides of the mirror alike
+XMFBA11 DRAIN1 FADE SOURCEA1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XMFBA12 DRAIN2 FADE SOURCEA1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XMFBA21 DRAIN1 FADE SOURCEA2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XMFBA22 DRAIN2 FADE SOURCEA2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+* about 1.2 kOhm between the sources, with 1/gm of the pair about half the degeneration; the
+* fast loop keeps 54.7 degrees at 100 uA of constant light at ff_hot (ocl_light)
+XRDA SOURCEA1 SOURCEA2 VSS sky130_fd_pr__res_high_po w=5.73 l=21
 XMFA1 DRAIN1 AP SOURCEA1 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.6 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
 XMFA2 DRAIN2 AN SOURCEA2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.6 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
-XMFTB TAILFB FREF VSS VSS sky130_fd_pr__nfet_01v8 w=85 l=0.5 nf=17 ad=24.65 as=24.65 pd=177.6 ps=177.6
-XMFSB SOURCEB SWCLOSE TAILFB VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=47.6 ps=47.6
-XMFBB1 DRAIN1 FADE SOURCEB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-XMFBB2 DRAIN2 FADE SOURCEB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-XRDB1 SOURCEB1 SOURCEB VSS sky130_fd_pr__res_high_po w=5.73 l=6
-XRDB2 SOURCEB2 SOURCEB VSS sky130_fd_pr__res_high_po w=5.73 l=6
+XMFTB1 TAILFB1 FREF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=125.5 ps=125.5
+XMFTB2 TAILFB2 FREF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=125.5 ps=125.5
+XMFSB1 SOURCEB1 SWTAIL TAILFB1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=47.6 ps=47.6
+XMFSB2 SOURCEB2 SWTAIL TAILFB2 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=47.6 ps=47.6
+XMFBB11 DRAIN1 FADE SOURCEB1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XMFBB12 DRAIN2 FADE SOURCEB1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XMFBB21 DRAIN1 FADE SOURCEB2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XMFBB22 DRAIN2 FADE SOURCEB2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XRDB SOURCEB1 SOURCEB2 VSS sky130_fd_pr__res_high_po w=5.73 l=21
 XMFB1 DRAIN2 STOREP SOURCEB1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1.2 nf=12 ad=17.4 as=17.4 pd=127 ps=127
 XMFB2 DRAIN1 STOREN SOURCEB2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1.2 nf=12 ad=17.4 as=17.4 pd=127 ps=127
 
 * cascodes
-XMFC1 MIRF CASN DRAIN1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-XMFC2 FOUT CASN DRAIN2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+* The NMOS cascodes are wide so that, with up to 360 uA a side, their gate-source drop leaves the
+* pairs' drains about 0.2 V above their sources.
+XMFC1 MIRF CASN DRAIN1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=24 ad=34.8 as=34.8 pd=254 ps=254
+XMFC2 FOUT CASN DRAIN2 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=24 ad=34.8 as=34.8 pd=254 ps=254
 XMFM1 MIRFS MIRF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=29 as=29 pd=211 ps=211
 XMFM2 OUTFS MIRF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=29 as=29 pd=211 ps=211
 XMFP1 MIRF CASP MIRFS VDDA sky130_fd_pr__pfet_01v8_lvt w=150 l=2 nf=30 ad=43.5 as=43.5 pd=316 ps=316
@@ -153,15 +173,28 @@ XMFP2 FOUT CASP OUTFS VDDA sky130_fd_pr__pfet_01v8_lvt w=150 l=2 nf=30 ad=43.5 a
 
 * output switch and tail switches
 * An inverter with a high trip point on FADE opens the output switch once the tails feed the
-* mirror alone, and the tails are cut at their drains at the same moment, so that their turn-off
-* stays inside. Their gates stay at FREF, so they start at full current when FAST rises; cut at
-* the gate, they took 20 ns to start at ss_cold.
+* mirror alone. The tail switches take SWTAIL, one inverter later, so that the mirror's turn-off
+* cannot reach VINT through a switch that is still closing; with both on SWCLOSE, VINT stepped
+* by 9 mV at ss_cold.
 XMOI1 SWCLOSE FADE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOI2 SWCLOSE FADE VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMOI3 SWOPEN SWCLOSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOI4 SWOPEN SWCLOSE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOS1 FOUT SWCLOSE VINT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.58 ps=10.58
-XMOS2 FOUT SWOPEN VINT VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=20.32 ps=20.32
+* 10 um pfet: the four tail switches' gates must rise within a few ns when FAST starts
+XMOI5 SWTAIL SWOPEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOI6 SWTAIL SWOPEN VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+* Output switch, L = 0.5 for low leakage. At 1.62 V and -40 C, VINT between 0.7 and 1.15 V
+* leaves a standard nfet without overdrive near the top and a standard pfet without it near the
+* bottom: an 8 um nfet and a 16 um pfet dropped 0.3 to 0.6 V and held the fast loop to 3 V/us.
+* The nfet is LVT and the pfet three times wider. The pfet stays standard: an LVT pfet, whose
+* source sits near VDDA while the switch is open, leaked enough at ff_lowv to lift VINT to its
+* top in the operating point.
+XMOS1 FOUT SWCLOSE VINT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=20.32 ps=20.32
+XMOS2 FOUT SWOPEN VINT VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=6.96 pd=60.9 ps=60.9
+* FOUT parked at CASN, about 1.1 V, through some 100 kOhm while the switch is open, so that it
+* does not float: floating, it gave the ocl_loop bench's operating point at ff_hot a tracking
+* loop gain with no crossover near 0.4 MHz.
+XMFPK FOUT SWOPEN CASN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascode bias
 * CASN sits at VDDA/2 plus half an LVT diode drop, about 0.25 V above the pair's common mode,

@@ -102,3 +102,35 @@ def test_zt_plot_and_missing_corner(tmp_path):
     drawn(run("plot_zt.py", folder, png, "--corners", "tt,ss_cold", "--title", "synthetic"), png)
     result = run("plot_zt.py", folder, tmp_path / "other.png", "--corners", "tt,ff_hot", "--title", "synthetic")
     assert result.returncode != 0 and "ff_hot/zt.txt is missing" in result.stderr
+
+
+def burst_run(folder, garble=None):
+    folder.mkdir()
+    time = np.arange(0, 670e-9, 50e-12)
+    waves = {"unc.txt": 5e-6 * np.exp(-np.clip(time - 20e-9, 0, None) / 30e-9),
+             "agc.txt": np.full_like(time, 0.3),
+             "dout.txt": 1.8 * (np.sin(2 * np.pi * time / 5e-9) > 0)}
+    for name, value in waves.items():
+        np.savetxt(folder / name, np.column_stack([time, value]))
+    if garble:
+        (folder / garble).write_text((CASES / "garbled_waveform.txt").read_text())
+    return folder
+
+
+BURST_TIMES = ["--fast-ns", "38.5", "183.9", "--slow-ns", "256.7", "--payload-ns", "340", "--title", "synthetic"]
+
+
+def test_burst_plot(tmp_path):
+    png = tmp_path / "burst.png"
+    drawn(run("plot_burst.py", burst_run(tmp_path / "run"), png, *BURST_TIMES), png)
+
+
+@pytest.mark.parametrize("name", ["unc.txt", "agc.txt", "dout.txt"])
+def test_burst_plot_bad_input_fails(tmp_path, name):
+    folder = burst_run(tmp_path / "garbled", garble=name)
+    result = run("plot_burst.py", folder, tmp_path / "burst.png", *BURST_TIMES)
+    assert result.returncode != 0 and "not a row of numbers" in result.stderr
+    (tmp_path / "missing").mkdir()
+    result = run("plot_burst.py", tmp_path / "missing", tmp_path / "burst.png", *BURST_TIMES)
+    assert result.returncode != 0 and "is missing" in result.stderr
+    assert not (tmp_path / "burst.png").exists()
