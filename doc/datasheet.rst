@@ -32,7 +32,8 @@ Block diagram
                               ^ VMID, IB                                        |
                         +-----------+                  +--------------+  READY |
                PD ----->| cpr_bias  |       PD, CLK -->| cpr_wake_seq |--------+--> READY
-                        +-----------+                  +--------------+--> ACQ to cpr_ocl
+                        +-----------+         BURST -->|              |--> ACQ, FAST, SLOW
+                                                       +--------------+    to cpr_ocl
 
 ``cpr_tia`` is the drawn core (``doc/layout.rst``). The other blocks are SPICE schematics, and
 ``cpr_wake_seq`` is synthesised from SystemVerilog to sky130_fd_sc_hd cells.
@@ -64,7 +65,12 @@ Pins
      - 1 puts the macro to sleep with every node parked. It is also the sequencer's only reset.
    * - CLK
      - input
-     - Clock for the wake-up count, 40 to 55 MHz
+     - Clock of the sequencer, 40 to 55 MHz
+   * - BURST
+     - input
+     - VDDD domain, synchronous to CLK. A rising edge sampled on CLK while READY is 1 starts a
+       burst window (see Bursts); a level held at 1 gives one window only. Ignored while READY
+       is 0.
    * - VDDA
      - supply
      - Analog supply
@@ -96,6 +102,10 @@ Operating conditions
    * - CLK
      - 40 to 55 MHz
      - 50 MHz nominal
+   * - BURST
+     - launched from the rising edge of CLK, at most 3.6 ns after it
+     - The sequencer's constraints give BURST an input delay of a fifth of the 55 MHz period
+       (``logic/cpr_wake_seq.sdc``), and its setup and hold are met there in the flow rows.
    * - Data
      - 400 Mb/s NRZ
      - Judged with PRBS7, and in the model with PRBS15
@@ -176,12 +186,14 @@ VMID divider is cut and the offset loop's integrator is shorted. CLK is gated in
 keep running. DOUT and READY are 0, and with light on, both inputs are parked at VSS.
 
 When PD falls, the sequencer synchronises the release to CLK with two flops and starts a count.
-The bias settles to within 2 % in at most 116 ns (``bias_start``, ss_cold, in the sign-off run
-of commit 86d1b62). ACQ (internal) is 1 until 80 clocks after the synchronised release, while the
-fast acquisition path of the offset loop cancels the average light from the TIA output and sets
-the AGC level. ACQ then falls, and
-the slow tracking path trims what is left from the limiter output. READY rises 110 clocks after
-the synchronised release, and DOUT follows the data from then on.
+The bias settles to within 2 % in at most @@BIAS ns (``bias_start``, @@BIASCORNER, in @@RUN).
+For the first 16 clocks after the synchronised release FAST (internal) is 1, and the offset
+loop's fast path cancels most of the average light from the TIA output. ACQ (internal) then
+takes over for 32 clocks: the acquisition path, slower, averages whatever data pattern is
+already on the fibre and sets the AGC level. ACQ falls, the tracking path trims what is left from
+the limiter output, and 64 clocks after the synchronised release READY and SLOW (internal) rise.
+DOUT follows the data from then on, and the offset loop tracks slowly, with a crossover about
+four times lower than before READY.
 
 The diagram is not to scale, and its clocks count from the synchronised release.
 
@@ -190,12 +202,13 @@ The diagram is not to scale, and its clocks count from the synchronised release.
     VDDA, VDDD  __/-------------------------------------------------------------------------
     PD          --------\___________________________________________________________/-------
     CLK         _/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\
-    ACQ         ________________/---------------------\_____________________________________
-    READY       ______________________________________________________/-------------\_______
+    FAST        _____________/-------\_____________________________________________________
+    ACQ         _____________________/--------------\______________________________________
+    READY, SLOW ______________________________________________________/-------------\_______
     DOUT        000000000000000000000000000000000000000000000000000000<=== data ===>00000000
-                        |     |                       |               |             |
-                    PD falls                      clock 80                      PD rises
-                            sync                                  clock 110
+                        |    |       |              |                 |             |
+                    PD falls      clock 16       clock 48                       PD rises
+                           sync                                   clock 64
 
 .. list-table::
    :header-rows: 1
@@ -207,14 +220,17 @@ The diagram is not to scale, and its clocks count from the synchronised release.
    * - PD falls to the synchronised release
      - 2 clocks
      - two-flop synchroniser
+   * - FAST at 1
+     - from the release to 16 clocks after it
+     - fast acquisition of the average light
    * - ACQ at 1
-     - from the release to 80 clocks after it
-     - acquisition of the average light
-   * - READY rises
-     - 110 clocks after the release
-     - 2.213 us after PD falls at 50 MHz at every corner in the sign-off run of commit 86d1b62
-       (``wake`` row, limit 3 us). 2.778 us at 40 MHz and 2.026 us at 55 MHz at tt
-       (``make run-clock``, ``doc/design_runs.rst``).
+     - from 16 to 48 clocks after the release
+     - acquisition of the average light and the AGC level
+   * - READY and SLOW rise
+     - 64 clocks after the release
+     - @@WAKE us after PD falls at 50 MHz (worst over the corners, ``wake`` row, limit 3 us, in
+       @@RUN). @@WAKE40 us at 40 MHz and @@WAKE55 us at 55 MHz at tt (``make run-burst-top``,
+       ``doc/design_runs.rst``).
    * - PD rises to DOUT at 0
      - at most 0.25 ns
      - The last stage of the output driver is a NOR with PD, and READY falls through the reset.
@@ -229,6 +245,71 @@ the whole receiver (``doc/design_runs.rst``).
 
 The wake bench at tt and 10 uA pp with the TIA core extracted, drawn by ``make plots`` from a
 fresh run on the design as committed with the plot.
+
+Bursts
+------
+
+Awake, the macro receives bursts from different transmitters with dark gaps between them. The
+host raises BURST at the start of each burst's preamble, 128 bits of 1010 (320 ns), driven from
+the same clock as CLK. The sequencer samples BURST on the rising edge of CLK, and the first edge
+that sees it at 1 after a 0, with READY at 1, starts a burst window: FAST rises and SLOW falls,
+the offset loop's fast path cancels the new average light against the TIA output held from
+before the burst, and the AGC level settles. After 8 clocks FAST falls and the loop tracks for
+4 clocks; then SLOW returns for the payload. READY stays 1 throughout, and DOUT follows the
+light during the preamble as well.
+
+::
+
+    CLK         _/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_
+    BURST       ___/-----\_____________________________________________________
+    FAST        _______/-------------------------------\______________________
+    SLOW        -------\___________________________________________/----------
+    READY       -----------------------------------------------------------------
+    light       dark  |<---------- preamble, 128 bits of 1010 --------->|payload
+                      |     |                          |            |
+                 preamble   edge s                   s + 8        s + 12
+                 starts     (BURST sampled at 1)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Event, from the edge s that samples BURST at 1
+     - Clocks
+     - 40 MHz
+     - 55 MHz
+   * - FAST rises, SLOW falls
+     - 0
+     - 0
+     - 0
+   * - FAST falls
+     - 8
+     - 200 ns
+     - 145.5 ns
+   * - SLOW rises
+     - 12
+     - 300 ns
+     - 218.2 ns
+
+BURST may fall after one clock or stay at 1: only a rising edge starts a window, and a new
+rising edge during a window starts it again from s. BURST while READY is 0 does nothing, and PD
+ends a window at once. The burst rows raise BURST with the preamble's first bit, and the
+windows come from the sequencer at 55 MHz, where FAST is shortest; a BURST raised later in the
+preamble was not run.
+
+The burst rows (``burst`` bench: ``cpr_rx`` from the operating point at the previous light
+level, READY at 1, FAST and SLOW driven through kit buffers as the sequencer drives them) hold
+the first 127 bits of PRBS7 after the preamble to the limits of the eye rows, for a burst at
+10 uA pp after dark and after 200 uA pp at every corner, for the other two changes of level at
+tt, and over 5 mismatch samples at tt; they are in the tables above. In @@RUN the worst
+opening was @@BEYE UI and the worst PWD @@BPWD UI (@@BWHERE), with no payload bit error. The
+fast path keeps at least @@FPM degrees of margin in the dark and @@FPML degrees at 100 uA of
+constant light a photodiode (``fast_pm``, ``fast_pm_light``).
+
+The payload's slow tracking keeps the threshold through long runs of unequal ones density: on
+the first 1400 bits of PRBS15 the model reads at most @@MPWD UI of PWD over the corners
+(``model_prbs15_pwd_slow_10u`` and ``_200u``), and the transistors at most @@TPWD UI
+(``make run-prbs15``, ``doc/design_runs.rst``).
 
 Curves
 ------
@@ -251,7 +332,9 @@ Model
 
 The receiver's Verilog-A model (``model/cpr_rx.va``, for OpenVAF) has two TIA poles, a tanh
 limiter with one pole, a decision with its offset, the offset loop's single integrator fed by the
-tracking and acquisition paths, and a white input current and voltage noise. Its parameters come
+tracking and acquisition paths and, while FAST is 1, by the fast path against a store of the TIA
+output, with the slow tracking gain while SLOW is 1, and a white input current and voltage
+noise. Its parameters come
 from block runs at each corner (the TIA core with its photodiodes and its loads, one limiter
 stage, the DSC's trip point, the offset loop with data), and its input noise is fitted to the
 receiver's .noise spectrum. Its -3 dB bandwidth is compared with the whole receiver's ac bench at

@@ -259,3 +259,89 @@ corner, and its test cases printed them too, while the model bench takes neither
 leaves both at the model's defaults. Fix: the generator's per-corner table holds the parameters
 that the bench prints, it reads the two fixed ones from ``model/cpr_rx.va`` and states them once,
 and its test cases no longer print them; a model source without one of them fails.
+
+Burst mode: the fast and slow modes of cpr_ocl
+----------------------------------------------
+The failures below were met while building FAST and SLOW into ``design/cpr_ocl.sp``. Unless an
+item says otherwise, each figure comes from a schematic run of the burst bench (``benches/burst.sp``
+with a 0 V source in each correction output, as ``burst_settle.sp`` has it) or of ``ocl_loop`` and
+``ocl_light``, with ``signoff sim`` at the corner named, on the design of that step.
+
+* **A store with one differential capacitor kicked its own common mode.** The stored pair's
+  sources fall by about 0.5 V when its tail starts, and through its gate capacitance that edge
+  pulled a store made of one capacitor between STOREP and STOREN down by a common-mode step that
+  left the pair near cut-off at ss_cold. Fix: each side has its own 9.8 pF to VSS.
+* **A plain cascode window left the fast OTA a systematic offset.** With the NMOS cascodes' gate
+  at a fixed fraction of VDDA, the pair's drains left saturation at ff_hot and 1.98 V and the
+  fast loop settled away from the tracking null by a systematic offset of its own. Fix: CASN sits at VDDA/2 plus half an
+  LVT diode drop, so it follows the pairs' common mode, and the mirror has LVT cascodes biased
+  from a diode at five times their density.
+* **VINT ran out of range at ff_hot.** At 1.98 V the fast pairs sit near 0.5 V, and in the dark
+  VINT fell close to them, where the output switch and the stored pair's tail lost
+  their headroom. Fix: the lift of VT (a diode and 10 kOhm from VDDA into RV), which raises VT and
+  VINT by up to 0.18 V at high supply and by almost nothing at 1.62 V.
+* **Cutting the tails at the end of the window froze charge into VINT.** The large mirror node
+  lagged the tails' turn-off and fed up to 0.5 pC into the 25 pF integrator, about 6 uA of
+  correction at 100 uA. Fix: FADE steers each tail into two devices that feed both sides of the
+  mirror alike, so the gain fades over about 10 ns at constant mirror current, and only then do
+  the output switch and the tail switches open.
+* **CA came back with the wrong charge.** The acquisition pre-filter's 0.5 pF is switched out
+  during FAST. Put back while the fast gain faded, it shared its old charge with AP and AN and
+  kicked the correction by 6 uA. Fix: CA is shorted while out and reconnected only at SWOPEN,
+  after the fast OTA has let go of VINT.
+* **The bypass devices stayed in triode at ff_hot.** With FADE switched at half the supply, the
+  steering devices were not yet fully on when the output switch opened, and the fade ended with
+  a step in the correction. Fix: the inverter on FADE has a high trip point (pfet 10/0.5 over nfet
+  0.5/0.5), so SWCLOSE and SWOPEN change only once the tails feed the mirror alone.
+* **Tails switched at their gates started late at ss_cold.** A gate switch on the fast tails
+  needed about 20 ns to charge the 85 um gates, a seventh of the window at 55 MHz. Fix: the gates
+  stay at FREF, and switches at the tails' drains (XMFSA, XMFSB) start them at full current.
+* **Minimum-length logic leaked the PD current away.** The FAST and SLOW buffers, the switch
+  logic and the output switch at L = 0.15 leaked about 37 nA each at ff, 1.98 V and 85 C while
+  PD is 1, and the output switch's leakage moved VINT in the payload: the sense offset read
+  22 mV at ff_hot in the ac bench. Fix: those devices are at L = 0.5, and the output switch is
+  8/0.5 and 16/0.5; the sense offset then read 1.4 mV there.
+* **SLOW only halved the tracking crossover.** A second, weaker tail switched from IB gave a
+  SLOW crossover only 2 times below the tracking one, because IB's density held the tail current
+  too high for a tail of reasonable length. Fix: the slow part of the tail runs from its own
+  10 uA reference at half IB's density, and the model bench's crossovers with data now read 3.5
+  to 4.5 times lower in SLOW (``doc/model.rst``).
+* **A 40 um stack lost the operating point at ss_cold.** A tail stack about 40 um long for the
+  slow current from IB left the operating point of the ocl_loop bench wrong at ss_cold.
+  Fix: the own reference above, so that no device of the tail is longer than 17 um.
+* **The ocl_light bench found two operating points for the fast path.** With FAST at 1 and
+  100 uA of constant light, the operating point sometimes settled with VINT at the rail and the
+  fast OTA saturated, and the margin row read a loop that was not there. Fix: the bench runs an
+  explicit ``op`` before ``ac``, with node sets for VINT, VT and the TIA and limiter outputs near
+  the lit operating point (``0.7 + 2200 * ipp`` for VINT and VT).
+* **The fast loop slewed too slowly at the slow corners.** The whole-corner burst_settle runs of
+  commit 805f874 (``make run-burst-settle``, ``doc/design_runs.rst``) left 24.7 uA uncancelled at
+  ss_cold and 7.3 uA at ss_hot when FAST had faded after dark to 200 uA pp, and 7.6 uA at
+  ss_cold still in the payload. Probed at ss_cold, VINT rose at about 3 V/us, not at the tails'
+  rate: the output switch (an 8 um nfet and a 16 um pfet of standard threshold) dropped 0.3 to
+  0.6 V, because at 1.62 V and -40 C a VINT near 1.1 V leaves the nfet off and the pfet with
+  little overdrive, and the mirror ran out of headroom above it. Fix: an LVT nfet of 16 um and a
+  standard pfet of 48 um, and a tail on each side of each pair with the degeneration between the
+  sources, so that the pairs keep their tails' headroom near 0.2 V of source voltage. The same
+  run now leaves 4.2 uA at 190 ns, 1.4 uA at 215 ns and 0.5 uA at the payload at ss_cold.
+* **An LVT pfet in the output switch leaked VINT to its top.** With the switch open, FOUT floats
+  up near VDDA, so the pfet's source sits near its gate. At ff_lowv an LVT pfet of 32 um then
+  leaked more than the slow tracking tail (about 54 nA) can take, and the burst bench's operating
+  point had VINT at 1.31 V in the dark, 100 uA of correction and DOUT low. Fix: the pfet is of
+  standard threshold, three times wider than before.
+* **Wider tails brought an offset at ss_hot.** With 170 uA a side instead of 120 uA, the fast loop
+  reached ss_cold's target sooner (0.6 uA at 190 ns) but stopped 2.6 uA short at ss_hot and
+  2.1 uA at ff_lowv after dark to 200 uA pp, with 25 mV left at the pre-filter; widening the
+  NMOS cascodes did not remove it. Fix: 120 uA a side, with the wider cascodes kept; the offset
+  is then 1.4 uA at ss_hot, and it is listed in ``signoff/pending`` with the other budget figures
+  that are not met.
+* **The mirror's turn-off reached VINT through the output switch.** With the faster switch, the
+  tails were cut on SWCLOSE while the switch was still closing, and VINT stepped by 9 mV at
+  ss_cold (about 2 uA at 100 uA of correction). Fix: the tail switches take SWTAIL, SWOPEN
+  inverted once more, so they open after the output switch.
+* **A floating FOUT made the loop bench's operating point ambiguous.** With the wider switch,
+  ``ocl_loop`` at ff_hot read a tracking loop gain that crossed 1 at 66 MHz, while an explicit
+  ``op`` before the same ``ac`` read 412 kHz and 69.2 degrees: FOUT, held only by leakage while
+  the switch is open, let the solver settle elsewhere. Fix: a long nfet parks FOUT at CASN while
+  the switch is open; the bench then reads 444.6 kHz and 68.1 degrees at ff_hot without the
+  explicit ``op``.

@@ -3,7 +3,7 @@ Design review
 
 The review of the plan before design found R1 to R7; a second reading of the plan added cases
 S1 to S4. A second round, run on the built receiver at cases that the sign-off configuration
-did not hold, found R8 to R17. Each row gives the failing case as found, its severity, the fix in the design, and the
+did not hold, found R8 to R17, and a third round, on the plan for burst mode, found R18 to R24. Each row gives the failing case as found, its severity, the fix in the design, and the
 run that covers it. Figures are schematic runs of ``signoff sim`` unless a row says otherwise.
 
 .. list-table::
@@ -184,3 +184,67 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
      - ``make run-model-prbs15`` (``doc/design_runs.rst``, tt only, core extracted): on the
        first 1400 bits of PRBS15 at 10 uA pp the model reads 0.862 UI and 0.107 UI of PWD,
        the transistors 0.875 UI and 0.093 UI.
+   * - R18
+     - On the first 1400 bits of PRBS15 at ff_hot and 10 uA pp the transistors read 0.158 UI
+       of PWD: tracking at 57.6 kHz with data servos the limiter's duty cycle to the segment's
+       ones density of 0.43.
+     - serious
+     - SLOW: the tracking tail drops from about 0.41 uA to about 0.054 uA, from a reference of its
+       own (``design/cpr_ocl.sp``). The model's tracking crossover with data reads 4.59 to
+       17.6 kHz in SLOW against 18.0 to 62.3 kHz without (``doc/model.rst``).
+     - model_prbs15_pwd_slow_10u and model_prbs15_pwd_slow_200u (bench ``model``, every
+       corner); ``make run-prbs15``, the transistors at every corner (``doc/design_runs.rst``).
+   * - R19
+     - One fixed fast gain could not keep its margin and its settling over 3 to 100 uA of
+       correction, and a simple OTA's slew is tied to its crossover.
+     - serious
+     - The fast OTA is a degenerated differential-difference OTA, each pair with a tail of about
+       120 uA on each side and the degeneration between its sources: its gain is set by the
+       degeneration, its slew by the tails, which the gain does not touch, and its gain fades
+       over about 10 ns at the end of the window (tens of ns at ss_cold), so the preamble's
+       ripple is not frozen into VINT. The gain is fixed; the margin holds at both ends of the
+       range (rows below), and the settling after dark to 200 uA pp at the slow corners misses
+       the 0.5 uA budget when FAST ends (``signoff/pending``, ``doc/design_runs.rst``).
+     - fast_pm (``ocl_loop``, dark) and fast_pm_light (``ocl_light`` at 100 uA a photodiode),
+       both at least 45 degrees at every corner; the burst rows at every corner;
+       ``make run-burst-settle`` for the uncancelled current and the AGC level when FAST ends,
+       at the five corners and the four changes of level.
+   * - R20
+     - Each FAST window returned the integrator to the acquisition null and threw away the
+       tracking trim of the limiter's offset.
+     - serious
+     - The fast OTA compares the acquisition pre-filter's output with a store of it taken while
+       SLOW or ACQ was 1 (1 MOhm and 9.8 pF a side, 10 us). It moves the correction only by the
+       change of the TIA output since the last payload, so the tracking trim survives.
+     - burst_eye_h_10u_mismatch and burst_pwd_10u_mismatch (bench ``burst``, 5 mismatch
+       samples at tt).
+   * - R21
+     - FAST at a wake-up would freeze the PRBS7 pattern into the correction.
+     - serious
+     - The sequencer's wake-up FAST (16 clocks) is followed at once by 32 clocks of ACQ, whose
+       slower loop averages the pattern before tracking starts (``doc/logic.rst``).
+     - wake rows (wake_time, wake_errors, wake_eye_h, wake_pwd, every corner, both light levels,
+       and the mismatch row); ``logic_bench``.
+   * - R22
+     - A BURST held high would stretch FAST into the payload.
+     - serious
+     - FAST starts only on a sampled rising edge of BURST; a level held high does nothing more.
+     - ``logic_bench`` on the RTL and the netlist at 40 and 55 MHz, and the planted fault
+       ``logic_fast_restarts_on_burst_level``; ``make run-burst-top`` with BURST held for 30
+       clocks (``doc/design_runs.rst``).
+   * - R23
+     - The CI budget did not close with the burst rows.
+     - serious
+     - The power-down bench runs 120 ns instead of the microseconds it took, and READY comes
+       64 clocks after the synchronised release instead of 110, which shortens every wake run.
+     - The CPU minutes of the whole ``.ci/run`` against 200 (README, Run time).
+   * - R24
+     - A settling target of 1 % of the step leaves 0.95 uA uncancelled after 200 to 10 uA pp, a
+       PWD of about 0.17 UI.
+     - minor
+     - The residual when FAST ends is held as an absolute current: at most 0.3 uA at 10 uA pp
+       and 0.5 uA above 20 uA of correction.
+     - The burst rows at every corner (200 to 10 uA pp); ``make run-burst-settle`` reads the
+       uncancelled current and the AGC level 10 ns after FAST falls, at the five corners for the
+       four changes of level (``doc/design_runs.rst``); the figures that miss the budget stand
+       in ``signoff/pending``.

@@ -606,42 +606,126 @@ preamble period), the settling time runs from the preamble's start until that av
 within 0.3 uA to the end of the run at 670 ns. The model's side is the bench ``model`` at tt
 (``doc/model.rst``), whose burst runs follow ``burst.sp``'s light and FAST and SLOW timing.
 
-Command: ``make run-model-burst`` (``JOBS=2``), 6.5 CPU minutes (user and system time of
-``make`` under ``time``): about 2 minutes for each transistor run and 2.3 for the model bench.
+Command: ``make run-model-burst`` (``JOBS=1``) on commit b71558a, 7.8 CPU minutes (user and
+system time of ``make`` under ``time``, beside other runs): about 2 minutes for each transistor
+run and the rest for the model bench.
 
 ==============  ============  ==============  ==============  ==============  ===========
 Change          Run           Settling (ns)   At 193.9 ns     At 340 ns       Eye, PWD
                                               (uA)            (uA)            (UI)
 ==============  ============  ==============  ==============  ==============  ===========
-dark to 10      transistors   126.8           -0.08           -0.08           0.974, 0.018
-dark to 10      model         111.0           0.01            -0.02
-200 to 10       transistors   127.0           0.03            0.00            0.987, 0.005
-200 to 10       model         157.3           -0.20           -0.09
+dark to 10      transistors   122.1           -0.08           +0.06           0.986, 0.005
+dark to 10      model         115.4           +0.02           -0.00
+200 to 10       transistors   107.7           -0.07           +0.08           0.991, 0.000
+200 to 10       model         151.0           -0.18           -0.10
 ==============  ============  ==============  ==============  ==============  ===========
 
-The uncancelled current is the 5 ns average at the moment that FAST's gain has faded (193.9 ns)
-and at the payload's start. The transistors' payload has no bit errors in either run. Through the
-burst the averaged uncancelled current reads (uA):
+The uncancelled current is the 5 ns average at the moment that FAST's gain has faded at tt
+(193.9 ns) and at the payload's start. The transistors' payload has no bit errors in either run.
+Through the burst the transistors' averaged uncancelled current reads (uA):
 
 ===========  =======  =======  =======  =======  =======  =======  =======
 Run          40 ns    60 ns    80 ns    100 ns   120 ns   140 ns   160 ns
 ===========  =======  =======  =======  =======  =======  =======  =======
-dark, tr.    5.02     2.50     4.02     3.22     1.61     0.51     0.06
-dark, model  4.99     3.60     2.07     1.04     0.47     0.20     0.08
-200, tr.     -94.92   -92.95   -50.61   -19.64   -4.24    -0.71    0.03
-200, model   -94.64   -61.61   -31.32   -11.10   -3.47    -1.29    -0.56
+dark, tr.    5.02     3.94     4.01     2.59     1.14     0.35     0.04
+200, tr.     -94.92   -67.46   -22.05   -4.01    -0.72    -0.00    0.07
 ===========  =======  =======  =======  =======  =======  =======  =======
 
-Both settle within the 8 clocks of FAST, and the model is within 16 ns of the transistors after
-dark and 30 ns after 200 uA pp. The shapes differ in two ways. Within about 15 ns of FAST rising,
-the transistors' correction first jumps by 2.7 uA after dark and by 12 uA after 200 uA pp (to
--107 uA uncancelled at 50 ns) and then falls back, which costs them about 30 ns after dark. The
-model has no such step. Near the end the transistors settle with a small overshoot and a time
-constant of 10 to 20 ns, while the model's single integrator approaches with 20 to 30 ns, so it
-arrives later after 200 uA pp. Only tt was run.
+Both settle within the 8 clocks of FAST. The model is within 7 ns of the transistors after dark
+and 43 ns slower after 200 uA pp, where it is still within 0.2 uA when FAST has faded; the
+cause of the difference was not examined. Only tt was run, and the model's own traces were not
+tabulated in this run.
 
-run-burst-cid and run-prbs15
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-``make run-burst-cid`` runs burst_cid at the five corners of the receiver configuration at
-10 uA pp, after dark and after 200 uA pp. ``make run-prbs15`` runs ``prbs15_eye.sp`` at the same
-five corners at 10 and 200 uA pp. Neither has been run yet.
+run-burst-settle
+~~~~~~~~~~~~~~~~
+``make run-burst-settle`` runs ``burst_settle.sp`` (``run-model-burst``, above) at the five
+corners of the receiver configuration for the four changes of level, with FAST and SLOW timed
+for 55 MHz. ``tools/burst.py`` reads the uncancelled current per photodiode, averaged over the
+5 ns before each moment, 10 ns after FAST falls (193.9 ns), at the payload's start and at the
+run's end, and the AGC level at 193.9 ns less its mean over the run's last 5 ns. On commit
+b71558a with ``JOBS=2`` it took 61.8 CPU minutes (user and system time of ``make`` under
+``time``, beside other runs).
+
+==========  ============  ===========  ===========  ===========  ===========  ==========  ===========  ======
+Corner      Change        At 193.9 ns  AGC less     At 340 ns    At 665 ns    Opening     PWD          Bit
+            (uA pp)       (uA)         final (mV)   (uA)         (uA)         (UI)        (UI)         errors
+==========  ============  ===========  ===========  ===========  ===========  ==========  ===========  ======
+tt          dark to 10          -0.08         +0.3        +0.06        -0.04  0.986           -0.0053  0     
+tt          200 to 10           -0.07         +0.7        +0.08        +0.04  0.991           +0.0003  0     
+tt          dark to 200         +0.19         -1.2        +0.32        -0.16  0.995           +0.0001  0     
+tt          10 to 200           +0.21         -1.1        +0.33        -0.13  0.996           +0.0002  0     
+ss_cold     dark to 10          +0.10         -0.6        +0.09        +0.04  0.936           -0.0522  0     
+ss_cold     200 to 10           -0.29         +2.9        +0.04        +0.03  0.934           -0.0549  0     
+ss_cold     dark to 200         +3.56         -5.7        +0.48        +0.09  0.940           -0.0542  0     
+ss_cold     10 to 200           +1.79         -2.9        +0.16        -0.21  0.938           -0.0556  0     
+ss_hot      dark to 10          +0.18         -1.0        +0.08        +0.04  0.975           +0.0095  0     
+ss_hot      200 to 10           -0.20         +1.8        +0.04        +0.03  0.979           +0.0074  0     
+ss_hot      dark to 200         +1.73         -1.1        +1.33        +0.94  0.979           +0.0149  0     
+ss_hot      10 to 200           +1.53         -0.7        +1.36        +0.98  0.979           +0.0151  0     
+ff_hot      dark to 10          -0.82         +0.9        -0.49        -0.64  0.954           -0.0383  0     
+ff_hot      200 to 10           -0.89         +1.8        -0.48        -0.54  0.963           -0.0316  0     
+ff_hot      dark to 200         -0.63         -9.0        -0.80        -1.47  0.983           +0.0144  0     
+ff_hot      10 to 200           -0.63         -8.5        -0.78        -1.44  0.983           +0.0145  0     
+ff_lowv     dark to 10          -0.27         -0.3        -0.24        -0.31  0.983           -0.0054  0     
+ff_lowv     200 to 10           -0.26         +0.4        -0.18        -0.21  0.985           +0.0051  0     
+ff_lowv     dark to 200         +0.87         -1.0        +0.51        +0.06  0.963           +0.0341  0     
+ff_lowv     10 to 200           +0.73         -0.7        +0.53        +0.09  0.963           +0.0343  0     
+==========  ============  ===========  ===========  ===========  ===========  ==========  ===========  ======
+
+The budget when FAST ends is at most 0.3 uA at 10 uA pp and at most 0.5 uA above 20 uA of
+correction, with the AGC level within 10 mV. The AGC level meets it everywhere (at most 9.0 mV,
+ff_hot). The uncancelled current misses it in eight runs: at ff_hot after a change to 10 uA pp
+(-0.82 and -0.89 uA), and after a change to 200 uA pp at ss_cold (3.56 and 1.79 uA), ss_hot
+(1.73 and 1.53 uA), ff_hot (-0.63 uA both) and ff_lowv (0.87 and 0.73 uA). Two causes show in
+the figures:
+
+* At ss_cold the fade is slow: in a run of the same bench with cpr_ocl's nodes probed, the
+  output switch opened about 55 ns after FAST fell, and the loop is still settling at
+  193.9 ns; it is within 0.5 uA at the payload's start.
+* At ss_hot and ff_hot the fast loop stops short: at ss_hot with about 14 mV left at the
+  pre-filter, an offset of the fast OTA at 1.62 V and 85 C that grows with its tail current.
+  At ff_hot the figures at the payload's start and at the run's end show where slow tracking
+  moves the correction with data, -0.5 to -0.6 uA at 10 uA pp and -1.4 uA at 200 uA pp from the
+  dark null, so part of the figure at 193.9 ns is the difference between the two nulls.
+
+Every payload is received without a bit error, with an opening of at least 0.934 UI and a PWD of
+at most 0.056 UI. The figures that miss the budget are listed in ``signoff/pending``
+(``burst_fast_end_budget``).
+
+The design before commit b71558a, with one tail a pair and a resistor in each leg and a weaker
+output switch, read in the same target (commit 805f874, the same bench): after dark to 200 uA pp
+24.7 uA at 193.9 ns and 7.7 uA at the payload's start at ss_cold, 7.3 and 0.58 uA at ss_hot, and
+-0.06 and -0.55 uA at tt; after changes to 10 uA pp it was within 0.3 uA at 193.9 ns at tt,
+ss_cold (dark to 10) and ss_hot, and read -1.22 uA at ss_cold after 200 uA pp, -0.59 and -0.68 uA
+at ff_hot. Its AGC level was 162 mV from its final value at ss_cold after dark to 200 uA pp.
+``doc/design_failures.rst`` gives the causes and the fix.
+
+run-burst-cid
+~~~~~~~~~~~~~
+``make run-burst-cid`` runs ``burst_cid.sp`` (a payload that opens with 72 ones, then PRBS7) at
+the five corners of the receiver configuration at 10 uA pp, after dark and after 200 uA pp, on
+commit b71558a with ``JOBS=1``. It took 34.8 CPU minutes (user and system time of ``make``
+under ``time``, beside other runs). The eye is read over the 127 bits
+after the run of ones, and a negative PWD means short ones.
+
+==========  ============  ============  ==============  ============
+Corner      Change        Opening (UI)  PWD (UI)        Payload bit
+            (uA pp)                                     errors
+==========  ============  ============  ==============  ============
+tt          dark to 10    0.973         -0.0172         0
+tt          200 to 10     0.984         -0.0080         0
+ss_cold     dark to 10    0.929         -0.0585         0
+ss_cold     200 to 10     0.929         -0.0589         0
+ss_hot      dark to 10    0.976         +0.0037         0
+ss_hot      200 to 10     0.979         +0.0035         0
+ff_hot      dark to 10    0.931         -0.0598         0
+ff_hot      200 to 10     0.944         -0.0486         0
+ff_lowv     dark to 10    0.971         -0.0154         0
+ff_lowv     200 to 10     0.985         -0.0018         0
+==========  ============  ============  ==============  ============
+
+The 72 ones (180 ns) are short against the slow tracking loop's time constant with data, 9 to
+35 us (4.6 to 17.6 kHz in the model bench), and the 127 bits after them read
+within @@CID UI of the burst bench's own figures at the same corner and change (``burst`` rows
+in the sign-off run).
+

@@ -7,7 +7,9 @@ single-beam signal with matched input poles. A three-stage limiter, a differenti
 stage and a squelched output driver turn the TIA output into 400 Mb/s NRZ CMOS data on DOUT. An
 offset-cancellation loop removes the average photocurrent and the amplifier offsets, and its measure
 of the average light turns the TIA gain down at high light. A bias block and a wake-up sequencer
-handle power-down: after PD falls, DOUT stays low until READY rises.
+handle power-down: after PD falls, DOUT stays low until READY rises. Awake, the macro receives
+bursts: BURST at the start of a burst's preamble gives the offset loop a short fast-acquisition
+window, after which a slow tracking mode holds the decision threshold through the payload.
 
 ## Block diagram
 
@@ -28,11 +30,29 @@ handle power-down: after PD falls, DOUT stays low until READY rises.
                           ^ VMID, IB  +---------+                           |
                     +-----------+                  +--------------+   READY |
            PD ----->| cpr_bias  |        PD, CLK ->| cpr_wake_seq |--------+--> READY
-                    +-----------+                  +--------------+--> ACQ to cpr_ocl
+                    +-----------+          BURST ->|              |--> ACQ, FAST, SLOW
+                                                   +--------------+    to cpr_ocl
 ```
 
-`cpr_rx` holds every analog leaf; `cpr_top` is `cpr_rx` with the sequencer, and its pins are
-INP, INN, DOUT, READY, PD, CLK, VDDA, VDDD and VSS.
+`cpr_rx` holds every analog leaf; `cpr_top` is `cpr_rx` with the sequencer.
+
+## Pins of cpr_top
+
+| Pin | Direction | Function |
+|---|---|---|
+| INP | analog | Photodiode D1 from INP to VSS, held near VDDA/2 |
+| INN | analog | Photodiode D2 from the diode supply to INN, held near VDDA/2 |
+| DOUT | output | NRZ CMOS data on VDDD, 1 for a one on the fibre; 0 while PD is 1 or READY is 0 |
+| READY | output | 1 once the wake-up count after PD release has ended; stays 1 through bursts; 0 while PD is 1 |
+| PD | input | 1 puts the macro to sleep with every node parked; the sequencer's only reset, asynchronous |
+| CLK | input | Sequencer clock, 40 to 55 MHz |
+| BURST | input | VDDD domain, synchronous to CLK. A rising edge sampled on CLK while READY is 1 starts a burst window (fast acquisition for 8 clocks, tracking for 4, then slow tracking); a level held at 1 gives one window only; ignored while READY is 0 |
+| VDDA | supply | Analog 1.8 V |
+| VDDD | supply | 1.8 V of the output driver and the sequencer |
+| VSS | ground | Common ground and the macro's only substrate tie |
+
+`cpr_rx` has the same analog pins and takes ACQ, FAST and SLOW from the sequencer in place of
+CLK and BURST.
 
 ## Results
 
@@ -133,8 +153,30 @@ The TIA core as drawn (`tools/plot_layout.py`), 109.9 x 126.1 um; see `doc/layou
 - PD must be 1 while VDDA and VDDD ramp, and until both are within 1.62 to 1.98 V. PD is the
   sequencer's only reset: released early, its flops may start anywhere, READY could rise before the
   bias has settled and acquisition would not run.
-- CLK runs at 40 to 55 MHz. READY rises 110 clocks after the release of PD is synchronised, and
-  ACQ (inside the macro) is 1 for the first 80 of them.
+- CLK runs at 40 to 55 MHz. After the release of PD is synchronised (two clocks), the offset
+  loop runs fast acquisition for 16 clocks and acquisition (ACQ) for 32, and READY rises 64
+  clocks after the synchronised release, 66 clocks after PD falls: about 1.65 us at 40 MHz and
+  1.2 us at 55 MHz.
+  Slow tracking (SLOW) starts with READY.
+- Bursts: with READY at 1, the host raises BURST at the start of a burst's preamble, 128 bits
+  of 1010 (320 ns at 400 Mb/s), driven from the same clock as CLK and held for at least one
+  clock. The sequencer samples BURST on the rising edge of CLK; on the first edge that sees it
+  at 1 after a 0, FAST rises and SLOW falls. FAST lasts 8 clocks, the loop then tracks for 4, and
+  SLOW returns 12 clocks after the edge and holds the threshold through the payload:
+
+  | Event, from the edge that samples BURST at 1 | 40 MHz | 55 MHz |
+  |---|---|---|
+  | FAST rises, SLOW falls | 0 | 0 |
+  | FAST falls | 200 ns | 145.5 ns |
+  | SLOW rises | 300 ns | 218.2 ns |
+
+  BURST may fall after one clock or stay high: only a rising edge starts a window, and a new
+  rising edge during a window starts it again. BURST while READY is 0 does nothing, and PD
+  ends a window at once. The burst rows raise BURST with the preamble's first bit, so that
+  FAST rises one clock later and ends inside the preamble at either clock end; a BURST raised
+  later was not run. Between bursts the
+  light may be dark or at any level from 10 to 200 uA pp; READY stays 1, and DOUT follows
+  whatever light there is, also during the preamble.
 - When PD rises, DOUT falls within 0.25 ns and shows no pulse, whatever the data is doing: the
   output driver's last stage takes PD itself.
 - `doc/datasheet.rst` is the datasheet for an integrator.
@@ -153,10 +195,10 @@ its RTL and netlist, and `make flow` the stock OpenROAD flow on it (`doc/logic.r
 `make tables` writes the gm/ID and inverter-delay tables that the device comments cite into
 `build/tables/`. The design runs (`make run-crossings`, `run-dsc-trip`, `run-pd-glitch`,
 `run-overload`, `run-wake-long`, `run-clock`, `run-powerup`, `run-offset-wake`, `run-acq-phase`,
-`run-model-prbs15`, `run-burst-cid`, `run-prbs15`) use `runs/receiver_runs.toml` and are recorded in
-`doc/design_runs.rst`.
+`run-model-prbs15`, `run-model-burst`, `run-burst-top`, `run-burst-cid`, `run-burst-settle`,
+`run-prbs15`) use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`.
 `make plots` draws the plots in `doc/` again from fresh runs: the layout, Zt against frequency at
-the five corners, the eyes, the wake-up and the model's eyes and BER (it needs matplotlib, which
+the five corners, the eyes, the wake-up, a burst and the model's eyes and BER (it needs matplotlib, which
 CI does not install). `make datasheet RUN_NAME="..."` writes the tables of the datasheet
 (`doc/datasheet.rst`) from a whole sign-off run in `build/signoff`, and the model's two fixed
 parameters from `model/cpr_rx.va`.
@@ -200,7 +242,8 @@ three receiver faults added the rest.
 | `runs/` | the configuration of the design runs, which CI does not run |
 | `doc/` | datasheet and its generated tables, model and sequencer notes, layout note, design review table, design failures, design runs, plots |
 
-Four planted faults are in `tests/faults/`: one in the TIA layout (`signoff/tia_core.toml`, caught
+Five planted faults are in `tests/faults/`: one in the TIA layout (`signoff/tia_core.toml`, caught
 by LVS), the AGC replica of cpr_ocl on the wrong mirror node (caught by zt_10meg), a bias start-up
-that can no longer start (bias_start) and a sequencer count taken from the synchroniser's first
-flop (logic_bench), the last three in `signoff/receiver.toml`.
+that can no longer start (bias_start), a sequencer count taken from the synchroniser's first
+flop and a burst window that restarts on every sample of BURST at 1 (both caught by
+logic_bench), the last four in `signoff/receiver.toml`.
