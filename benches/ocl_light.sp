@@ -45,8 +45,10 @@ LST xrx.xocl.storep xrx.xocl.storen 1g
 * start Newton near the working point
 * The closed loop also has a DC solution with VINT near VSS and the limiter railed, which an
 * operating point at ss_cold reached without these hints. VINT sits near 0.7 V in the dark and
-* rises by about 4.4 mV per uA of average current.
-.nodeset v(xrx.xocl.vint)={0.7 + 2200 * ipp} v(xrx.xocl.vt)={0.7 + 2200 * ipp}
+* rises by about 4.4 mV per uA of average current. The fast OTA's output and tail sources are
+* held only by leakage and the switch devices while FAST is 0; without hints for them the
+* operating point at ss_cold, 100 uA, path 1 failed to converge.
+.nodeset v(xrx.xocl.vint)={0.7 + 2200 * ipp} v(xrx.xocl.vt)={0.7 + 2200 * ipp} v(xrx.xocl.fout)={vdd*0.6} v(xrx.xocl.sourcea1)=0.3 v(xrx.xocl.sourcea2)=0.3 v(xrx.xocl.sourceb1)=0.3 v(xrx.xocl.sourceb2)=0.3
 + v(tiap)={vdd/2} v(tian)={vdd/2} v(lap)={vdd - 0.4} v(lan)={vdd - 0.4} v(xrx.xocl.aout)={0.7 + 2200 * ipp}
 
 .control

@@ -229,7 +229,7 @@ The diagram is not to scale, and its clocks count from the synchronised release.
    * - READY and SLOW rise
      - 64 clocks after the release
      - @@WAKE us after PD falls at 50 MHz (worst over the corners, ``wake`` row, limit 3 us, in
-       @@RUN). @@WAKE40 us at 40 MHz and @@WAKE55 us at 55 MHz at tt (``make run-burst-top``,
+       @@RUN). 1.629 us at 40 MHz and 1.190 us at 55 MHz at tt (``make run-burst-top``,
        ``doc/design_runs.rst``).
    * - PD rises to DOUT at 0
      - at most 0.25 ns
@@ -308,7 +308,7 @@ constant light a photodiode (``fast_pm``, ``fast_pm_light``).
 
 The payload's slow tracking keeps the threshold through long runs of unequal ones density: on
 the first 1400 bits of PRBS15 the model reads at most @@MPWD UI of PWD over the corners
-(``model_prbs15_pwd_slow_10u`` and ``_200u``), and the transistors at most @@TPWD UI
+(``model_prbs15_pwd_slow_10u`` and ``_200u``), and the transistors at most 0.055 UI
 (``make run-prbs15``, ``doc/design_runs.rst``).
 
 Curves

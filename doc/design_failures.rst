@@ -345,3 +345,10 @@ with a 0 V source in each correction output, as ``burst_settle.sp`` has it) or o
   the switch is open, let the solver settle elsewhere. Fix: a long nfet parks FOUT at CASN while
   the switch is open; the bench then reads 444.6 kHz and 68.1 degrees at ff_hot without the
   explicit ``op``.
+* **The ocl_light bench lost its operating point at ss_cold.** On commit 9d90f61 the sign-off
+  run's ``ocl_light`` at ss_cold, 100 uA and path 1 stopped with "Transient op failed, timestep
+  too small": with FAST at 0 the fast OTA's tail sources have no DC path but leakage, and FOUT is
+  held only by the park device, which is off when FOUT sits above CASN at ss_cold. A pfet park
+  instead cured that run but lost the crossover at 30 uA, path 2. Fix in the bench: node sets
+  for FOUT and the four tail sources, with which all 20 runs converge (a run of the bench at the
+  five corners); the circuit keeps the nfet park.

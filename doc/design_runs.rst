@@ -467,8 +467,8 @@ at: the six pd_glitch runs each repeat the whole 2.3 us wake.
 
 Run time
 --------
-CPU time of each target (user time of ``make`` under ``time``). The three new targets ran at the
-same time as the others, so their wall times overlap.
+CPU time of each target (user time of ``make`` under ``time``). The targets ran at the same
+time as others, so their wall times overlap.
 
 =================  ============  ==============================================
 Target             CPU minutes   Note
@@ -482,7 +482,11 @@ run-wake-long      34.0          two 7.5 us wake runs
 run-dsc-trip       3.6           ten DC sweeps
 run-crossings      46.7          block benches, twelve eye runs, six pd_glitch runs
 run-pd-glitch      78.1          32 wake runs of 2.3 us, over the 30 minutes aimed at (89.5 before)
-run-model-burst    6.5           two burst runs of cpr_rx and the model bench at tt
+run-model-burst    7.8           two burst runs of cpr_rx and the model bench at tt
+run-burst-settle   61.8          twenty burst runs of cpr_rx, five corners
+run-burst-cid      34.8          ten 850 ns burst runs of cpr_rx, five corners
+run-prbs15         134.1         ten 3.5 us PRBS15 runs of cpr_rx, five corners
+run-burst-top      97.0          eight runs of cpr_top of 2.2 to 2.7 us at tt
 =================  ============  ==============================================
 
 Not run
@@ -491,6 +495,9 @@ The mixed ends of the skewed corners (1.62 V hot, 1.98 V cold) were not run. The
 crossings used a 100 ps step ceiling, not the eye bench's own ceiling, and has no mismatch samples.
 pd_glitch ran at 10 uA pp only, and at the crossings at one phase only. The runs at tt were not
 repeated at other corners.
+The burst rows, ``run-burst-settle`` and ``run-burst-cid`` time FAST and SLOW for 55 MHz only;
+40 MHz was run in ``run-burst-top`` at tt only. A BURST raised later than the preamble's first
+bit, and bursts at the crossings, were not run.
 
 run-model-prbs15
 ----------------
@@ -688,8 +695,12 @@ the figures:
   moves the correction with data, -0.5 to -0.6 uA at 10 uA pp and -1.4 uA at 200 uA pp from the
   dark null, so part of the figure at 193.9 ns is the difference between the two nulls.
 
-Every payload is received without a bit error, with an opening of at least 0.934 UI and a PWD of
-at most 0.056 UI. The figures that miss the budget are listed in ``signoff/pending``
+When FAST rises after 200 uA pp, the 5 ns mean of the correction first moves the wrong way, by
+5.7 uA at tt, by 3.8 to 9.0 uA at ss_hot, ff_lowv and ff_hot and by 0.1 uA at ss_cold, before the fast loop takes it down within
+about 20 ns (the dip at the left of ``doc/burst_tt_200to10u.png``); at the other changes of
+level it moves the wrong way by at most 0.1 uA, and no step shows when SLOW changes. The cause
+was not found in this run. Every payload is received without a bit error, with an opening of at
+least 0.934 UI and a PWD of at most 0.056 UI. The figures that miss the budget are listed in ``signoff/pending``
 (``burst_fast_end_budget``).
 
 The design before commit b71558a, with one tail a pair and a resistor in each leg and a weaker
@@ -699,6 +710,73 @@ output switch, read in the same target (commit 805f874, the same bench): after d
 ss_cold (dark to 10) and ss_hot, and read -1.22 uA at ss_cold after 200 uA pp, -0.59 and -0.68 uA
 at ff_hot. Its AGC level was 162 mV from its final value at ss_cold after dark to 200 uA pp.
 ``doc/design_failures.rst`` gives the causes and the fix.
+
+run-burst-top
+~~~~~~~~~~~~~
+``make run-burst-top`` runs ``benches/burst_top.sp``: cpr_top with its synthesised sequencer at
+tt, PD released at 50 ns in the dark, and a burst at 10 uA pp (128 bits of 1010, then PRBS7)
+whose preamble starts at 2003 ns, with BURST launched on the CLK edge at that moment (edge 110 at
+55 MHz, edge 80 at 40 MHz) through a kit buffer. The cases are BURST held for one clock or for 30
+clocks, a one-clock BURST at edge 20 as well (during the wake-up, while READY is 0), and PD
+raised inside the burst's fast window (edge 115 at 55 MHz, edge 85 at 40 MHz). On commit
+b71558a with ``JOBS=2`` it took 97.0 CPU minutes (user and system time of ``make`` under
+``time``, beside other runs).
+
+==========  =========  ==========  ==========  ==========  ==========  =========  =========  ======
+CLK         Case       FAST at     Burst       BURST to    READY       Opening    PWD        Bit
+                       wake (ns)   FAST (ns)   FAST (ns)   (us)        (UI)       (UI)       errors
+==========  =========  ==========  ==========  ==========  ==========  =========  =========  ======
+55 MHz      hold 1     290.8       145.4       18.6        1.190       0.899      +0.083     0
+55 MHz      hold 30    290.8       145.4       18.6        1.190       0.899      +0.082     0
+55 MHz      early      290.8       145.4       18.6        1.190       0.899      +0.083     0
+40 MHz      hold 1     399.9       199.9       25.4        1.629       0.891      +0.091     0
+40 MHz      hold 30    399.9       199.9       25.4        1.629       0.891      +0.091     0
+40 MHz      early      399.9       199.9       25.4        1.629       0.891      +0.091     0
+==========  =========  ==========  ==========  ==========  ==========  =========  =========  ======
+
+READY is counted from PD falling. The wake-up FAST lasts 16 clocks and the burst's 8, BURST held
+for 30 clocks gives one window only, and the BURST during the wake-up changes nothing. BURST to
+FAST is one clock plus the buffers' and the flop's delays. With PD raised inside the window at
+40 MHz, FAST lasted 100.5 ns, falling with PD, and DOUT stayed below 0.2 mV after PD (the
+highest value from 1 ns after PD to the run's end); at 55 MHz FAST lasted 73.2 ns and DOUT
+stayed below 0.31 mV.
+
+The payload reads 0.083 to 0.091 UI of PWD here, against at most 0.006 UI in the burst bench at
+tt, which starts from the operating point. Here the burst comes 0.76 us after READY at 55 MHz
+(0.32 us at 40 MHz): the store follows the TIA output only while ACQ or SLOW is 1, through
+1 MOhm and 9.8 pF (10 us), and it is parked at VSS while PD is 1, so at this first burst it
+still sits far below the TIA output's common mode. That was not probed in this run. The design
+before commit b71558a read +0.045 and +0.044 UI in the same cases (commit 805f874).
+
+run-prbs15
+~~~~~~~~~~
+``make run-prbs15`` runs ``prbs15_eye.sp`` (``run-model-prbs15``, above: the first 1400 bits of
+PRBS15 from the all-ones state, from the operating point, now with SLOW at 1 as in a payload) at
+the five corners of the receiver configuration at 10 and 200 uA pp, on commit b71558a with
+``JOBS=3``. It took 134.1 CPU minutes (user and system time of ``make`` under ``time``, beside
+other runs). A positive PWD means long ones.
+
+==========  ==========  ============  ============  ======
+Corner      Light       Opening (UI)  PWD (UI)      Bit
+            (uA pp)                                 errors
+==========  ==========  ============  ============  ======
+tt          10          0.970         +0.0127       0
+tt          200         0.993         +0.0015       0
+ss_cold     10          0.931         -0.0462       0
+ss_cold     200         0.938         -0.0551       0
+ss_hot      10          0.965         +0.0145       0
+ss_hot      200         0.983         +0.0095       0
+ff_hot      10          0.935         +0.0431       0
+ff_hot      200         0.973         +0.0227       0
+ff_lowv     10          0.935         +0.0444       0
+ff_lowv     200         0.963         +0.0340       0
+==========  ==========  ============  ============  ======
+
+Every corner reads at most 0.15 UI of PWD, the limit that design review R18 sets for this
+segment: the worst is 0.055 UI at ss_cold and 200 uA pp, and at ff_hot and 10 uA pp, where the
+transistors read 0.158 UI in normal tracking before SLOW existed, they now read 0.043 UI. The
+design of commit 805f874 read the same figures within 0.0001 UI at tt, ss_cold, ss_hot and ff_hot
+(its ff_lowv figures were not kept), since FAST is 0 here and only the fast OTA changed between them.
 
 run-burst-cid
 ~~~~~~~~~~~~~
