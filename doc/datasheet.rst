@@ -186,7 +186,7 @@ VMID divider is cut and the offset loop's integrator is shorted. CLK is gated in
 keep running. DOUT and READY are 0, and with light on, both inputs are parked at VSS.
 
 When PD falls, the sequencer synchronises the release to CLK with two flops and starts a count.
-The bias settles to within 2 % in at most @@BIAS ns (``bias_start``, @@BIASCORNER, in @@RUN).
+The bias settles to within 2 % in at most 116 ns (``bias_start``, ss_cold, in the sign-off run of commit d25340c).
 For the first 16 clocks after the synchronised release FAST (internal) is 1, and the offset
 loop's fast path cancels most of the average light from the TIA output. ACQ (internal) then
 takes over for 32 clocks: the acquisition path, slower, averages whatever data pattern is
@@ -228,8 +228,8 @@ The diagram is not to scale, and its clocks count from the synchronised release.
      - acquisition of the average light and the AGC level
    * - READY and SLOW rise
      - 64 clocks after the release
-     - @@WAKE us after PD falls at 50 MHz (worst over the corners, ``wake`` row, limit 3 us, in
-       @@RUN). 1.629 us at 40 MHz and 1.190 us at 55 MHz at tt (``make run-burst-top``,
+     - 1.294 us after PD falls at 50 MHz (worst over the corners, ``wake`` row, limit 3 us, in
+       the sign-off run of commit d25340c). 1.629 us at 40 MHz and 1.190 us at 55 MHz at tt (``make run-burst-top``,
        ``doc/design_runs.rst``).
    * - PD rises to DOUT at 0
      - at most 0.25 ns
@@ -301,13 +301,13 @@ The burst rows (``burst`` bench: ``cpr_rx`` from the operating point at the prev
 level, READY at 1, FAST and SLOW driven through kit buffers as the sequencer drives them) hold
 the first 127 bits of PRBS7 after the preamble to the limits of the eye rows, for a burst at
 10 uA pp after dark and after 200 uA pp at every corner, for the other two changes of level at
-tt, and over 5 mismatch samples at tt; they are in the tables above. In @@RUN the worst
-opening was @@BEYE UI and the worst PWD @@BPWD UI (@@BWHERE), with no payload bit error. The
-fast path keeps at least @@FPM degrees of margin in the dark and @@FPML degrees at 100 uA of
+tt, and over 5 mismatch samples at tt; they are in the tables above. In the sign-off run of commit d25340c the worst
+opening was 0.934 UI and the worst PWD 0.055 UI (ss_cold, 200 to 10 uA pp), with no payload bit error. The
+fast path keeps at least 74.6 degrees of margin in the dark and 54.7 degrees at 100 uA of
 constant light a photodiode (``fast_pm``, ``fast_pm_light``).
 
 The payload's slow tracking keeps the threshold through long runs of unequal ones density: on
-the first 1400 bits of PRBS15 the model reads at most @@MPWD UI of PWD over the corners
+the first 1400 bits of PRBS15 the model reads at most 0.048 UI of PWD over the corners
 (``model_prbs15_pwd_slow_10u`` and ``_200u``), and the transistors at most 0.055 UI
 (``make run-prbs15``, ``doc/design_runs.rst``).
 

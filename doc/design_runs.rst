@@ -804,6 +804,6 @@ ff_lowv     200 to 10     0.985         -0.0018         0
 
 The 72 ones (180 ns) are short against the slow tracking loop's time constant with data, 9 to
 35 us (4.6 to 17.6 kHz in the model bench), and the 127 bits after them read
-within @@CID UI of the burst bench's own figures at the same corner and change (``burst`` rows
-in the sign-off run).
+within 0.022 UI of the burst bench's own PWD at the same corner and change (``burst`` rows in
+the sign-off run of commit d25340c, and ``run-burst-settle``).
 

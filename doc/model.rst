@@ -231,10 +231,9 @@ Printed figures
 
 Results
 -------
-From ``signoff sim signoff/receiver.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_lowv
---samples 0 -j 3`` with the TIA core extracted and every other block from its schematic, on the
-design as committed with this file. The model's figures are the model's, and the receiver's are
-transistor runs of the same command.
+From the bench ``model`` in the sign-off run of commit d25340c (``make test`` of ``.ci/run`` on a
+clean clone), with the TIA core extracted and every other block from its schematic. The model's
+figures are the model's, and the receiver's are transistor runs of the same command.
 
 .. list-table::
    :header-rows: 1
@@ -246,77 +245,77 @@ transistor runs of the same command.
      - ff_hot
      - ff_lowv
    * - Receiver -3 dB bandwidth (MHz)
-     - 317.6
-     - 297.6
-     - 269.3
-     - 328.3
-     - 261.7
+     - 319.8
+     - 298.7
+     - 270.1
+     - 328.1
+     - 262.0
    * - Model -3 dB bandwidth (MHz)
-     - 326.7
-     - 310.0
-     - 274.0
-     - 338.1
-     - 262.7
+     - 328.1
+     - 310.5
+     - 274.3
+     - 340.2
+     - 263.1
    * - bw_error_pct (%)
-     - 2.86
-     - 4.14
-     - 1.73
-     - 2.99
-     - 0.39
+     - 2.60
+     - 3.94
+     - 1.58
+     - 3.69
+     - 0.43
    * - Receiver Zt at 10 MHz (dBohm)
-     - 79.74
-     - 80.48
-     - 80.90
-     - 78.63
-     - 80.97
-   * - Model Zt at 10 MHz (dBohm)
-     - 79.49
-     - 80.31
-     - 80.75
-     - 78.43
+     - 79.69
+     - 80.44
      - 80.87
+     - 78.65
+     - 80.99
+   * - Model Zt at 10 MHz (dBohm)
+     - 79.47
+     - 80.30
+     - 80.74
+     - 78.39
+     - 80.86
    * - Receiver noise, 1-400 MHz (uA rms)
-     - 0.0647
-     - 0.0564
-     - 0.0681
-     - 0.0725
-     - 0.0672
+     - 0.0650
+     - 0.0566
+     - 0.0683
+     - 0.0720
+     - 0.0670
    * - Model noise, 1-400 MHz (uA rms)
-     - 0.0666
+     - 0.0667
      - 0.0575
      - 0.0693
-     - 0.0742
+     - 0.0741
      - 0.0680
    * - Tracking crossover with data, 10 uA pp (kHz)
      - 36.8
      - 18.0
-     - 19.2
-     - 62.0
-     - 26.8
+     - 19.3
+     - 62.3
+     - 27.1
    * - Same in slow tracking (kHz)
-     - 17.99
-     - 9.25
-     - 9.79
-     - 30.15
-     - 13.16
+     - 8.18
+     - 4.59
+     - 4.76
+     - 14.23
+     - 6.93
    * - Ratio of the two
-     - 2.05
-     - 1.95
-     - 1.96
-     - 2.05
-     - 2.04
+     - 4.50
+     - 3.92
+     - 4.05
+     - 4.37
+     - 3.91
    * - Fast-loop crossover, 5 uA average (MHz)
-     - 5.16
-     - 3.98
-     - 3.68
-     - 6.59
-     - 3.96
+     - 4.98
+     - 3.97
+     - 3.59
+     - 6.24
+     - 3.87
    * - Fast OTA's slew at the integrator (V/us)
-     - 5.94
-     - 3.34
-     - 4.72
-     - 9.60
-     - 4.53
+     - 8.14
+     - 4.39
+     - 6.49
+     - 13.18
+     - 6.20
    * - V-to-I slope in the dark / at 100 uA, against 5 uA
      - 0.36 / 2.68
      - 0.25 / 2.39
@@ -324,41 +323,41 @@ transistor runs of the same command.
      - 0.46 / 2.65
      - 0.38 / 2.58
    * - Model eye, PRBS15, 10 uA pp (UI, opening / PWD)
-     - 0.860 / 0.0013
-     - 0.910 / 0.0032
+     - 0.861 / 0.0012
+     - 0.911 / 0.0032
      - 0.904 / 0.0032
-     - 0.813 / 0.0035
-     - 0.883 / 0.0049
+     - 0.812 / 0.0035
+     - 0.882 / 0.0049
    * - Same, first 1400 bits
-     - 0.860 / 0.109
-     - 0.912 / 0.062
-     - 0.906 / 0.066
-     - 0.813 / 0.147
-     - 0.884 / 0.088
+     - 0.861 / 0.1089
+     - 0.912 / 0.0615
+     - 0.906 / 0.0659
+     - 0.812 / 0.1475
+     - 0.883 / 0.0885
    * - Same, first 1400 bits in slow tracking
-     - 0.918 / 0.060
-     - 0.949 / 0.034
-     - 0.946 / 0.036
-     - 0.887 / 0.089
-     - 0.931 / 0.048
+     - 0.958 / 0.0289
+     - 0.969 / 0.0182
+     - 0.968 / 0.0190
+     - 0.934 / 0.0478
+     - 0.959 / 0.0271
    * - Model eye, PRBS15, 200 uA pp (UI, opening / PWD)
      - 0.958 / 0.0053
      - 0.959 / 0.0054
-     - 0.961 / 0.0052
+     - 0.965 / 0.0052
      - 0.946 / 0.0079
      - 0.965 / 0.0067
    * - Same, first 1400 bits
-     - 0.961 / 0.028
-     - 0.970 / 0.011
-     - 0.970 / 0.010
-     - 0.947 / 0.029
-     - 0.977 / 0.013
+     - 0.961 / 0.0281
+     - 0.966 / 0.0114
+     - 0.972 / 0.0098
+     - 0.951 / 0.0290
+     - 0.984 / 0.0129
    * - Same, first 1400 bits in slow tracking
-     - 0.971 / 0.0044
-     - 0.976 / 0.0045
-     - 0.979 / 0.0050
-     - 0.970 / 0.0094
-     - 0.975 / 0.0095
+     - 0.983 / 0.0005
+     - 0.979 / 0.0009
+     - 0.976 / 0.0031
+     - 0.979 / 0.0023
+     - 0.977 / 0.0059
    * - Vertical margins at 10 uA pp (ones / zeros, of Zt ipp)
      - 0.418 / 0.339
      - 0.440 / 0.392
@@ -366,72 +365,70 @@ transistor runs of the same command.
      - 0.397 / 0.290
      - 0.439 / 0.380
    * - sens_oma_dbm (dBm)
-     - -14.44
+     - -14.43
      - -15.70
      - -14.44
      - -13.29
      - -14.84
    * - Burst settling, dark to 10 uA pp (ns)
-     - 111
+     - 115
      - 147
-     - 155
-     - 87
-     - 140
+     - 160
+     - 92
+     - 144
    * - Uncancelled current when FAST has faded (uA)
-     - 0.01
-     - 0.14
-     - 0.19
+     - 0.02
+     - 0.15
+     - 0.22
      - -0.01
-     - 0.11
+     - 0.13
    * - Burst settling, 200 to 10 uA pp (ns)
-     - 157
-     - none (-2.30 uA at 670 ns)
-     - none (-1.05 uA at 670 ns)
-     - 112
-     - none (-0.81 uA at 670 ns)
+     - 151
+     - none (-1.17 uA at 670 ns)
+     - none (-0.72 uA at 670 ns)
+     - 114
+     - none (-0.52 uA at 670 ns)
    * - Uncancelled current when FAST has faded (uA)
-     - -0.20
-     - -2.56
-     - -1.22
-     - -0.09
-     - -1.00
+     - -0.18
+     - -1.29
+     - -0.81
+     - -0.10
+     - -0.64
    * - Same at the payload's start (uA)
-     - -0.09
-     - -2.40
-     - -1.11
-     - -0.01
-     - -0.87
+     - -0.10
+     - -1.20
+     - -0.74
+     - -0.03
+     - -0.55
    * - ngspice CPU time of the bench (s)
-     - 138.5
-     - 201.6
-     - 126.8
-     - 136.5
-     - 121.6
+     - 179.4
+     - 256.5
+     - 157.8
+     - 148.5
+     - 159.4
 
 The noise is matched on the output, so the model's input-referred figure differs from the
 receiver's by the ratio of their Zt at 10 MHz. The model reads no bit errors in any PRBS15 run.
-The whole command took 12.4 CPU minutes (user and system time of ``signoff sim``), against 10.0
-minutes for the bench before the fast and slow modes.
-
-SLOW lowers the tracking crossover with data by a factor of 1.95 to 2.06, not the factor of three
-that design review R18 asks for: the tracking OTA's gain falls by about half when
-its tail falls to a quarter. In slow tracking the model's PWD on the first 1400 bits of PRBS15 is
-0.034 to 0.089 UI at 10 uA pp, highest at ff_hot, against 0.062 to 0.147 UI in normal tracking.
-
-At 200 uA pp the first 1400 bits read more PWD in normal tracking than before the V-to-I slope
-entered the model (0.028 against 0.0005 UI at tt): the tracking loop runs about 2.7 times faster at
-100 uA of correction. In slow tracking they read 0.004 to 0.009 UI.
+SLOW lowers the tracking crossover with data by a factor of 3.9 to 4.5 (4.6 to 14.2 kHz against
+18.0 to 62.3 kHz), over the factor of three that design review R18 asks for. In slow tracking the
+model's PWD on the first 1400 bits of PRBS15 is 0.018 to 0.048 UI at 10 uA pp, highest at
+ff_hot, against 0.062 to 0.148 UI in normal tracking; at 200 uA pp it is 0.0005 to 0.0059 UI.
 
 Burst settling: a burst at 10 uA pp after dark settles within the 8 clocks of FAST at every corner
-(87 to 155 ns from the preamble's start; FAST's gain has faded 174 ns after it). After 200 uA pp it
-settles at tt (157 ns) and ff_hot (112 ns). At the three 1.62 V corners the fast OTA slews more
-slowly (3.3 to 4.7 V/us at the integrator against 5.9 at tt), FAST ends with 1.0 to 2.6 uA left,
-and the tracking path does not remove it before the run ends, so the model has no settling time
-there. The transistors at tt settle later after dark and sooner after 200 uA pp than the model
-(``doc/design_runs.rst``, run-model-burst).
+(92 to 160 ns from the preamble's start). After 200 uA pp it settles at tt (151 ns) and ff_hot
+(114 ns); at the three 1.62 V corners FAST ends with 0.64 to 1.29 uA left, which the tracking path
+does not remove before the run ends, so the model has no settling time there. The transistors at
+these corners end the window within 0.3 uA after 200 uA pp (``doc/design_runs.rst``,
+run-burst-settle), so the model is the slower of the two there. The transistors at tt settle later
+after dark and sooner after 200 uA pp than the model (run-model-burst).
 
 Parameters
 ----------
+The table below comes from an earlier run of the model bench, before cpr_ocl's slow tracking
+tail (commit 50a6faa) and fast OTA (commit b71558a) changed, and was not made again; k_fast, v_fast, k_slow and the rates
+differ on the design as committed. The parameters that the model bench took in the final
+sign-off run, at every corner, are in ``doc/datasheet_tables.rst``.
+
 .. list-table::
    :header-rows: 1
 

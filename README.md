@@ -56,93 +56,89 @@ CLK and BURST.
 
 ## Results
 
-Figures from the whole sign-off run that `.ci/run` made on a clean clone of commit 86d1b62
-(`make test`: `signoff run` of `signoff/receiver.toml` and of `signoff/tia_core.toml`). The TIA
-core is simulated from its extracted layout (capacitance only) in every row; every other block
-from its SPICE netlist with junction areas and estimated wire loads. The corners are tt,
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_lowv (ff, 1.62 V,
-85 C, high passives), with mismatch samples at tt where a row asks for them (20, or 5 for the
-wake row). The status column says "schematic" for every row that signoff judges in a
-configuration of kind models, though the core in them is the extracted one; the figures of the
-model_bw and sensitivity rows come from the Verilog-A model, whose parameters the `model` bench
-took from runs of the extracted core and the block schematics at the same corner, and the
-sequencer's bench and flow rows are run once, not per corner. The last rows are the project's
-own, with the limits of the specification's eye rows, the plan's 6 mV budget at the offset loop's
-sense point, the offset loop's margin under constant light, and DOUT when PD rises against a data
-edge.
+Figures from the whole sign-off run that `.ci/run` made on a clean clone of commit d25340c
+(`make test`: `signoff run` of `signoff/receiver.toml` and of `signoff/tia_core.toml`, both
+SIGNOFF PASS, the receiver with its four planted faults caught and the core with its planted
+layout fault caught). The TIA core is simulated from its extracted layout (capacitance only) in
+every row; every other block from its SPICE netlist with junction areas and estimated wire loads.
+The corners are tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and
+ff_lowv (ff, 1.62 V, 85 C, high passives), with mismatch samples at tt where a row asks for them.
+"on the schematic" marks every row that signoff judges in a configuration of kind models, though
+the core in them is the extracted one; the model rows are figures of the Verilog-A model, whose
+parameters the `model` bench took from block runs at the same corner, and the sequencer's bench and
+flow rows are run once. The rows after the specification's are the project's own: the plan's
+budget at the offset loop's sense point, the offset loop's margins under constant light and in
+its fast mode, DOUT when PD rises, the burst rows and the model's PRBS15 PWD in slow tracking.
+The table is written from the run's `spec/values.csv` and the configuration's limits.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 78.729 | dBohm | ff_hot | 78.729 | 80.994 | met on the schematic |
-| -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 259.79 | MHz | ff_lowv | 259.79 | 321.61 | met on the schematic |
-| Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.071194 | uA | ff_hot | 0.055823 | 0.071194 | met on the schematic |
-| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.93163 | UI | ss_cold ipp=1e-05 | 0.93163 | 0.98742 | met on the schematic |
-| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.057565 | UI | ss_cold ipp=1e-05 | 0.0033456 | 0.057565 | met on the schematic |
-| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.94005 | UI | ss_cold ipp=0.0002 | 0.94005 | 0.99657 | met on the schematic |
-| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.056567 | UI | ss_cold ipp=0.0002 | 0.00093161 | 0.056567 | met on the schematic |
-| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.97134 | UI | tt ipp=1e-05 sample 10 | 0.97134 | 0.99102 | met on the schematic |
-| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.020007 | UI | tt ipp=1e-05 sample 10 | 0.00069582 | 0.020007 | met on the schematic |
-| Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.2367 | uA | ff_hot | 0.49483 | 1.2367 | met on the schematic |
-| PD release, light applied, to READY with an open eye | at most 3 | 2.2137 | us | ss_cold ipp=1e-05 | 2.2133 | 2.2137 | met on the schematic |
-| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.8409 | mA | tt ipp=0.0002 | 3.8409 | 3.8409 | met on the schematic |
-| Sensitivity per photodiode, OMA at BER 1e-12, from the model (stretch) | at most -12 | -13.314 | dBm | ff_hot | -15.696 | -13.314 | met on the schematic (stretch) |
+| Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 78.645 | dBohm | ff_hot | 78.645 | 80.994 | met on the schematic |
+| -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 261.96 | MHz | ff_lowv | 261.96 | 328.1 | met on the schematic |
+| Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.071961 | uA | ff_hot | 0.056555 | 0.071961 | met on the schematic |
+| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.93089 | UI | ss_cold ipp=1e-05 | 0.93089 | 0.9875 | met on the schematic |
+| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.057981 | UI | ss_cold ipp=1e-05 | 0.0031658 | 0.057981 | met on the schematic |
+| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.93767 | UI | ss_cold ipp=0.0002 | 0.93767 | 0.99567 | met on the schematic |
+| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.056259 | UI | ss_cold ipp=0.0002 | 0.00059816 | 0.056259 | met on the schematic |
+| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.97503 | UI | tt ipp=1e-05 sample 1 | 0.97503 | 0.99143 | met on the schematic |
+| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.017922 | UI | tt ipp=1e-05 sample 1 | 0.00016093 | 0.017922 | met on the schematic |
+| Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.3082 | uA | ff_hot | 0.49877 | 1.3082 | met on the schematic |
+| PD release, light applied, to READY with an open eye | at most 3 | 1.2938 | us | ss_cold ipp=1e-05 | 1.2933 | 1.2938 | met on the schematic |
+| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.9458 | mA | tt ipp=0.0002 | 3.9458 | 3.9458 | met on the schematic |
+| Sensitivity per photodiode, OMA at BER 1e-12, from the model (stretch) | at most -12 | -13.289 | dBm | ff_hot | -15.704 | -13.289 | met on the schematic (stretch) |
 | Bit errors after READY, whole circuit from PD release, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
 | Bit errors after READY, whole circuit from PD release, every corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
 | Phase margin of the TIA's differential feedback loop | at least 45 | 64.265 | deg | ss_cold | 64.265 | 70.682 | met on the schematic |
 | Phase margin of the TIA's common-mode feedback loop | at least 45 | 64.098 | deg | ff_hot | 64.098 | 80.76 | met on the schematic |
-| Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 68.719 | deg | ff_hot | 68.719 | 76.429 | met on the schematic |
+| Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 68.093 | deg | ff_hot | 68.093 | 75.948 | met on the schematic |
 | Bias start-up to within 2% of final, after PD release and after a supply ramp | at most 500 | 116.02 | ns | ss_cold | 81.688 | 116.02 | met on the schematic |
-| \|model -3 dB bandwidth / transistor -3 dB bandwidth - 1\|, same corner | at most 15 | 3.6366 | % | ff_hot | 0.097633 | 3.6366 | met on the schematic |
+| \|model -3 dB bandwidth / transistor -3 dB bandwidth - 1\|, same corner | at most 15 | 3.9383 | % | ss_cold | 0.43179 | 3.9383 | met on the schematic |
 | Failed checks of the sequencer bench, including any unknown output after reset | at most 0 | 0 | checks | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 11.096 | ns | tt | 11.096 | 11.096 | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1029 | ns | tt | 0.1029 | 0.1029 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 11.704 | ns | tt | 11.704 | 11.704 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1229 | ns | tt | 0.1229 | 0.1229 | met |
 | Violations left after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Horizontal eye opening at DOUT from READY to the end of the wake run | at least 0.6 | 0.91276 | UI | ss_cold ipp=0.0002 | 0.91276 | 0.98207 | met on the schematic |
-| Pulse-width distortion at DOUT from READY to the end of the wake run | at most 0.15 | 0.078586 | UI | ss_cold ipp=0.0002 | 0.0043209 | 0.078586 | met on the schematic |
-| Pulse-width distortion right after READY, 10 uA pp, mismatch samples, untrimmed | at most 0.15 | 0.098109 | UI | tt ipp=1e-05 sample 1 | 0.00099299 | 0.098109 | met on the schematic |
-| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 5.0021 | mV | tt sample 3 | 0.061186 | 5.0021 | met on the schematic |
-| Phase margin of the offset-cancellation loop, lower of both paths, constant light of 30 and 100 uA per photodiode | at least 45 | 49.443 | deg | tt ipp=0.0002 path=1 | 49.443 | 61.242 | met on the schematic |
+| Horizontal eye opening at DOUT from READY to the end of the wake run | at least 0.6 | 0.79658 | UI | ss_cold ipp=0.0002 | 0.79658 | 0.97015 | met on the schematic |
+| Pulse-width distortion at DOUT from READY to the end of the wake run | at most 0.15 | 0.064123 | UI | ss_cold ipp=1e-05 | 0.00089707 | 0.064123 | met on the schematic |
+| Pulse-width distortion right after READY, 10 uA pp, mismatch samples, untrimmed | at most 0.15 | 0.14044 | UI | tt ipp=1e-05 sample 1 | 0.0031402 | 0.14044 | met on the schematic |
+| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 4.864 | mV | tt sample 7 | 0.23059 | 4.864 | met on the schematic |
+| Phase margin of the offset-cancellation loop, lower of both paths, constant light of 30 and 100 uA per photodiode | at least 45 | 47.352 | deg | ff_hot ipp=0.0002 path=1 | 47.352 | 93.53 | met on the schematic |
 | Highest DOUT after PD crosses half the supply, where DOUT was low then, data edge at 61 offsets | at most 0.1 | 0.047336 | VDDD | ff_lowv | 0.023205 | 0.047336 | met on the schematic |
 | PD at half the supply to DOUT under a tenth of VDDD, where DOUT was high or rising then | at most 0.25 | 0.15394 | ns | ss_cold | 0.06011 | 0.15394 | met on the schematic |
+| Phase margin of the offset loop's fast path while FAST is 1, dark | at least 45 | 74.617 | deg | ff_hot | 74.617 | 80.013 | met on the schematic |
+| Phase margin of the offset loop's fast path while FAST is 1, constant light of 100 uA per photodiode | at least 45 | 54.683 | deg | ff_hot ipp=0.0002 path=2 | 54.683 | 73.122 | met on the schematic |
+| Payload bit errors of a burst at 10 uA pp after dark or 200 uA pp, every corner | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=0 | 0 | 0 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, every corner | at least 0.6 | 0.9338 | UI | ss_cold ipp=1e-05 ipp_prev=0.0002 | 0.9338 | 0.9915 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, every corner | at most 0.15 | 0.054909 | UI | ss_cold ipp=1e-05 ipp_prev=0.0002 | 0.00033228 | 0.054909 | met on the schematic |
+| Payload bit errors of a burst at 10 uA pp after dark or 200 uA pp, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=0 | 0 | 0 | met on the schematic |
+| Payload bit errors of a burst at 200 uA pp after dark or 10 uA pp, typical corner | at most 0 | 0 | bits | tt ipp=0.0002 ipp_prev=0 | 0 | 0 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, typical corner | at least 0.6 | 0.98647 | UI | tt ipp=1e-05 ipp_prev=0 | 0.98647 | 0.9915 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 200 uA pp after dark or 10 uA pp, typical corner | at least 0.6 | 0.99549 | UI | tt ipp=0.0002 ipp_prev=0 | 0.99549 | 0.99552 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, typical corner | at most 0.15 | 0.0053487 | UI | tt ipp=1e-05 ipp_prev=0 | 0.00033228 | 0.0053487 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 200 uA pp after dark or 10 uA pp, typical corner | at most 0.15 | 0.00016267 | UI | tt ipp=0.0002 ipp_prev=1e-05 | 8.5025e-05 | 0.00016267 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark, mismatch samples, untrimmed | at least 0.6 | 0.94687 | UI | tt ipp=1e-05 ipp_prev=0 sample 2 | 0.94687 | 0.98785 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark, mismatch samples, untrimmed | at most 0.15 | 0.043075 | UI | tt ipp=1e-05 ipp_prev=0 sample 2 | 0.0033369 | 0.043075 | met on the schematic |
+| Pulse-width distortion of the model, first 1400 bits of PRBS15, slow tracking, 10 uA pp | at most 0.15 | 0.047798 | UI | ff_hot | 0.018233 | 0.047798 | met on the schematic |
+| Pulse-width distortion of the model, first 1400 bits of PRBS15, slow tracking, 200 uA pp | at most 0.15 | 0.0058929 | UI | ff_lowv | 0.00050049 | 0.0058929 | met on the schematic |
 
-The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, four corners) comes
-from `signoff run signoff/tia_core.toml` on commit 231191a, which ended SIGNOFF PASS with its
-planted layout fault caught. Its bandwidth row reads as in the run of 86d1b62. The second row
-replaced the systematic offset of the extracted core, which reads the DC operating point of a
-capacitance-only extraction (about 0.00003 mV) and which no drawing asymmetry can move. The
-supply rejection of the extracted core drops by 3.1 dB at tt with 20 fF added on OUTP, and by
-7.5 dB with 20 fF on OUTN (`doc/layout.rst`).
+The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, four corners), same run:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth of the transimpedance of the drawn TIA core alone, both photodiode models attached, extracted | at least 250 | 293.75 | MHz | ss_hot | 293.75 | 365.7 | met |
-| Supply rejection at 100 MHz of the extracted core, VDDA ripple over the differential output, both photodiodes dark | at least 20 | 53.477 | dB | ss_hot | 53.477 | 54.831 | met |
+| -3 dB bandwidth of the transimpedance of the drawn TIA core alone, both photodiode models attached, extracted | at least 250 | 293.75 | MHz | ss_hot | 293.75 | 365.7 | met, extracted |
+| Supply rejection at 100 MHz of the extracted core, VDDA ripple over the differential output, both photodiodes dark | at least 20 | 53.477 | dB | ss_hot | 53.477 | 54.831 | met, extracted |
 
-Schematic and extracted core side by side, schematic / extracted. The schematic figures come from
-`signoff sim signoff/receiver.toml BENCH --schematic --samples 0` on commit d731c07 (the core's
-schematic without its wiring), which differs from the commit of the sign-off run in the width of
-the acquisition pair of cpr_ocl, whose output is switched off in these benches, and in the finger
-width of the TIA's tail and mirrors (2 mA of tail current in place of 1.98 mA); the extracted
-ones come from the sign-off run above.
+`signoff/pending` holds the figures that are not met and are not rows: the offset loop's
+uncancelled current when FAST ends (the budget of design review R24, missed in 8 of 20 runs of
+`make run-burst-settle`, every payload error-free) and the CI time below.
 
-| Row | Unit | tt | ss_cold | ss_hot | ff_hot | ff_lowv |
-|---|---|---|---|---|---|---|
-| zt_10meg | dBohm | 79.21 / 79.75 | 79.95 / 80.49 | 80.37 / 80.88 | 78.19 / 78.73 | 80.48 / 80.99 |
-| bw_3db | MHz | 338.8 / 314.1 | 324.3 / 295.1 | 290.4 / 267.5 | 338.6 / 321.6 | 277.5 / 259.8 |
-| tia_pm | deg | 73.0 / 67.2 | 70.7 / 64.3 | 72.5 / 66.7 | 76.3 / 70.7 | 74.8 / 69.0 |
-| cmfb_pm | deg | 64.4 / 64.9 | 74.2 / 78.7 | 77.3 / 80.8 | 65.7 / 64.1 | 72.7 / 73.2 |
-| noise_in | uA | 0.0653 / 0.0643 | 0.0576 / 0.0558 | 0.0704 / 0.0677 | 0.0717 / 0.0712 | 0.0690 / 0.0667 |
-
-`signoff/pending` was empty at that run. The verdicts of that run were SIGNOFF PASS (receiver, with
-its three planted faults caught) and SIGNOFF PASS (drawn core, with its planted layout fault
-caught). The burst rows came later and are pending, because they fail until cpr_ocl has its fast
-and slow modes (`doc/design_runs.rst`, "Burst bench").
+The schematic-against-extracted comparison of the core that stood here (commit d731c07) was not
+made again on this design and is left out.
 
 ![eye at tt, 10 uA pp](doc/eye_tt_10u.png) ![eye at tt, 200 uA pp](doc/eye_tt_200u.png)
 
 DOUT eyes of the eye bench at tt with the TIA core extracted, drawn by `tools/plot_eye.py` from
-the eye runs of `make plots` on the same design (opening 0.988 and 0.997 UI, PWD 0.003 and
-0.0001 UI).
+the eye runs of `make plots` on commit b71558a, whose circuit differs from d25340c's only in
+the bench hints of `ocl_light`.
 
 ![TIA core layout](doc/cpr_tia_layout.png)
 
@@ -219,12 +215,44 @@ parameters from `model/cpr_rx.va`.
 
 ## Run time
 
-The sign-off run above took 20 min 16 s of wall time and 145.8 CPU minutes (144.3 user, 1.5
-system) on 8 cores, as `.ci/run` printed them, against the 30 minutes and 200 CPU minutes that the
-plan allows; both cover the whole of `.ci/run`, its installation steps too. The run of commit d273f2a took 221.1 CPU
-minutes; the eye bench's step ceiling of 15 ps (`doc/design_runs.rst`, "Eye bench step ceiling")
-cut the eye rows from 133 to 43 CPU minutes, and the model, the sequencer's bench and flow and the
-three receiver faults added the rest.
+The whole `.ci/run` of commit d25340c on a clean clone took 38.3 minutes of wall time and 285.4 CPU
+minutes (283.0 user, 2.3 system) on 8 cores, as `/usr/bin/time` printed them for `.ci/run`,
+against the 30 minutes and 200 CPU minutes that the plan allows. **Both are missed**, and
+`signoff/pending` lists it (`ci_time_budget`): on a 2-core machine the run would take about
+143 minutes, over CI's two hours. The run before it, of commit 9d90f61 (its ocl_light run at
+ss_cold failed), took 291.2 CPU minutes and 41.0 minutes of wall time, its first ten minutes
+beside five design runs on the same machine.
+
+Per bench, the minutes below are the sums over a bench's runs of the time from the creation of
+each run's log to its last write, read from the files of that run (one ngspice thread a run, at
+most eight runs at once on 8 cores, so they stand for CPU minutes). Before burst mode, the plan
+gives 195 CPU minutes for the whole run, of which wake 106, eye 53, pd 19 and model 10.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| ac | 25 | 1.0 |
+| burst | 17 | 44.1 |
+| cmfb_loop | 5 | 0.1 |
+| eye | 30 | 75.0 |
+| flow | 1 | 1.3 |
+| logic | 1 | 0 |
+| model | 5 | 15.3 |
+| noise | 5 | 0.2 |
+| ocl_light | 25 | 1.1 |
+| ocl_loop | 5 | 0.7 |
+| outbuf_pd | 5 | 2.5 |
+| pd | 5 | 2.3 |
+| start | 5 | 1.7 |
+| tia_loop | 5 | 0.1 |
+| wake | 15 | 136.1 |
+
+The power-down bench now runs 120 ns instead of microseconds, and READY comes 64 clocks after
+the synchronised release instead of 110. Those savings paid for the burst rows in the plan, but
+the wake and eye runs take longer per run than the plan's figures: a run of the eye bench at tt
+took 127 CPU seconds on the design of this run and 122 on that of commit 805f874, two runs at
+once, so the change of the offset loop's fast OTA costs about 4 %, and the remainder is the
+bench's own length at this machine's speed, which was not measured again before burst mode.
+No row, corner or sample was dropped to close the budget.
 
 ## Layout of the repository
 
