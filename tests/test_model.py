@@ -454,13 +454,19 @@ def test_cli_without_settling_prints_the_rest(tmp_path):
     assert "no settling time" in result.stderr
 
 
-def test_cli_prints_the_fast_end_figures(tmp_path):
-    time, value = decay(5e-6, 60e-9)
+def current_and_agc(tmp_path, tau):
+    """unc.txt with a 5 uA decay of tau and agc.txt with the ramp from 1.55 to 1.58 V."""
+    time, value = decay(5e-6, tau)
     path = tmp_path / "unc.txt"
     np.savetxt(path, np.column_stack([time, value]))
     time, agc = agc_ramp(1.55, 1.58)
     agc_path = tmp_path / "agc.txt"
     np.savetxt(agc_path, np.column_stack([time, agc]))
+    return path, agc_path
+
+
+def test_cli_prints_the_fast_end_figures(tmp_path):
+    path, agc_path = current_and_agc(tmp_path, 60e-9)
     result = burst_cli(tmp_path, path, "--fast-end-ns", "193.9", "--agc", str(agc_path))
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -472,12 +478,7 @@ def test_cli_prints_the_fast_end_figures(tmp_path):
 
 
 def test_cli_agc_without_fast_end_fails(tmp_path):
-    time, value = decay(5e-6, 20e-9)
-    path = tmp_path / "unc.txt"
-    np.savetxt(path, np.column_stack([time, value]))
-    time, agc = agc_ramp(1.55, 1.58)
-    agc_path = tmp_path / "agc.txt"
-    np.savetxt(agc_path, np.column_stack([time, agc]))
+    path, agc_path = current_and_agc(tmp_path, 20e-9)
     result = burst_cli(tmp_path, path, "--agc", str(agc_path))
     assert result.returncode != 0
     assert "needs --fast-end-ns" in result.stderr
