@@ -301,10 +301,19 @@ The burst rows (``burst`` bench: ``cpr_rx`` from the operating point at the prev
 level, READY at 1, FAST and SLOW driven through kit buffers as the sequencer drives them) hold
 the first 127 bits of PRBS7 after the preamble to the limits of the eye rows, for a burst at
 10 uA pp after dark and after 200 uA pp at every corner, for the other two changes of level at
-tt, and over 5 mismatch samples at tt; they are in the tables above. In the sign-off run of commit d25340c the worst
+tt, and over 5 mismatch samples at tt; they are in the tables above. In the sign-off run of commit d25340c (schematic, TIA core
+extracted) the worst
 opening was 0.934 UI and the worst PWD 0.055 UI (ss_cold, 200 to 10 uA pp), with no payload bit error. The
 fast path keeps at least 74.6 degrees of margin in the dark and 54.7 degrees at 100 uA of
 constant light a photodiode (``fast_pm``, ``fast_pm_light``).
+
+.. image:: burst_tt_200to10u.png
+
+A burst at 10 uA pp after 200 uA pp at tt, 55 MHz: the uncancelled current per photodiode (5 ns
+mean), the AGC level and DOUT, from the ``burst_settle`` bench in ``make plots`` on commit
+b71558a (schematic, TIA core extracted). Dotted: FAST rises and falls; dashed: SLOW rises;
+solid: the payload starts. The dip when FAST rises is the wrong-way step listed in
+``signoff/pending``.
 
 The payload's slow tracking keeps the threshold through long runs of unequal ones density: on
 the first 1400 bits of PRBS15 the model reads at most 0.048 UI of PWD over the corners

@@ -6,7 +6,8 @@ These are runs that no row of the specification judges. They sit in their own co
 includes the locked limits, so it has the four locked corners, and adds the corners below. Each
 run goes through ``signoff sim runs/receiver_runs.toml`` from the make target named, with the
 TIA core extracted from its layout and every other block from its schematic with estimated wire
-loads, on the design as committed with this file. Figures are copied from the run's printout
+loads, on the design of the commit that a section names, or where it names none, on the
+design as committed with that section. Figures are copied from the run's printout
 and the decks are in ``benches/``. "After READY" figures are the eye of DOUT from READY to the
 end of the run.
 
