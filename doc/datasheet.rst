@@ -317,8 +317,9 @@ solid: the payload starts. The dip when FAST rises is the wrong-way step listed 
 
 The payload's slow tracking keeps the threshold through long runs of unequal ones density: on
 the first 1400 bits of PRBS15 the model reads at most 0.048 UI of PWD over the corners
-(``model_prbs15_pwd_slow_10u`` and ``_200u``), and the transistors at most 0.055 UI
-(``make run-prbs15``, ``doc/design_runs.rst``).
+(``model_prbs15_pwd_slow_10u`` and ``_200u``, sign-off run of commit d25340c), and the
+transistors at most 0.055 UI (``make run-prbs15`` on commit b71558a, schematic with the TIA core
+extracted, ``doc/design_runs.rst``).
 
 Curves
 ------
