@@ -808,3 +808,33 @@ The 72 ones (180 ns) are short against the slow tracking loop's time constant wi
 within 0.022 UI of the burst bench's own PWD at the same corner and change (``burst`` rows in
 the sign-off run of commit d25340c, and ``run-burst-settle``).
 
+
+Step ceilings of the eye and burst benches
+------------------------------------------
+Each transient bench runs at the largest step ceiling at which halving it moves its figures by
+at most 0.005 UI, with no bit error. The eye and burst decks take the ceiling as a parameter
+(``ceiling``, 30 ps), so the check runs the benches themselves:
+``signoff sim signoff/receiver.toml eye --corner tt,ss_cold --at ipp=1e-5,2e-4 --at ceiling=15p,30p``
+and the same for ``burst`` at 10 uA pp after dark and after 200 uA pp, on commit 54b6fb5's
+circuit (schematic, TIA core extracted). ss_cold is the worst corner of both benches. Every run
+read 0 bit errors. CPU seconds are one run's, with two runs at once beside other work.
+
+=====  =======  ==========  ==================  ==================  ===================  =========  =========
+Bench  Corner   Case        Opening 15 ps (UI)  Opening 30 ps (UI)  PWD 15 / 30 ps (UI)  CPU 15 ps  CPU 30 ps
+=====  =======  ==========  ==================  ==================  ===================  =========  =========
+eye    tt       10 uA pp    0.98750             0.98731             0.0047 / 0.0045      116 s      67 s
+eye    tt       200 uA pp   0.99567             0.99607             0.0006 / 0.0008      118 s      67 s
+eye    ss_cold  10 uA pp    0.93089             0.93248             0.0580 / 0.0573      127 s      66 s
+eye    ss_cold  200 uA pp   0.93767             0.93828             0.0563 / 0.0565      125 s      67 s
+burst  tt       dark to 10  0.98647             0.98649             0.0053 / 0.0052      131 s      71 s
+burst  tt       200 to 10   0.99150             0.99111             0.0003 / 0.0006      127 s      69 s
+burst  ss_cold  dark to 10  0.93605             0.93668             0.0522 / 0.0515      145 s      74 s
+burst  ss_cold  200 to 10   0.93380             0.93494             0.0549 / 0.0541      135 s      72 s
+=====  =======  ==========  ==================  ==================  ===================  =========  =========
+
+The largest change is 0.0016 UI of opening (eye, ss_cold, 10 uA pp), so both benches now run at
+30 ps, in a little over half the time. A ceiling of 40 ps could not be checked this way, because
+its half, 20 ps, stops with a timestep too small on the bench supply of the control buffers
+(as it did before). KLU was tried on the eye bench and is not used there: at tt and 200 uA pp
+its operating point failed through gmin and source stepping, and the transient's own operating
+point left DOUT stuck at 1 (no eye).

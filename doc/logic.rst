@@ -204,7 +204,7 @@ Derate                          0.95 early, 1.05 late, on every cell and net del
 Corners (CORNERS)               slow: ``ss_n40C_1v60``, fast: ``ff_n40C_1v95``
 HOLD_SLACK_MARGIN               0.1 ns
 Inputs                          CLK, PD and BURST driven by ``sky130_fd_sc_hd__buf_2``
-BURST                           3.64 ns of input delay (a fifth of the period)
+BURST                           3.64 ns of input delay at most (a fifth of the period), 0.3 ns at least
 Outputs                         ACQ, FAST, SLOW and READY, 3.64 ns of output delay, 20 fF
 PD                              false path (asynchronous, see below)
 Die and core                    70 x 70 um and 50 x 50 um, PLACE_DENSITY 0.5
@@ -244,8 +244,13 @@ fast     13.5979         0.1229
 
 The tightest setup path ends at READY, which has the output budget. The tightest hold path is
 the synchroniser's first flop to its second at the fast corner, just over the 0.1 ns margin.
-BURST's own paths have 13.32 ns of setup slack at the slow corner and 3.36 ns of hold slack at
-the fast one. The flow reports 1032 um2 of cell area (42 % of the core), so the die stays as it
+BURST's own paths have 13.32 ns of setup slack at the slow corner. Their hold is timed with
+a minimum input delay of 0.3 ns, the launch of BURST after CLK in every bench, so that the
+co-simulated benches do not hide a hold race on the BURST sample. With it, a run of
+``make flow`` on the committed SDC read 0.6052 ns of hold slack on BURST at the slow corner and
+0.3722 ns at the fast one (``report_checks -from [get_ports BURST]`` on the final database),
+12.26 and 13.83 ns of setup slack, and the same worst slacks as the table above
+(11.7072 ns setup, 0.1229 ns hold). The flow reports 1032 um2 of cell area (42 % of the core), so the die stays as it
 was.
 
 Planted faults

@@ -12,7 +12,10 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK PD BURST}]
 
 # The host launches BURST from the same clock, up to a fifth of the period after the edge.
-set_input_delay [expr {0.2 * 18.182}] -clock CLK [get_ports BURST]
+# The minimum is the benches' launch, 0.3 ns after the edge, so that hold on the BURST sample
+# is timed at the delay the benches simulate.
+set_input_delay -max [expr {0.2 * 18.182}] -clock CLK [get_ports BURST]
+set_input_delay -min 0.3 -clock CLK [get_ports BURST]
 
 # ACQ, FAST, SLOW and READY go to the analog blocks, which do not sample them on CLK. The
 # output budget of a fifth of the period keeps the paths from the flops short anyway.
