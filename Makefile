@@ -7,11 +7,11 @@ RECEIVER_CORNERS := $(CORNERS),ff_lowv
 JOBS ?= 2
 CROSSINGS := ss_cold_lowrc,ff_lowv,sf_lowv_cold,sf_highv_hot,fs_lowv_cold,fs_highv_hot
 
-.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch run-burst-cid run-burst-top run-burst-settle run-prbs15 plots
+.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch run-burst-cid run-burst-top run-burst-settle run-prbs15 run-cosim-compare run-ceilings run-burst-wake plots
 
 all: logic layout
 
-logic: build/logic/cpr_wake_seq.spice
+logic: build/logic/cpr_wake_seq.spice build/logic/cpr_wake_seq_cosim.vvp
 
 build/logic/sc_hd_tt.lib: $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 	mkdir -p build/logic
@@ -22,6 +22,12 @@ build/logic/cpr_wake_seq.v: logic/cpr_wake_seq.sv logic/synth.ys build/logic/sc_
 
 build/logic/cpr_wake_seq.spice: build/logic/cpr_wake_seq.v logic/netlist_to_spice.py
 	$(PYTHON) logic/netlist_to_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
+
+# The gate netlist as an Icarus image for ngspice's d_cosim (benches/lib/cpr_top_cosim.sp). The
+# flops need a delay of their own, or the synchroniser's second flop races the first.
+build/logic/cpr_wake_seq_cosim.vvp: build/logic/cpr_wake_seq.v logic/cpr_wake_seq_cosim.v
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s cpr_wake_seq_cosim -o $@ \
+		$(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v $< logic/cpr_wake_seq_cosim.v
 
 tables:
 	$(PYTHON) sizing/gmid.py
@@ -37,6 +43,7 @@ light-burst:
 	$(PYTHON) tools/prbs.py benches/lib/burst_light.sp --pattern burst --start-ns 20 --bits 160
 	$(PYTHON) tools/prbs.py benches/lib/burst_cid_light.sp --pattern burst --identical 72 --start-ns 20 --bits 240
 	$(PYTHON) tools/prbs.py benches/lib/burst_top_light.sp --pattern burst --start-ns 2003 --bits 160
+	$(PYTHON) tools/prbs.py benches/lib/burst_wake_light.sp --pattern burst --start-ns 20 --bits 160 --delayed
 
 # every configuration in signoff/, each to its own verdict; .ci/run counts one verdict for
 # each configuration that stands there
@@ -102,6 +109,33 @@ run-burst-top: all
 		--out build/signoff/run-burst-top-pd40
 	signoff sim $(RUNS) burst_top_pd --corner tt --at ipp=1e-5 --at tclk=18.182n --at pdedge=115 --at tend=2.2u --samples 0 \
 		--out build/signoff/run-burst-top-pd55
+
+# cpr_top with the sequencer on transistors against the co-simulated sequencer, wake bench at tt,
+# 10 uA pp, both clock ends: every edge of ACQ, FAST, SLOW and READY on the same CLK edge, and the
+# eyes after READY within 0.02 UI
+COMPARE_POINTS := tt_ipp_1e-05_tclk_2.5e-08 tt_ipp_1e-05_tclk_1.8182e-08
+
+run-cosim-compare: all
+	signoff sim $(RUNS) wake_top --corner tt --at ipp=1e-5 --at tclk=2.5e-8,1.8182e-8 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-cosim-compare-top
+	signoff sim $(RUNS) wake --corner tt --at ipp=1e-5 --at tclk=2.5e-8,1.8182e-8 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-cosim-compare
+	status=0; for point in $(COMPARE_POINTS); do \
+		$(PYTHON) tools/cosim_compare.py build/signoff/run-cosim-compare-top/spec/wake_top/$$point \
+			build/signoff/run-cosim-compare/spec/wake/$$point --threshold 0.9 || status=1; \
+	done; exit $$status
+
+# step ceilings of the co-simulated benches: each at half, at and at twice its ceiling, at tt and ss_cold
+run-ceilings: all
+	signoff sim $(RUNS) wake --corner tt,ss_cold --at ipp=1e-5 --at ceiling=50p,100p,200p --samples 0 -j $(JOBS) \
+		--out build/signoff/run-ceilings-wake
+	signoff sim $(RUNS) burst_wake --corner tt,ss_cold --at ceiling=50p,100p,200p --samples 0 -j $(JOBS) \
+		--out build/signoff/run-ceilings-burst-wake
+
+# the first burst after a wake-up in the dark at the five corners and both clock ends
+run-burst-wake: all
+	signoff sim $(RUNS) burst_wake --corner $(RECEIVER_CORNERS) --at ipp=1e-5 --at ipp_prev=0 --at tclk=2.5e-8,1.8182e-8 \
+		--samples 0 -j $(JOBS) --out build/signoff/run-burst-wake
 
 # the offset loop's settling in a burst at the five corners, for the four changes of level:
 # the uncancelled current and the AGC level when FAST has ended (193.9 ns at 55 MHz)

@@ -97,7 +97,8 @@ def light_levels(path, times):
     return np.interp(times, pairs[:, 0], pairs[:, 1])
 
 
-@pytest.mark.parametrize("name, identical", [("burst_light.sp", 0), ("burst_cid_light.sp", 72)])
+@pytest.mark.parametrize("name, identical", [("burst_light.sp", 0), ("burst_cid_light.sp", 72),
+                                             ("burst_wake_light.sp", 0)])
 def test_committed_burst_light_holds_the_pattern(name, identical):
     path = ROOT / "benches" / "lib" / name
     assert path.read_text().startswith("* Burst light, 0 to 1, written by make light-burst")
@@ -122,7 +123,8 @@ def test_every_light_file_is_what_make_writes(tmp_path):
     commands = generator_commands()
     assert {output for output, _ in commands} == {
         "benches/lib/prbs7_light.sp", "benches/lib/prbs15_light.sp",
-        "benches/lib/burst_light.sp", "benches/lib/burst_cid_light.sp", "benches/lib/burst_top_light.sp"}
+        "benches/lib/burst_light.sp", "benches/lib/burst_cid_light.sp", "benches/lib/burst_top_light.sp",
+        "benches/lib/burst_wake_light.sp"}
     for output, arguments in commands:
         written = tmp_path / Path(output).name
         subprocess.run([sys.executable, str(ROOT / "tools" / "prbs.py"), str(written), *arguments], check=True)
@@ -155,6 +157,28 @@ def test_top_deck_light_and_measurement_agree_on_the_payload_start():
     post = next(bench["post"] for bench in configuration["bench"] if bench["name"] == "burst_top")
     payload_ns = float(re.search(r"--payload-ns (\S+)", post)[1])
     assert payload_ns * 1e-9 == pytest.approx(start + prbs.PREAMBLE_BITS * UNIT, abs=1e-15)
+
+def test_delayed_light_takes_its_delay():
+    text = (ROOT / "benches" / "lib" / "burst_wake_light.sp").read_text()
+    assert ".subckt cpr_burst_light_delayed light vss params: delay=0\n" in text
+    assert "\n+ ) td={delay}\n" in text
+    plain = (ROOT / "benches" / "lib" / "burst_light.sp").read_text()
+    assert "td=" not in plain and "params:" not in plain
+
+
+def test_wake_deck_burst_starts_with_its_light_and_payload():
+    deck = (ROOT / "benches" / "burst_wake.sp").read_text()
+    assert ".include $ROOT/benches/lib/burst_wake_light.sp" in deck
+    pairs = light_pairs(ROOT / "benches" / "lib" / "burst_wake_light.sp")
+    start = pairs[np.argmax(pairs[:, 1] > 0)][0] - 125e-12
+    assert f"delay={{tburst - {start * 1e9:g}n}}" in deck
+    assert f".param tpayload={{tburst + {prbs.PREAMBLE_BITS * UNIT * 1e9:g}n}}" in deck
+    assert "{tburst} 0 {tburst + 0.1n} {vdd}" in deck
+    configuration = tomllib.loads((ROOT / "signoff" / "receiver.toml").read_text())
+    post = next(bench["post"] for bench in configuration["bench"] if bench["name"] == "burst_wake")
+    assert "--payload-file $SIGNOFF_DIR/payload_ns.txt" in post
+    assert "echo $&tpayload_ns > payload_ns.txt" in deck
+
 
 # measurement
 
@@ -326,3 +350,36 @@ def test_no_threshold_and_no_corner_fails(tmp_path):
                             capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
     assert "SIGNOFF_VDD" in result.stderr
+
+
+def test_payload_start_from_a_file(tmp_path):
+    time, value = dout(shift=lambda k, rising: 0.04 if rising else 0.0, flipped=(30,))
+    path = tmp_path / "dout.txt"
+    np.savetxt(path, np.column_stack([time, value]))
+    start = tmp_path / "payload_ns.txt"
+    start.write_text(f"{PAYLOAD * 1e9:g}\n")
+    from_file = run_cli(str(path), "--payload-file", str(start), "--threshold", "0.9")
+    given = run_cli(str(path), "--payload-ns", f"{PAYLOAD * 1e9:g}", "--threshold", "0.9")
+    assert from_file.returncode == 0, from_file.stderr
+    assert from_file.stdout == given.stdout
+    assert "burst_bit_errors = 1" in from_file.stdout
+
+
+def test_missing_payload_file_fails(tmp_path):
+    time, value = dout()
+    path = tmp_path / "dout.txt"
+    np.savetxt(path, np.column_stack([time, value]))
+    result = run_cli(str(path), "--payload-file", str(tmp_path / "absent.txt"), "--threshold", "0.9")
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert "burst_" not in result.stdout
+
+
+def test_garbled_payload_file_fails(tmp_path):
+    time, value = dout()
+    path = tmp_path / "dout.txt"
+    np.savetxt(path, np.column_stack([time, value]))
+    result = run_cli(str(path), "--payload-file", str(CASES / "payload_ns_two_numbers.txt"), "--threshold", "0.9")
+    assert result.returncode != 0
+    assert "exactly one number" in result.stderr
+    assert "burst_" not in result.stdout

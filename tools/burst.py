@@ -149,10 +149,27 @@ def at_fast_end(time, value, fast_end, window=WINDOW, hold=HOLD):
     return level, level - float(mean[-1])
 
 
+def read_payload_ns(path):
+    """The payload's start in ns, the one number in the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"payload start file {path} is missing")
+    fields = path.read_text().split()
+    try:
+        (value,) = [float(field) for field in fields]
+    except ValueError:
+        raise WaveformError(f"{path} does not hold exactly one number: {' '.join(fields)[:60]!r}") from None
+    if not np.isfinite(value) or value <= 0:
+        raise WaveformError(f"{path}: the payload start {value:g} ns is not a positive time")
+    return value
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", help="ngspice wrdata file of time and DOUT")
-    parser.add_argument("--payload-ns", type=float, required=True, help="start of the payload in the light")
+    start = parser.add_mutually_exclusive_group(required=True)
+    start.add_argument("--payload-ns", type=float, help="start of the payload in the light")
+    start.add_argument("--payload-file", help="file that holds the start of the payload in ns, as the deck wrote it")
     parser.add_argument("--unit-ps", type=float, default=2500.0)
     parser.add_argument("--identical", type=int, default=0, help="ones in a row that open the payload")
     parser.add_argument("--threshold", type=float, default=None, help="default: half the supply in SIGNOFF_VDD")
@@ -168,8 +185,9 @@ def main():
     if threshold is None:
         threshold = eye.corner_supply("burst", "--threshold") / 2
     try:
+        payload_ns = args.payload_ns if args.payload_file is None else read_payload_ns(args.payload_file)
         time, waves = eye.load(args.waveform, ["dout"])
-        figures = payload_figures(time, waves["dout"], threshold, args.payload_ns * 1e-9,
+        figures = payload_figures(time, waves["dout"], threshold, payload_ns * 1e-9,
                                   args.unit_ps * 1e-12, args.identical)
     except WaveformError as error:
         sys.exit(f"burst: {error}")
@@ -177,7 +195,7 @@ def main():
         try:
             time, current = eye.load(args.uncancelled, ["uncancelled"])
             settled, note = settling_figures(time, current["uncancelled"], args.burst_ns * 1e-9,
-                                             args.payload_ns * 1e-9)
+                                             payload_ns * 1e-9)
         except WaveformError as error:
             sys.exit(f"burst: {error}")
         figures.update({f"burst_{name}": value for name, value in settled.items()})

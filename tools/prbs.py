@@ -70,13 +70,17 @@ def light_points(bits, start, unit, edge, rest=0.5):
     return cleaned
 
 
-def write_pwl(path, name, header, points):
-    """A subcircuit NAME with one PWL source from light to vss, under two comment lines."""
+def write_pwl(path, name, header, points, delayed=False):
+    """A subcircuit NAME with one PWL source from light to vss, under its comment lines.
+
+    A delayed subcircuit takes a parameter delay that shifts the whole pattern later.
+    """
     body = "\n".join(f"+ {time:.6e} {value:g}" for time, value in points)
+    params, shift = (" params: delay=0", " td={delay}") if delayed else ("", "")
     text = (
         "".join(f"* {line}\n" for line in header)
-        + f".subckt {name} light vss\n"
-        + "Vlight light vss pwl(\n" + body + f"\n+ )\n.ends {name}\n"
+        + f".subckt {name} light vss{params}\n"
+        + "Vlight light vss pwl(\n" + body + f"\n+ ){shift}\n.ends {name}\n"
     )
     Path(path).write_text(text)
 
@@ -95,7 +99,7 @@ def write_light15(path, count, start, unit, edge):
         light_points(prbs15(count), start, unit, edge))
 
 
-def write_burst(path, count, identical, start, unit, edge):
+def write_burst(path, count, identical, start, unit, edge, delayed=False):
     payload = burst_payload(count, identical)
     if identical:
         name, options = "cpr_burst_cid_light", f"--pattern burst --identical {identical}"
@@ -103,11 +107,16 @@ def write_burst(path, count, identical, start, unit, edge):
         content = f"PRBS7 from the all-ones state after {extra} more ones, so {identical} ones in a row"
     else:
         name, options, content = "cpr_burst_light", "--pattern burst", "PRBS7 from the all-ones state"
-    write_pwl(path, name, [
+    header = [
         f"Burst light, 0 to 1, written by make light-burst (tools/prbs.py {options}): dark until",
         f"{start * 1e9:g} ns, then {PREAMBLE_BITS} bits of 1010 from a one and {count} payload bits, {content},",
-        f"{unit * 1e12:g} ps a bit, {edge * 1e12:g} ps linear edges"],
-        light_points([1, 0] * (PREAMBLE_BITS // 2) + payload, start, unit, edge, rest=0.0))
+        f"{unit * 1e12:g} ps a bit, {edge * 1e12:g} ps linear edges"]
+    if delayed:
+        name += "_delayed"
+        header[0] = header[0].replace(f"{options})", f"{options} --delayed)")
+        header.append("The parameter delay shifts the whole pattern later.")
+    write_pwl(path, name, header,
+              light_points([1, 0] * (PREAMBLE_BITS // 2) + payload, start, unit, edge, rest=0.0), delayed)
 
 
 def main():
@@ -117,17 +126,20 @@ def main():
     parser.add_argument("--periods", type=int, default=24, help="PRBS7 periods")
     parser.add_argument("--bits", type=int, default=None, help="PRBS15 bits (1400), or payload bits of a burst (160)")
     parser.add_argument("--identical", type=int, default=0, help="ones in a row that open the burst's payload")
+    parser.add_argument("--delayed", action="store_true", help="a burst whose subcircuit takes a parameter delay")
     parser.add_argument("--start-ns", type=float, default=10.0)
     parser.add_argument("--unit-ps", type=float, default=2500.0)
     parser.add_argument("--edge-ps", type=float, default=250.0)
     args = parser.parse_args()
     if args.identical and args.pattern != "burst":
         parser.error("--identical needs --pattern burst")
+    if args.delayed and args.pattern != "burst":
+        parser.error("--delayed needs --pattern burst")
     timing = (args.start_ns * 1e-9, args.unit_ps * 1e-12, args.edge_ps * 1e-12)
     if args.pattern == "prbs15":
         write_light15(args.output, args.bits or 1400, *timing)
     elif args.pattern == "burst":
-        write_burst(args.output, args.bits or 160, args.identical, *timing)
+        write_burst(args.output, args.bits or 160, args.identical, *timing, delayed=args.delayed)
     else:
         write_light(args.output, args.periods, *timing)
 

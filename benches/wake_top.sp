@@ -1,0 +1,35 @@
+* wake-up of cpr_top with the sequencer on transistors, from PD release with PRBS7 at {ipp} pp already on
+.include $ROOT/benches/lib/photodiode.sp
+.include $ROOT/benches/lib/prbs7_light.sp
+.include $ROOT/design/cpr_la.sp
+.include $ROOT/design/cpr_rx.sp
+.include $ROOT/design/cpr_top.sp
+.param ipp=1e-5
+.param tclk=25n
+.param trel=50n
+.param ceiling=100p
+.csparam tmax={ceiling}
+.include $ROOT/benches/lib/wake_stimulus.sp
+* about 200 bits of eye after READY
+.csparam tend={tready + 520n}
+
+* light and photodiodes, BURST held low
+Xlight light 0 cpr_prbs7_light
+XD1 inp 0 light cpr_photodiode ipp={ipp}
+XD2 vpd inn light cpr_photodiode ipp={ipp}
+Vburst burst_src 0 0
+
+Xdut inp inn dout ready pd clk burst vdda vddd 0 cpr_top
+
+.options klu
+.control
+set num_threads=1
+save v(dout) v(ready) v(pd) v(clk) v(xdut.acq) v(xdut.fast) v(xdut.slow)
+* A 0.5 ns step ceiling read 0.06 UI more PWD at 10 uA pp than 100 ps does; 100 ps agrees
+* with the eye bench's 5 ps within 0.01 UI.
+tran 10p $&tend 0 $&tmax
+rusage time
+wrdata wake.txt v(dout) v(ready) v(pd)
+wrdata controls.txt v(clk) v(xdut.acq) v(xdut.fast) v(xdut.slow) v(ready)
+.endc
+.end
