@@ -125,11 +125,11 @@ run-cosim-compare: all
 			build/signoff/run-cosim-compare/spec/wake/$$point --threshold 0.9 || status=1; \
 	done; exit $$status
 
-# step ceilings of the co-simulated benches: each at half, at and at twice its ceiling, at tt and ss_cold
+# step ceilings of the co-simulated benches: a quarter, half, once and twice the 200 ps ceiling, at tt and ss_cold
 run-ceilings: all
-	signoff sim $(RUNS) wake --corner tt,ss_cold --at ipp=1e-5 --at ceiling=50p,100p,200p --samples 0 -j $(JOBS) \
+	signoff sim $(RUNS) wake --corner tt,ss_cold --at ipp=1e-5 --at ceiling=50p,100p,200p,400p --samples 0 -j $(JOBS) \
 		--out build/signoff/run-ceilings-wake
-	signoff sim $(RUNS) burst_wake --corner tt,ss_cold --at ceiling=50p,100p,200p --samples 0 -j $(JOBS) \
+	signoff sim $(RUNS) burst_wake --corner tt,ss_cold --at ceiling=50p,100p,200p,400p --samples 0 -j $(JOBS) \
 		--out build/signoff/run-ceilings-burst-wake
 
 # the first burst after a wake-up in the dark at the five corners and both clock ends

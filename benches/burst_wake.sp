@@ -10,7 +10,9 @@
 .param ipp_prev=0
 .param tclk=25n
 .param trel=50n
-.param ceiling=100p
+* Halving the 200 ps step ceiling moved no figure by more than 0.0012 UI at tt or ss_cold, and
+* 400 ps ran longer.
+.param ceiling=200p
 .csparam tmax={ceiling}
 .include $ROOT/benches/lib/wake_stimulus.sp
 * The host launches BURST 0.3 ns after the first CLK edge after READY, and the preamble starts

@@ -7,7 +7,9 @@
 .param ipp=1e-5
 .param tclk=25n
 .param trel=50n
-.param ceiling=100p
+* Halving the 200 ps step ceiling moved no figure by more than 0.0012 UI at tt or ss_cold, and
+* 400 ps ran longer.
+.param ceiling=200p
 .csparam tmax={ceiling}
 .include $ROOT/benches/lib/wake_stimulus.sp
 * about 200 bits of eye after READY
@@ -25,8 +27,6 @@ Xdut inp inn dout ready pd clk burst vdda vddd 0 cpr_top_cosim
 .control
 set num_threads=1
 save v(dout) v(ready) v(pd) v(clk) v(xdut.acq) v(xdut.fast) v(xdut.slow)
-* A 0.5 ns step ceiling read 0.06 UI more PWD at 10 uA pp than 100 ps does; 100 ps agrees
-* with the eye bench's 5 ps within 0.01 UI.
 tran 10p $&tend 0 $&tmax
 rusage time
 wrdata wake.txt v(dout) v(ready) v(pd)

@@ -187,6 +187,36 @@ flow_setup, flow_hold and flow_route are judged.
 ``logic/figures.py`` reads the bench logs and the flow reports. Its tests are in
 ``tests/test_logic_figures.py``.
 
+In the analog benches
+---------------------
+
+The transistor netlist of the sequencer is about 1,200 transistors, four fifths of a cpr_top
+transient, so most benches that wake the receiver run its gate netlist in Icarus instead, inside
+ngspice through d_cosim. ``make logic`` compiles ``build/logic/cpr_wake_seq.v`` with the kit's
+``FUNCTIONAL`` cell models and ``UNIT_DELAY=#0.1`` into ``build/logic/cpr_wake_seq_cosim.vvp``,
+under ``logic/cpr_wake_seq_cosim.v``, a top with scalar ports and a ``timescale`` (the bridge did
+not take vector ports). ``benches/lib/cpr_top_cosim.sp`` is cpr_top with that image in place of
+the transistors: CLK, PD and BURST go through adc bridges into it, and ACQ, FAST, SLOW and READY
+come out through dac bridges and kit buf_2 drivers on VDDD into cpr_rx, with cpr_top's wire loads
+and the gate netlist's input pin loads.
+
+==============  ==========================================================================
+Setting         Value and reason
+==============  ==========================================================================
+adc threshold   half the corner's supply for both levels; a value between two levels would
+                reach Icarus as x, and x on CLK counts as an edge
+adc delay       1 ps; the benches' kit buffers already shape CLK, PD and BURST
+flop delay      0.1 ns, only so that the synchroniser's second flop does not race the first
+d_cosim delay   0.25 ns
+dac ramp        0.2 ns; with the buf_2, the outputs cross half the supply about 0.64 ns after
+                CLK at tt, against 0.54 to 0.65 ns for the transistor netlist
+==============  ==========================================================================
+
+The function of the gate netlist is then simulated at every corner, while its timing is the
+stock flow's. The ``wake_top`` bench keeps cpr_top with the sequencer on transistors at tt in CI,
+and ``make run-cosim-compare`` checks that both put every edge of ACQ, FAST, SLOW and READY on the
+same CLK edge (``doc/design_runs.rst``).
+
 Stock flow
 ----------
 

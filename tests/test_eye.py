@@ -119,6 +119,22 @@ def test_wake_time(tmp_path):
     assert figures["bit_errors"] == 0
 
 
+def test_squelch_release_inside_a_one_is_no_data_edge(tmp_path):
+    bits = prbs.prbs7(1100)
+    data = waveform(bits)
+    # a ready time half a bit into the seven ones that open each PRBS7 period
+    ready = 5e-9 + (6 * 127 + 2.5) * UNIT
+    pd = np.array([(0, VDD), (100e-9 - 50e-12, VDD), (100e-9 + 50e-12, 0), (data[-1, 0], 0)])
+    ready_wave = np.array([(0, 0), (ready - 50e-12, 0), (ready + 50e-12, VDD), (data[-1, 0], VDD)])
+    squelched = data.copy()
+    squelched[squelched[:, 0] < ready, 1] = 0
+    path = write(tmp_path / "wake.txt", squelched, ready_wave, pd)
+    figures = eye.wake_figures(path, UNIT, VDD / 2)
+    assert figures["wake_eye_h_ui"] == pytest.approx(1.0, abs=0.005)
+    assert figures["wake_pwd_ui"] == pytest.approx(0.0, abs=0.005)
+    assert figures["bit_errors"] == 0
+
+
 def run_cli(*arguments):
     return subprocess.run([sys.executable, str(ROOT / "tools" / "eye.py"), *arguments], capture_output=True, text=True)
 

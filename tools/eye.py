@@ -132,7 +132,9 @@ def wake_figures(path, unit, threshold):
     if time[-1] - ready < (MIN_BITS + 2) * unit:
         raise WaveformError(f"the run holds {(time[-1] - ready) / unit:.1f} bits after READY, "
                             f"at least {MIN_BITS} needed")
-    after = time >= ready
+    # When READY opens the squelch inside a one, DOUT rises then with no data edge, so the eye
+    # starts a bit later.
+    after = time >= ready + unit
     edges = crossings(time[after], waves["dout"][after], threshold)
     opening, pwd, centre = eye(edges, unit)
     bits, _ = sample(time, waves["dout"], threshold, centre, unit, ready + unit, time[-1] - unit)

@@ -182,17 +182,18 @@ The TIA core as drawn (`tools/plot_layout.py`), 109.9 x 126.1 um; see `doc/layou
 
 ## Commands
 
-    make demo     # the whole receiver from PD release at tt, 10 uA pp: wake-up time, bit errors, eye after READY
+    make demo     # the whole receiver from PD release at tt, 10 uA pp, 40 MHz, sequencer co-simulated: wake-up time, bit errors, eye after READY
     make test     # measurement tests, then the whole sign-off run of every configuration in signoff/, then the open items
 
-`make` builds the sequencer netlist, the TIA core layout (`build/layout/cpr_tia.gds`) and the
+`make` builds the sequencer netlist and its Icarus image for ngspice's d_cosim
+(`build/logic/cpr_wake_seq_cosim.vvp`), the TIA core layout (`build/layout/cpr_tia.gds`) and the
 Verilog-A model (`build/model/cpr_rx.osdi`). `make logic-bench` runs the sequencer's testbench on
 its RTL and netlist, and `make flow` the stock OpenROAD flow on it (`doc/logic.rst`).
 `make tables` writes the gm/ID and inverter-delay tables that the device comments cite into
 `build/tables/`. The design runs (`make run-crossings`, `run-dsc-trip`, `run-pd-glitch`,
 `run-overload`, `run-wake-long`, `run-clock`, `run-powerup`, `run-offset-wake`, `run-acq-phase`,
 `run-model-prbs15`, `run-model-burst`, `run-burst-top`, `run-burst-cid`, `run-burst-settle`,
-`run-prbs15`) use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`.
+`run-prbs15`, `run-cosim-compare`, `run-ceilings`, `run-burst-wake`) use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`.
 `make plots` draws the plots in `doc/` again from fresh runs: the layout, Zt against frequency at
 the five corners, the eyes, the wake-up, a burst and the model's eyes and BER (it needs matplotlib, which
 CI does not install). `make datasheet RUN_NAME="..."` writes the tables of the datasheet
@@ -201,7 +202,7 @@ parameters from `model/cpr_rx.va`.
 
 ## Tools
 
-- ngspice 45, OpenVAF, Yosys with `read_slang`, Icarus Verilog, Magic and netgen, OpenROAD with
+- ngspice 45 with the Icarus bridge of d_cosim (`ivlng.so` and `libvvp.so`), OpenVAF, Yosys with `read_slang`, Icarus Verilog, Magic and netgen, OpenROAD with
   its flow scripts in `$FLOW_HOME`, KLayout, GNU time, and the SKY130 kit (sky130A) under
   `$PDK_ROOT`
 - Python 3 with NumPy, pytest and gdstk
