@@ -7,8 +7,9 @@
 .param ipp=1e-5
 .param tclk=25n
 .param trel=50n
-* the wake bench's step ceiling, so that the two runs compare
-.param ceiling=200p
+* The sequencer's transistors need a finer step than the co-simulated wake bench: at 200 ps this
+* deck read 0.028 UI less opening after READY at 40 MHz than at 100 ps.
+.param ceiling=100p
 .csparam tmax={ceiling}
 .include $ROOT/benches/lib/wake_stimulus.sp
 * about 200 bits of eye after READY

@@ -352,3 +352,27 @@ with a 0 V source in each correction output, as ``burst_settle.sp`` has it) or o
   instead cured that run but lost the crossover at 30 uA, path 2. Fix in the bench: node sets
   for FOUT and the four tail sources, with which all 20 runs converge (a run of the bench at the
   five corners); the circuit keeps the nfet park.
+
+Co-simulated sequencer and the first burst after a wake-up
+----------------------------------------------------------
+These were met while moving the wake benches onto the sequencer's gate netlist in Icarus
+(``benches/lib/cpr_top_cosim.sp``) and adding ``benches/burst_wake.sp``, in schematic runs with
+the TIA core extracted.
+
+* **The wake eye took the squelch release for a data edge.** At 55 MHz and tt, READY rose inside
+  a one, so DOUT rose with READY, half a bit off the grid, and ``tools/eye.py`` read an opening of
+  0.467 UI after READY for cpr_top with the sequencer on transistors (PWD 0.068 UI, no bit
+  error). Fix: the eye after READY is read from one bit after READY, where the bit sampling
+  already started. The same run then reads 0.902 UI and 0.078 UI.
+* **The first burst after a wake-up is lost at ss_cold (design review R25).** ``burst_wake``
+  woken in the dark at 40 MHz, with BURST on the first clock after READY, read 32 payload bit
+  errors, 0.512 UI and 0.446 UI of PWD at ss_cold (50 ps ceiling, commit 4ae29f7). The fast OTA's
+  store sat at 0.054 V of common mode at READY and 0.058 V when FAST ended, because it is parked
+  at VSS while PD is 1 and follows only through 1 MOhm and 9.8 pF a side. Fix: a store whose
+  common mode is at its working level at READY, which is being designed apart from this work;
+  until then the failing ``burst_wake`` rows are listed in ``signoff/pending``.
+* **cpr_top needed the finer step.** With the wake benches at a 200 ps step ceiling, ``wake_top``
+  (the sequencer on transistors) read 0.886 UI and 0.088 UI of PWD after READY at tt and 40 MHz,
+  against 0.909 UI and 0.072 UI at 100 ps, and 0.864 against 0.902 UI at 55 MHz, so the
+  comparison with the co-simulated bench missed its 0.02 UI. The co-simulated wake bench moved by
+  at most 0.0016 UI between 50, 100, 200 and 400 ps. Fix: ``wake_top`` keeps 100 ps.
