@@ -376,3 +376,9 @@ the TIA core extracted.
   against 0.909 UI and 0.072 UI at 100 ps, and 0.864 against 0.902 UI at 55 MHz, so the
   comparison with the co-simulated bench missed its 0.02 UI. The co-simulated wake bench moved by
   at most 0.0016 UI between 50, 100, 200 and 400 ps. Fix: ``wake_top`` keeps 100 ps.
+* **The eye after READY at ss_cold and 55 MHz.** With the wake rows now at both clock ends, the
+  co-simulated wake bench at ss_cold, 55 MHz and 10 uA pp read 0.533 UI and 0.437 UI of PWD after
+  READY, every bit right (commit 18e2dad); 40 MHz reads 0.936 and 0.047 UI there. The probable
+  cause is the same store: the wake-up's FAST window nulls against a store near VSS, and 32
+  clocks of ACQ at 55 MHz do not undo it. Fix: with the redesigned store; the rows
+  wake_eye_h_55m and wake_pwd_55m are in ``signoff/pending`` until then.

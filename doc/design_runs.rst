@@ -808,3 +808,215 @@ The 72 ones (180 ns) are short against the slow tracking loop's time constant wi
 within 0.022 UI of the burst bench's own PWD at the same corner and change (``burst`` rows in
 the sign-off run of commit d25340c, and ``run-burst-settle``).
 
+
+Co-simulated sequencer
+----------------------
+From here on the benches that wake the receiver at every corner, ``wake`` and ``burst_wake``,
+run cpr_rx on transistors with the sequencer's gate netlist in Icarus through ngspice's d_cosim
+(``benches/lib/cpr_top_cosim.sp``, described in ``doc/logic.rst``). ``wake_top`` is the wake-up
+of cpr_top with the sequencer on its kit transistors. Every run below is a schematic run with the
+TIA core extracted, with KLU, at 10 uA pp unless a table says otherwise. CPU seconds are
+ngspice's own count (``rusage time``, "Total analysis time", which read 97.1 s where
+``/usr/bin/time -v`` read 98.4 s of user time for the same run), taken two runs at a time beside
+the other work trees' runs, so they scatter by about 20 %.
+
+run-cosim-compare
+~~~~~~~~~~~~~~~~~
+``make run-cosim-compare`` runs ``wake_top`` (cpr_top, the sequencer on transistors) and ``wake``
+(co-simulated) at tt, 10 uA pp, at both clock ends, and ``tools/cosim_compare.py`` counts the
+CLK rising edges up to each edge of ACQ, FAST, SLOW and READY in both runs, and compares the eyes
+after READY. It ran on commit 4ae29f7 with both benches at a 100 ps ceiling; the eyes are read
+with the ``tools/eye.py`` of commit 18e2dad. CLK edges are numbered from the first one after
+time 0; PD falls between edges 2 and 3.
+
+=====  =========  ======================  ======================  ============  ========  =====
+CLK    Run        ACQ (rise, fall)        FAST (rise, fall)       SLOW, READY   Opening   PWD
+(MHz)                                                             rise          (UI)      (UI)
+=====  =========  ======================  ======================  ============  ========  =====
+40     cpr_top    20, 52                  4, 20                   68            0.9093    0.0723
+40     co-sim.    20, 52                  4, 20                   68            0.9122    0.0725
+55     cpr_top    21, 53                  5, 21                   69            0.9022    0.0783
+55     co-sim.    21, 53                  5, 21                   69            0.9035    0.0803
+=====  =========  ======================  ======================  ============  ========  =====
+
+Every edge falls on the same CLK edge, and the eyes agree within 0.003 UI of opening and 0.002 UI
+of PWD, against 0.02 UI allowed. Neither run has a bit error, and both read 1.628 us and 1.190 us
+of wake-up. At 55 MHz PD falls between edges 3 and 4 (edges at 3 ns plus multiples of 18.182
+ns), hence one edge later. The controls of the transistor netlist cross half the supply 0.54 to
+0.65 ns after CLK at 40 MHz, those of the co-simulated one 0.63 to 0.66 ns (0.73 to 0.75 ns
+in a first run with 0.35 ns of d_cosim delay, which commit 4ae29f7 took to 0.25 ns). The two
+cpr_top runs took 350 and 219 CPU seconds, the co-simulated ones 111 and 78.
+
+Cost of a run and of the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+One run of each bench at tt and ss_cold, 10 uA pp:
+
+==========  =======  =====  =======  ====  =========
+Bench       Corner   CLK    Ceiling  CPU   Commit
+                     (MHz)           (s)
+==========  =======  =====  =======  ====  =========
+wake        tt       40     200 ps   93    18e2dad
+wake        ss_cold  40     200 ps   81    18e2dad
+wake_top    tt       40     100 ps   350   4ae29f7
+wake_top    ss_cold  40     100 ps   268   f66285f
+burst_wake  tt       40     200 ps   90    18e2dad
+burst_wake  ss_cold  40     200 ps   60    18e2dad
+==========  =======  =====  =======  ====  =========
+
+The first co-simulated wake run at tt (commit 4ae29f7, 100 ps) took 98.4 s of user time under
+``/usr/bin/time -v`` against 307.9 s for the same wake-up of cpr_top, so the co-simulated
+sequencer takes about three quarters of the cost out of a run, near the 85 s that the plan's
+ideal sources gave. The sums over the rows' runs, each point run once as ``signoff run`` does:
+
+==========  ==========================================================  ====  ===========
+Bench       Runs                                                        Runs  CPU minutes
+==========  ==========================================================  ====  ===========
+wake        5 corners, 2 light levels, 40 and 55 MHz; 10 samples at tt  30    42.9
+wake_top    tt, 10 uA pp, 40 MHz                                        1     5.8
+burst_wake  dark at 5 corners and 2 clocks; 2 phases; 5 samples at tt   17    22.6
+Total                                                                   48    71.3
+==========  ==========================================================  ====  ===========
+
+That is within the 80 CPU minutes that the plan leaves these three benches, where the wake bench
+alone took 136 in the sign-off run of commit d25340c. The whole ``.ci/run`` was not made again.
+
+run-ceilings
+~~~~~~~~~~~~
+``make run-ceilings`` runs each co-simulated bench at tt and ss_cold with step ceilings of 50,
+100, 200 and 400 ps (``wake`` at 10 uA pp and 40 MHz, ``burst_wake`` at its defaults: 10 uA pp
+after a wake-up in the dark at 40 MHz), on commit 4ae29f7, whose benches differ from the later
+commits only in the default ceiling. The 400 ps runs came from the same commands on commit
+18e2dad. The wake figures are read with the ``tools/eye.py`` of commit 18e2dad, which starts the
+eye a bit after READY.
+
+==========  =======  =======  ============  ========  ======  ====
+Bench       Corner   Ceiling  Opening (UI)  PWD (UI)  Errors  CPU
+                                                              (s)
+==========  =======  =======  ============  ========  ======  ====
+wake        tt       50 ps    0.91384       0.07190   0       126
+wake        tt       100 ps   0.91224       0.07251   0       95
+wake        tt       200 ps   0.91343       0.07213   0       91
+wake        tt       400 ps   0.91256       0.07220   0       109
+wake        ss_cold  50 ps    0.93697       0.04640   0       202
+wake        ss_cold  100 ps   0.93706       0.04672   0       117
+wake        ss_cold  200 ps   0.93583       0.04725   0       76
+wake        ss_cold  400 ps   0.93684       0.04664   0       94
+burst_wake  tt       50 ps    0.89552       0.08823   0       136
+burst_wake  tt       100 ps   0.89578       0.08791   0       105
+burst_wake  tt       200 ps   0.89659       0.08781   0       78
+burst_wake  tt       400 ps   0.89541       0.08789   0       78
+burst_wake  ss_cold  50 ps    0.51187       0.44624   32      183
+burst_wake  ss_cold  100 ps   0.51268       0.44615   32      93
+burst_wake  ss_cold  200 ps   0.51277       0.44613   32      67
+burst_wake  ss_cold  400 ps   0.51144       0.44770   32      55
+==========  =======  =======  ============  ========  ======  ====
+
+For ``burst_wake`` the errors are payload bit errors and the eye is that of the first 127
+payload bits. Every halving moves the opening by at most 0.0016 UI and the PWD by at most
+0.0016 UI, and no count of bit errors moves, at either corner. Neither bench prints an
+uncancelled current. Both benches keep 200 ps: it is the cheapest ceiling of the four for
+``wake``, whose 400 ps runs took longer at both corners, and it keeps one ceiling for the two
+benches that share their wake-up. ``burst_wake`` at ss_cold fails its rows at every ceiling
+(R25, below).
+
+The wake rows at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``signoff sim signoff/receiver.toml wake`` with the rows' conditions on commit 18e2dad, 200 ps
+ceiling: PD released at 50 ns under PRBS7, READY 66 CLK edges later. At 40 MHz the runs
+are those of the rows wake, function, function_tt, wake_eye_h and wake_pwd; at 55 MHz those of
+wake_55m, function_55m, wake_eye_h_55m and wake_pwd_55m.
+
+==========  =======  =====  ==========  ======  ============  ========  ====
+Corner      Light    CLK    Wake-up     Bit     Opening       PWD       CPU
+            (uA pp)  (MHz)  (us)        errors  after READY   (UI)      (s)
+                                                (UI)
+==========  =======  =====  ==========  ======  ============  ========  ====
+tt          10       40     1.628       0       0.913         0.072     93
+tt          200      40     1.628       0       0.952         0.044     126
+tt          10       55     1.190       0       0.904         0.080     76
+tt          200      55     1.190       0       0.952         0.045     97
+ss_cold     10       40     1.628       0       0.936         0.047     81
+ss_cold     200      40     1.628       0       0.949         0.044     106
+ss_cold     10       55     1.190       0       0.533         0.437     65
+ss_cold     200      55     1.190       0       0.972         0.019     87
+ss_hot      10       40     1.628       0       0.945         0.036     77
+ss_hot      200      40     1.628       0       0.979         0.014     108
+ss_hot      10       55     1.190       0       0.896         0.083     63
+ss_hot      200      55     1.190       0       0.983         0.010     100
+ff_hot      10       40     1.628       0       0.872         0.111     92
+ff_hot      200      40     1.628       0       0.960         0.036     114
+ff_hot      10       55     1.190       0       0.854         0.128     90
+ff_hot      200      55     1.190       0       0.946         0.050     117
+ff_lowv     10       40     1.628       0       0.944         0.038     82
+ff_lowv     200      40     1.628       0       0.986         0.010     111
+ff_lowv     10       55     1.190       0       0.940         0.041     86
+ff_lowv     200      55     1.190       0       0.989         0.007     90
+==========  =======  =====  ==========  ======  ============  ========  ====
+
+At ss_cold, 55 MHz and 10 uA pp the ones at DOUT are 1.1 UI too long after READY (0.437 UI of
+PWD, 0.533 UI of opening), though every bit is read right; the rows wake_eye_h_55m and
+wake_pwd_55m fail there and are listed in ``signoff/pending``. The same corner at 40 MHz reads
+0.047 UI. The probable cause is the store of R25: the wake-up's FAST window nulls the fast OTA
+against a store near VSS, and the 32 clocks of ACQ (0.58 us at 55 MHz) do not undo it. The ten
+mismatch samples at tt, 55 MHz (row wake_pwd_10u_mismatch) read 0.021 to 0.136 UI of PWD and
+0.847 to 0.960 UI of opening, with no bit error, in 64 to 75 CPU seconds each. R26 asks for
+0.10 UI in every sample; four samples are over it.
+
+burst_wake and run-burst-wake
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``burst_wake.sp`` wakes the receiver in the dark or under PRBS7 at ``ipp_prev`` and launches
+BURST 0.3 ns after the first CLK edge after READY, with the burst's preamble, so that the
+sequencer samples it one clock later; the payload starts 320 ns after the preamble. The deck
+takes READY's edge from ``ready_edges`` (66) in ``benches/lib/wake_stimulus.sp`` and prints
+how far BURST came after READY: 24.4 to 24.6 ns at 40 MHz and 17.6 to 17.8 ns at 55 MHz, so
+every burst below was sampled on the second edge after READY. The store's common mode is the mean
+of ``xocl.storep`` and ``xocl.storen`` at READY and when the burst's FAST falls. The rows at every
+corner come from ``make run-burst-wake``, the others from ``signoff sim signoff/receiver.toml
+burst_wake`` with the rows' conditions, all on commit 18e2dad at a 200 ps ceiling.
+
+==========  =====  ============  ========  =======  ==========  ==========  ====
+Corner      CLK    Opening (UI)  PWD (UI)  Payload  Store at    Store when  CPU
+            (MHz)                          errors   READY (V)   FAST ends   (s)
+                                                                (V)
+==========  =====  ============  ========  =======  ==========  ==========  ====
+tt          40     0.897         0.088     0        0.072       0.075       90
+tt          55     0.914         0.073     0        0.054       0.056       83
+ss_cold     40     0.513         0.446     32       0.054       0.058       60
+ss_cold     55     none          none      none     0.041       0.043       43
+ss_hot      40     0.916         0.063     0        0.054       0.056       73
+ss_hot      55     0.976         0.002     0        0.041       0.042       64
+ff_hot      40     0.823         0.156     0        0.098       0.101       80
+ff_hot      55     0.845         0.142     0        0.074       0.075       75
+ff_lowv     40     0.880         0.101     0        0.050       0.052       71
+ff_lowv     55     0.891         0.092     0        0.038       0.039       71
+==========  =====  ============  ========  =======  ==========  ==========  ====
+
+At ss_cold and 55 MHz DOUT stays high through the whole payload, and ``tools/burst.py`` gives no
+figure. The rows burst_wake_errors_dark, burst_wake_eye_h_dark and burst_wake_pwd_dark fail at
+ss_cold, and the PWD row at ff_hot and 40 MHz as well. These are the figures of design review R25
+(33 errors, 0.50 UI and 0.455 UI at ss_cold, 0.154 UI at ff_hot, DOUT stuck at 55 MHz), made
+again on the co-simulated sequencer. The store sits at 0.04 to 0.10 V, against the live 0.78 V that R25
+reports, so the stored pair is off. The three rows are listed in ``signoff/pending``
+until the store is redesigned. At tt every row holds.
+
+Release phases and mismatch at tt, 55 MHz, 10 uA pp bursts:
+
+=========================  ============  ========  =======  ==========  ====
+Wake-up light, release     Opening (UI)  PWD (UI)  Payload  Store at    CPU
+                                                   errors   READY (V)   (s)
+=========================  ============  ========  =======  ==========  ====
+200 uA pp, 50 ns           0.901         0.090     0        0.054       95
+200 uA pp, 220 ns          0.902         0.089     0        0.054       100
+10 uA pp, 50 ns            0.905         0.084     0        0.054       91
+10 uA pp, 220 ns           0.905         0.084     0        0.054       90
+10 uA pp, sample 1         0.932         0.058     0        0.054       89
+10 uA pp, sample 2         0.901         0.085     0        0.054       91
+10 uA pp, sample 3         0.958         0.033     0        0.054       97
+10 uA pp, sample 4         0.892         0.097     0        0.055       88
+10 uA pp, sample 5         0.919         0.070     0        0.053       89
+=========================  ============  ========  =======  ==========  ====
+
+The two release points are 170 ns apart in the PRBS7 pattern and both fall in CLK's low phase at
+either clock end, so the gated clock takes no edge at the release. The samples are those of the
+row burst_wake_*_10u_mismatch, released at 50 ns. Every run at tt holds the rows, but with a PWD
+of 0.07 to 0.10 UI against 0.005 UI in the burst rows, which start from a settled store.

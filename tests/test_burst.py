@@ -383,3 +383,14 @@ def test_garbled_payload_file_fails(tmp_path):
     assert result.returncode != 0
     assert "exactly one number" in result.stderr
     assert "burst_" not in result.stdout
+
+
+def test_wake_benches_count_the_sequencer_edges():
+    rtl = (ROOT / "logic" / "cpr_wake_seq.sv").read_text()
+    bench = (ROOT / "logic" / "tb_cpr_wake_seq.sv").read_text()
+    wake_cycles = int(re.search(r"parameter int WAKE_CYCLES = (\d+)", rtl)[1])
+    sync_stages = int(re.search(r"localparam int SyncStages = (\d+);", bench)[1])
+    stimulus = (ROOT / "benches" / "lib" / "wake_stimulus.sp").read_text()
+    assert int(re.search(r"(?m)^\.param ready_edges=(\d+)$", stimulus)[1]) == sync_stages + wake_cycles
+    for deck in ("wake.sp", "wake_top.sp", "burst_wake.sp"):
+        assert ".include $ROOT/benches/lib/wake_stimulus.sp" in (ROOT / "benches" / deck).read_text()
