@@ -859,6 +859,7 @@ wake        tt       40     200 ps   93    18e2dad
 wake        ss_cold  40     200 ps   81    18e2dad
 wake_top    tt       40     100 ps   350   4ae29f7
 wake_top    ss_cold  40     100 ps   268   f66285f
+wake_top    ss_cold  55     100 ps   373   f66285f
 burst_wake  tt       40     200 ps   90    18e2dad
 burst_wake  ss_cold  40     200 ps   60    18e2dad
 ==========  =======  =====  =======  ====  =========
@@ -885,8 +886,8 @@ run-ceilings
 ``make run-ceilings`` runs each co-simulated bench at tt and ss_cold with step ceilings of 50,
 100, 200 and 400 ps (``wake`` at 10 uA pp and 40 MHz, ``burst_wake`` at its defaults: 10 uA pp
 after a wake-up in the dark at 40 MHz), on commit 4ae29f7, whose benches differ from the later
-commits only in the default ceiling. The 400 ps runs came from the same commands on commit
-18e2dad. The wake figures are read with the ``tools/eye.py`` of commit 18e2dad, which starts the
+commits only in the default ceiling. The 400 ps runs of ``wake`` ran on the same commit, those of
+``burst_wake`` on commit 18e2dad. The wake figures are read with the ``tools/eye.py`` of commit 18e2dad, which starts the
 eye a bit after READY.
 
 ==========  =======  =======  ============  ========  ======  ====
@@ -914,9 +915,13 @@ burst_wake  ss_cold  400 ps   0.51144       0.44770   32      55
 For ``burst_wake`` the errors are payload bit errors and the eye is that of the first 127
 payload bits. Every halving moves the opening by at most 0.0016 UI and the PWD by at most
 0.0016 UI, and no count of bit errors moves, at either corner. Neither bench prints an
-uncancelled current. Both benches keep 200 ps: it is the cheapest ceiling of the four for
-``wake``, whose 400 ps runs took longer at both corners, and it keeps one ceiling for the two
-benches that share their wake-up. ``burst_wake`` at ss_cold fails its rows at every ceiling
+uncancelled current. At 800 ps (commit 9b6423b) nothing moved either: ``burst_wake`` read
+0.89541 UI and 0.08794 UI at tt and 0.51210 UI, 0.44676 UI and 32 errors at ss_cold (87 and
+51 s), ``wake`` 0.91253 and 0.07218 UI at tt and 0.93680 and 0.04673 UI at ss_cold (115 and
+79 s). The step is set by the breakpoints of the light's edges and of CLK rather than by the
+ceiling, so no ceiling up to 800 ps fails the halving check. Both benches keep 200 ps, the
+cheapest ceiling measured for ``wake`` (400 and 800 ps took longer at tt), so that the two
+benches that share their wake-up also share their ceiling. ``burst_wake`` at ss_cold fails its rows at every ceiling
 (R25, below).
 
 The wake rows at the corners
@@ -956,8 +961,10 @@ ff_lowv     200      55     1.190       0       0.989         0.007     90
 At ss_cold, 55 MHz and 10 uA pp the ones at DOUT are 1.1 UI too long after READY (0.437 UI of
 PWD, 0.533 UI of opening), though every bit is read right; the rows wake_eye_h_55m and
 wake_pwd_55m fail there and are listed in ``signoff/pending``. The same corner at 40 MHz reads
-0.047 UI. The probable cause is the store of R25: the wake-up's FAST window nulls the fast OTA
-against a store near VSS, and the 32 clocks of ACQ (0.58 us at 55 MHz) do not undo it. The ten
+0.047 UI. ``wake_top``, the sequencer on transistors, reads the same there (0.531 UI and
+0.433 UI, 373 CPU seconds, commit f66285f), so the co-simulation is not the cause. The probable
+cause is the store of R25: the wake-up's FAST window nulls the fast OTA against a store near VSS,
+and the 32 clocks of ACQ (0.58 us at 55 MHz) do not undo it. The ten
 mismatch samples at tt, 55 MHz (row wake_pwd_10u_mismatch) read 0.021 to 0.136 UI of PWD and
 0.847 to 0.960 UI of opening, with no bit error, in 64 to 75 CPU seconds each. R26 asks for
 0.10 UI in every sample; four samples are over it.
