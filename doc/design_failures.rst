@@ -379,7 +379,7 @@ the TIA core extracted.
 * **The eye after READY at ss_cold and 55 MHz.** With the wake rows now at both clock ends, the
   co-simulated wake bench at ss_cold, 55 MHz and 10 uA pp read 0.533 UI and 0.437 UI of PWD after
   READY, every bit right (commit 18e2dad), and cpr_top with the sequencer on transistors read
-0.531 and 0.433 UI; 40 MHz reads 0.936 and 0.047 UI there. The probable
-  cause is the same store: the wake-up's FAST window nulls against a store near VSS, and 32
-  clocks of ACQ at 55 MHz do not undo it. Fix: with the redesigned store; the rows
+  0.531 and 0.433 UI; 40 MHz reads 0.936 and 0.047 UI there. The probable cause is the same
+  store: the wake-up's FAST window nulls against a store near VSS, and 32 clocks of ACQ at
+  55 MHz do not undo it. Fix: with the redesigned store; the rows
   wake_eye_h_55m and wake_pwd_55m are in ``signoff/pending`` until then.
