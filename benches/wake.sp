@@ -7,8 +7,8 @@
 .param ipp=1e-5
 .param tclk=25n
 .param trel=50n
-* Halving the 200 ps step ceiling moved no figure by more than 0.0012 UI at tt or ss_cold, and
-* 400 ps ran longer.
+* No ceiling from 50 to 800 ps moved a figure by more than 0.0016 UI from its half at tt or
+* ss_cold; 200 ps ran the wake bench fastest.
 .param ceiling=200p
 .csparam tmax={ceiling}
 .include $ROOT/benches/lib/wake_stimulus.sp
