@@ -847,6 +847,12 @@ ns), hence one edge later. The controls of the transistor netlist cross half the
 in a first run with 0.35 ns of d_cosim delay, which commit 4ae29f7 took to 0.25 ns). The two
 cpr_top runs took 350 and 219 CPU seconds, the co-simulated ones 111 and 78.
 
+The target ran again on commit 7c62143, where ``wake`` has its 200 ps ceiling and ``wake_top``
+keeps 100 ps (``make run-cosim-compare JOBS=2``, 15.4 CPU minutes). Every edge again falls on the
+same CLK edge. cpr_top read the same eyes as above; the co-simulated bench read 0.9134 UI and
+0.0721 UI at 40 MHz and 0.9042 UI and 0.0800 UI at 55 MHz, within 0.0041 UI of opening and
+0.0017 UI of PWD of cpr_top.
+
 Cost of a run and of the sign-off run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 One run of each bench at tt and ss_cold, 10 uA pp:
