@@ -57,6 +57,7 @@ Cwire dout 0 30f
 .control
 set num_threads=1
 save v(dout) v(ready) v(xdut.fast) v(xdut.slow) v(xdut.acq)
+save v(xdut.xrx.xocl.storep) v(xdut.xrx.xocl.storen) v(xdut.xrx.xocl.ap) v(xdut.xrx.xocl.an)
 tran 10p $&tend_run 0 100p
 
 * fast windows: the one at wake-up, and the burst's
@@ -71,6 +72,25 @@ let fast_delay_ns = (fast_burst_rise - tburst) * 1e9
 meas tran ready_us when v(ready)=0.9 rise=1
 let ready_us = ready_us * 1e6
 print fast_wake_ns fast_burst_ns fast_delay_ns ready_us
+
+* store against the pre-filter, at READY and when the burst's FAST falls
+let store_cm = (v(xdut.xrx.xocl.storep) + v(xdut.xrx.xocl.storen)) / 2
+let store_diff = v(xdut.xrx.xocl.storep) - v(xdut.xrx.xocl.storen)
+let filter_cm = (v(xdut.xrx.xocl.ap) + v(xdut.xrx.xocl.an)) / 2
+let filter_diff = v(xdut.xrx.xocl.ap) - v(xdut.xrx.xocl.an)
+meas tran ready_s when v(ready)=0.9 rise=1
+meas tran store_cm_ready_v find store_cm at=$&ready_s
+meas tran filter_cm_ready_v find filter_cm at=$&ready_s
+meas tran store_diff_ready_mv find store_diff at=$&ready_s
+meas tran store_cm_fast_end_v find store_cm at=$&fast_burst_fall
+meas tran filter_cm_fast_end_v find filter_cm at=$&fast_burst_fall
+meas tran store_diff_fast_end_mv find store_diff at=$&fast_burst_fall
+meas tran filter_diff_fast_end_mv find filter_diff at=$&fast_burst_fall
+let store_diff_ready_mv = store_diff_ready_mv * 1e3
+let store_diff_fast_end_mv = store_diff_fast_end_mv * 1e3
+let filter_diff_fast_end_mv = filter_diff_fast_end_mv * 1e3
+print store_cm_ready_v filter_cm_ready_v store_diff_ready_mv
+print store_cm_fast_end_v filter_cm_fast_end_v store_diff_fast_end_mv filter_diff_fast_end_mv
 
 * DOUT after PD rises within the window
 if pdflag > 0

@@ -47,9 +47,12 @@ LST xrx.xocl.storep xrx.xocl.storen 1g
 * operating point at ss_cold reached without these hints. VINT sits near 0.7 V in the dark and
 * rises by about 4.4 mV per uA of average current. The fast OTA's output and tail sources are
 * held only by leakage and the switch devices while FAST is 0; without hints for them the
-* operating point at ss_cold, 100 uA, path 1 failed to converge.
+* operating point at ss_cold, 100 uA, path 1 failed to converge. The store sits at the TIA
+* output's common mode, near VDDA/2; without hints for it the same run failed again once the
+* store's precharge was added.
 .nodeset v(xrx.xocl.vint)={0.7 + 2200 * ipp} v(xrx.xocl.vt)={0.7 + 2200 * ipp} v(xrx.xocl.fout)={vdd*0.6} v(xrx.xocl.sourcea1)=0.3 v(xrx.xocl.sourcea2)=0.3 v(xrx.xocl.sourceb1)=0.3 v(xrx.xocl.sourceb2)=0.3
 + v(tiap)={vdd/2} v(tian)={vdd/2} v(lap)={vdd - 0.4} v(lan)={vdd - 0.4} v(xrx.xocl.aout)={0.7 + 2200 * ipp}
++ v(xrx.xocl.storep)={vdd/2} v(xrx.xocl.storen)={vdd/2} v(xrx.xocl.storecm)={vdd/2}
 
 .control
 set num_threads=1

@@ -91,9 +91,12 @@ XMSG3 SL_G SL_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 XMSG4 SL_G SL_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * store of the pre-filtered TIA output, 1 MOhm and 9.8 pF a side, 10 us
-* It follows only while SLOW or ACQ, so it holds the level from before the burst. Each side has
-* its own capacitor to VSS: the stored pair's sources fall by about 0.5 V when its tail starts,
-* and a differential capacitor alone let that edge pull the store down through Cgs.
+* It follows only while SLOW, so it holds the level from before the burst. Each side has its own
+* capacitor to VSS: the stored pair's sources fall by about 0.5 V when its tail starts, and a
+* differential capacitor alone let that edge pull the store down through Cgs.
+* The branches stay on AP and AN while ACQ as well, where the precharge below holds both sides
+* together: the acquisition loop's margin at 100 uA (ocl_light, ff_hot) counts on their 1 MOhm,
+* and read 0.8 degrees less without it.
 XRS1 AP STOREPR VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRS2 AN STORENR VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XMS1 STOREPR SL_G STOREP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -102,6 +105,20 @@ XMS3 STORENR SL_G STOREN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29
 XMS4 STORENR AQ_GB STOREN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCS1 STOREP VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCS2 STOREN VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* store precharge while ACQ
+* Both sides are joined at STORECM and charged to the TIA output's common mode, taken from two
+* 10 kOhm resistors on TIAP and TIAN, so the stored pair is at its working level by READY and
+* the stored difference starts from zero. The pre-filter stays unloaded, and no pattern or
+* acquisition null is held. About 6 kOhm to 19.6 pF settles in 5 time constants within the
+* 32 clocks of ACQ at 55 MHz; the 20 kOhm differential load while ACQ is under 2 % of the TIA's
+* own. LVT nfets of 10 um keep under 0.5 kOhm each at 0.8 V on the channel at ss_cold.
+XRCM1 TIAP CMTAPP VSS sky130_fd_pr__res_high_po w=1.41 l=42
+XRCM2 TIAN CMTAPN VSS sky130_fd_pr__res_high_po w=1.41 l=42
+XMCM1 CMTAPP AQ_GB STORECM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+XMCM2 CMTAPN AQ_GB STORECM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+XMCM3 STORECM AQ_GB STOREP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+XMCM4 STORECM AQ_GB STOREN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
 
 * fast tail reference, 40 uA
 XMFN FASTPM IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -191,10 +208,13 @@ XMOI6 SWTAIL SWOPEN VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as
 * top in the operating point.
 XMOS1 FOUT SWCLOSE VINT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=20.32 ps=20.32
 XMOS2 FOUT SWOPEN VINT VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=6.96 pd=60.9 ps=60.9
-* FOUT parked at CASN, about 1.1 V, through some 100 kOhm while the switch is open, so that it
-* does not float: floating, it gave the ocl_loop bench's operating point at ff_hot a tracking
-* loop gain with no crossover near 0.4 MHz.
+* FOUT parked at CASN, about 1.1 V, while the switch is open, so that it does not float:
+* floating, it gave the ocl_loop bench's operating point at ff_hot a tracking loop gain with no
+* crossover near 0.4 MHz. The nfet alone has no overdrive with CASN on its source, and the mirror's
+* leakage then held FOUT near VDDA, whose charge lifted VINT by about 27 mV when the switch closed.
+* The pfet holds FOUT at CASN; 1 um is plenty against that leakage.
 XMFPK FOUT SWOPEN CASN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFPP FOUT SWCLOSE CASN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias
 * CASN sits at VDDA/2 plus half an LVT diode drop, about 0.25 V above the pair's common mode,
