@@ -216,6 +216,21 @@ XMOS2 FOUT SWOPEN VINT VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=
 XMFPK FOUT SWOPEN CASN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMFPP FOUT SWCLOSE CASN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* floor of the correction while FAST
+* After a wake-up in the dark VINT starts from VSS, below the V-to-I threshold, where no
+* correction flows and the loops see only the pre-bias error, about 15 mV at the TIA. VINT then
+* crept up at 0.2 to 0.6 V/us and was still 0.3 V short of its null at READY at ss_cold. While
+* FAST, XMFLC lifts VINT at about 4 V/us until the correction passes about 1 uA, read by a 1:8
+* mirror of the V-to-I's diode against a 0.1 uA sink from FREF, and it is off above that, so the
+* fast loop's null is left alone.
+XMFLM FLOORX CD VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+XMFLS FLOORX FREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFLE FLOORS FA_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+XMFLC VINT FLOORX FLOORS VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+* FLOORX parked at VSS while PD is 1: the 0.1 uA sink alone took some 300 ns to pull it down at
+* the start of the wake-up's FAST.
+XMFLP FLOORX PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * cascode bias
 * CASN sits at VDDA/2 plus half an LVT diode drop, about 0.25 V above the pair's common mode,
 * which follows VDDA/2. CASP is a diode at five times the cascodes' current density, which
