@@ -352,3 +352,50 @@ with a 0 V source in each correction output, as ``burst_settle.sp`` has it) or o
   instead cured that run but lost the crossover at 30 uA, path 2. Fix in the bench: node sets
   for FOUT and the four tail sources, with which all 20 runs converge (a run of the bench at the
   five corners); the circuit keeps the nfet park.
+
+The store and the first burst after a wake-up
+---------------------------------------------
+The failures below were met while making the first burst after a wake-up work (design review
+R25 to R28). The cpr_top figures come from schematic runs of ``benches/burst_top.sp`` with the
+TIA core extracted (a wake-up in the dark, then BURST on the clock edge at 2003 ns and a burst at
+10 uA pp), some of them with cpr_ocl's nodes saved as well; the others from the benches named.
+
+* **The store sat near VSS at the first burst.** The fast OTA's store (1 MOhm and 9.8 pF a side)
+  is parked at VSS while PD is 1 and followed the pre-filter only while ACQ or SLOW, with a 10 us
+  time constant. At ss_cold and 40 MHz its common mode was 0.077 V at the burst against the
+  pre-filter's 0.78 V, so the stored pair was off (R25). Closing a switch across the 1 MOhm
+  resistors would have loaded the acquisition pre-filter with 9.8 pF a side (R27), and a store
+  sampled at the end of ACQ would hold the pattern and the acquisition null (R28). Fix: while ACQ
+  is 1 both sides are joined at STORECM, which two 10 kOhm resistors on TIAP and TIAN charge to
+  the TIA output's common mode, so the difference starts from zero when ACQ falls and SLOW
+  then lets it follow. At READY the store's common mode is now 0.800 V against the pre-filter's
+  0.803 V at ss_cold and 40 MHz, and 0.792 V against 0.803 V at 55 MHz.
+* **The store's ACQ branches carried some of the acquisition margin.** With the switches that
+  connect the 1 MOhm branches to the store while ACQ removed, ``ocl_light`` at ff_hot, 100 uA,
+  path 1 read 46.5 degrees instead of 47.4: the branches load AP and AN with 1 MOhm at the
+  crossover. Fix: they stay, and with both sides of the store joined they set no difference.
+* **The ocl_light bench lost its operating point at ss_cold again.** With the precharge in
+  place, the run at ss_cold, 100 uA, path 1 failed its ``ac`` operating point ("Transient op
+  failed") after the explicit ``op`` had converged. Fix in the bench: node sets of VDDA/2 for
+  STOREP, STOREN and STORECM; every run at tt, ff_hot and ss_cold then converges.
+* **VINT stayed below the V-to-I threshold after a wake-up in the dark.** With the store fixed,
+  the burst at ss_cold still read 0.59 UI and 0.375 UI of PWD at 40 MHz, and DOUT stayed high
+  through the payload at 55 MHz. Probed, VINT was 0.44 V at READY at 40 MHz and 0.37 V at 55 MHz,
+  against a dark null near 0.68 V. Cause: VINT is parked at VSS while PD is 1, and below the
+  V-to-I threshold no correction flows, so every loop sees only the pre-bias error (about 15 mV
+  at the TIA) and moved VINT at 0.2 to 0.6 V/us; the burst's fast loop then started 0.24 V
+  low and ended FAST with 52 to 61 mV left at the pre-filter. At tt VINT reached 0.67 V in time.
+  Fix: a floor of the correction while FAST. A pfet lifts VINT until a 1:8 mirror of the V-to-I's
+  diode carries more than a 0.1 uA sink, that is until the correction passes about 1 uA, and is
+  off above that. A first version with 4 um pfets and an unparked comparator node started late
+  (the 0.1 uA sink took about 300 ns to pull the node down) and read 0.153 UI of PWD at ss_cold
+  and 55 MHz. With 10 um pfets and the node parked at VSS while PD is 1, VINT reaches the
+  threshold within the wake-up's FAST at both clock ends.
+* **The correction moved the wrong way when FAST rose after 200 uA pp.** In the burst bench the
+  5 ns mean of the correction first rose by 5.7 uA at tt and by up to 9.0 uA at ff_hot before the
+  fast loop took it down. Probed at tt, FOUT sat at 1.77 V while the output switch was open, and
+  VINT rose by 27 mV when the switch closed. Cause: the nfet that parks FOUT at CASN has CASN
+  (about 1.1 V) on its source and VDDA on its gate, which leaves it no overdrive, so the leakage
+  of the mirror's LVT pfets held FOUT near VDDA, and about 1.1 pF of FOUT shared its charge with
+  the 25 pF integrator. Fix: a 1 um pfet on SWCLOSE parks FOUT at CASN as well. The same run then
+  moves the wrong way by 0.17 uA at tt and 0.42 uA at ff_hot.
