@@ -377,7 +377,10 @@ TIA core extracted (a wake-up in the dark, then BURST on the clock edge at 2003 
 * **The ocl_light bench lost its operating point at ss_cold again.** With the precharge in
   place, the run at ss_cold, 100 uA, path 1 failed its ``ac`` operating point ("Transient op
   failed") after the explicit ``op`` had converged. Fix in the bench: node sets of VDDA/2 for
-  STOREP, STOREN and STORECM; every run at tt, ff_hot and ss_cold then converges.
+  STOREP, STOREN and STORECM. The floor below made the same run fail once more, both ``op``
+  attempts this time, since its comparator node and the node between its two pfets are held by
+  leakage only while FAST is 0; node sets of VDDA for both cured it, and every run at tt, ff_hot
+  and ss_cold converges.
 * **VINT stayed below the V-to-I threshold after a wake-up in the dark.** With the store fixed,
   the burst at ss_cold still read 0.59 UI and 0.375 UI of PWD at 40 MHz, and DOUT stayed high
   through the payload at 55 MHz. Probed, VINT was 0.44 V at READY at 40 MHz and 0.37 V at 55 MHz,

@@ -808,3 +808,113 @@ The 72 ones (180 ns) are short against the slow tracking loop's time constant wi
 within 0.022 UI of the burst bench's own PWD at the same corner and change (``burst`` rows in
 the sign-off run of commit d25340c, and ``run-burst-settle``).
 
+The store after a wake-up
+-------------------------
+These runs check the store of cpr_ocl's fast OTA, now precharged to the TIA output's common mode
+while ACQ is 1, and the floor of the correction while FAST is 1 (``doc/design_failures.rst``).
+Every run is schematic with the TIA core extracted from its layout, on the circuit of commit
+8e90093 (commit d74a5a3 adds only node sets to ``ocl_light``).
+
+First burst after a wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``benches/burst_top.sp`` as in ``run-burst-top``: cpr_top with its sequencer, PD released at
+50 ns in the dark, BURST held for one clock from the CLK edge at 2003 ns, a burst at 10 uA pp.
+The burst comes 0.32 us after READY at 40 MHz and 0.76 us after it at 55 MHz. The deck now also
+prints the store's and the pre-filter's common mode at READY and when the burst's FAST falls,
+and both differences at that moment. The pre-filter's difference is the value at that instant,
+so it carries the preamble's ripple. The 40 MHz runs are
+``signoff sim runs/receiver_runs.toml burst_top --corner ss_cold,tt --at ipp=1e-5 --at tclk=25n
+--at hold=1 --samples 0 -j 2`` (17.0 CPU minutes) and ``--corner ff_hot`` in the same form (10.4 CPU minutes).
+ff_lowv was not run. The 55 MHz runs used the same deck with cpr_ocl's nodes saved as well (``--at
+tclk=18.182n``, 21.1 CPU minutes). A negative PWD means short ones.
+
+=======  ========  ==========  ==========  ==========  ==========  ==========  =======  =========  ======
+CLK      Corner    Store CM    Pre-filter  Store CM    Pre-filter  Store diff  Opening  PWD        Bit
+                   at READY    CM at       at FAST     diff at     at FAST     (UI)     (UI)       errors
+                   (V)         READY (V)   end (V)     FAST end    end (mV)
+                                                       (mV)
+=======  ========  ==========  ==========  ==========  ==========  ==========  =======  =========  ======
+40 MHz   tt        0.893       0.894       0.883       -16.6       0.02        0.980    -0.0062    0
+40 MHz   ss_cold   0.800       0.803       0.793       -13.3       0.16        0.919    -0.0563    0
+40 MHz   ff_hot    0.996       0.997       0.982       -21.4       -0.06       0.944    -0.0394    0
+55 MHz   tt        0.889       0.894       0.880       -5.0        -0.05       0.970    -0.0059    0
+55 MHz   ss_cold   0.792       0.803       0.785       -6.4        0.18        0.920    -0.0586    0
+=======  ========  ==========  ==========  ==========  ==========  ==========  =======  =========  ======
+
+Design review R25 read, on the design before these changes, 33 bit errors, 0.50 UI and 0.455 UI
+of PWD at ss_cold and 40 MHz, a DOUT stuck high at 55 MHz, and 0.154, 0.111 and 0.091 UI at
+ff_hot, ff_lowv and tt (40 MHz). ``run-burst-top`` on commit b71558a read +0.083 and +0.091 UI at
+tt. Every case now reads a PWD close to that of the burst bench from its operating point at the
+same corner, dark to 10 uA pp: -0.011 UI at tt, -0.053 UI at ss_cold (``burst`` rows on commit
+8e90093) and -0.048 UI at ff_hot (``run-burst-settle`` below).
+
+The store's common mode is within 11 mV of the pre-filter's at READY, the shortfall at 55 MHz
+being the last of the precharge's settling within the shorter ACQ. It falls by 7 to 14 mV during
+FAST, when the stored pair's tails start, and the difference stays under 0.2 mV.
+
+With the store fixed alone (commit 303b044), ss_cold still failed: 0.591 UI and 0.375 UI of PWD
+at 40 MHz with 52 mV left at the pre-filter when FAST fell, and DOUT high through the payload at
+55 MHz. VINT stood at 0.44 and 0.37 V at READY, below the V-to-I threshold, which the floor
+now reaches within the wake-up's FAST. At tt the same commit read -0.0060 and -0.0086 UI. With
+the floor, VINT overshoots its null during the wake-up's FAST (at tt and 55 MHz it reached
+0.94 V against a null of 0.69 V) and ACQ takes it back, so by READY the TIA output is within
+2.4 mV of the null in the probed runs at 55 MHz.
+
+Because the floor acts in every wake-up's FAST, the wake bench was run as well on commit
+d74a5a3 (``signoff sim signoff/receiver.toml wake --corner tt,ss_cold --at ipp=1e-5 --samples 0
+-j 2``, 17.5 CPU minutes): READY at 1.2935 and 1.2938 us, no bit error, and after READY 0.961 UI
+and 0.0010 UI of PWD at tt, 0.822 UI and 0.0478 UI at ss_cold. The sign-off run of commit d25340c
+read at most 0.064 UI of PWD in these rows.
+
+run-burst-settle
+~~~~~~~~~~~~~~~~
+``make run-burst-settle`` as above, on commit d74a5a3 with ``JOBS=2``, 43.6 CPU minutes (user and
+system time of ``make`` under ``/usr/bin/time``, beside other runs). The last column is the
+largest move of the 5 ns mean of the uncancelled current in the wrong direction within 40 ns of
+FAST rising, read from the run's ``unc.txt``.
+
+==========  ============  ===========  ===========  ===========  ===========  ==========  ===========  ======  ==========
+Corner      Change        At 193.9 ns  AGC less     At 340 ns    At 665 ns    Opening     PWD          Bit     Wrong way
+            (uA pp)       (uA)         final (mV)   (uA)         (uA)         (UI)        (UI)         errors  (uA)
+==========  ============  ===========  ===========  ===========  ===========  ==========  ===========  ======  ==========
+tt          dark to 10          -0.14         +0.2        +0.02        -0.10  0.980           -0.0109  0       1.10
+tt          200 to 10           -0.11         +0.8        +0.06        +0.03  0.991           -0.0009  0       0.18
+tt          dark to 200         +0.16         -3.2        +0.11        -0.37  0.995           -0.0008  0       0.04
+tt          10 to 200           +0.18         -3.2        +0.12        -0.35  0.996           -0.0007  0       0.27
+ss_cold     dark to 10          +0.10         -0.6        +0.08        +0.03  0.934           -0.0529  0       0.14
+ss_cold     200 to 10           -0.27         +2.8        +0.04        +0.03  0.933           -0.0545  0       0.05
+ss_cold     dark to 200         +3.78         -6.1        +0.50        +0.11  0.939           -0.0540  0       0.02
+ss_cold     10 to 200           +1.90         -3.1        +0.17        -0.20  0.937           -0.0555  0       0.02
+ss_hot      dark to 10          +0.53         -3.6        +0.11        +0.06  0.971           +0.0115  0       0.68
+ss_hot      200 to 10           -0.18         +1.5        +0.03        +0.02  0.978           +0.0059  0       0.09
+ss_hot      dark to 200         +1.89         -1.4        +1.33        +0.94  0.978           +0.0150  0       0.03
+ss_hot      10 to 200           +1.58         -0.8        +1.34        +0.96  0.978           +0.0151  0       0.08
+ff_hot      dark to 10          -0.88         +0.6        -0.57        -0.76  0.943           -0.0480  0       2.21
+ff_hot      200 to 10           -0.90         +1.8        -0.50        -0.56  0.961           -0.0334  0       0.43
+ff_hot      dark to 200         -0.64         -8.9        -0.78        -1.47  0.983           +0.0146  0       0.07
+ff_hot      10 to 200           -0.64         -8.4        -0.76        -1.44  0.983           +0.0148  0       0.37
+ff_lowv     dark to 10          -0.19         -1.3        -0.28        -0.36  0.975           -0.0114  0       0.87
+ff_lowv     200 to 10           -0.33         +0.6        -0.22        -0.25  0.986           +0.0007  0       0.10
+ff_lowv     dark to 200         +1.08         -1.2        +0.62        +0.16  0.962           +0.0346  0       0.04
+ff_lowv     10 to 200           +0.87         -0.8        +0.65        +0.20  0.962           +0.0348  0       0.11
+==========  ============  ===========  ===========  ===========  ===========  ==========  ===========  ======  ==========
+
+The AGC level meets the budget everywhere (at most 8.9 mV, ff_hot). The uncancelled current
+misses it in twelve runs: at ss_hot after dark to 10 uA pp (+0.53 uA), at ff_hot after both
+changes to 10 uA pp (-0.88 and -0.90 uA), at ff_lowv after 200 to 10 uA pp (-0.33 uA), and
+after both changes to 200 uA pp at ss_cold (3.78 and 1.90 uA), ss_hot (1.89 and 1.58 uA), ff_hot
+(-0.64 uA both) and ff_lowv (1.08 and 0.87 uA). Every payload is error-free, with at least
+0.933 UI and a PWD of at most 0.056 UI. Against commit b71558a the runs to 200 uA pp and at
+ff_hot read within 0.25 uA of their old figures, so their causes (the slow fade at ss_cold, the
+fast OTA's offset at ss_hot and ff_lowv, the two nulls at ff_hot) are unchanged. The misses at
+ss_hot and ff_lowv after changes to 10 uA pp are new: +0.18 and -0.26 uA before.
+
+The wrong-way move after 200 uA pp, 5.7 uA at tt and up to 9.0 uA at ff_hot before, is now at
+most 0.43 uA (ff_hot), since FOUT is parked at CASN when the output switch closes. After dark,
+where FOUT's old charge from near VDDA pushed the right way, the 5 ns mean now dips by 1.1 uA at
+tt, 0.7 to 0.9 uA at ss_hot and ff_lowv and 2.2 uA at ff_hot before the fast loop lifts it. A run of
+the same bench at tt, dark to 10 uA pp, with cpr_ocl's nodes saved shows why: when the tails
+start, MIRF is still at 1.79 V, where it sat while FAST was 0, and for about 10 ns the mirror
+sources nothing while the output side sinks its pair's current, so VINT falls by 56 mV before the
+mirror turns on. The old charge on FOUT had hidden this. Parking MIRF nearer its working level
+while FAST is 0 would address it and was not tried.

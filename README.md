@@ -128,7 +128,7 @@ The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, fou
 | Supply rejection at 100 MHz of the extracted core, VDDA ripple over the differential output, both photodiodes dark | at least 20 | 53.477 | dB | ss_hot | 53.477 | 54.831 | met, extracted |
 
 `signoff/pending` holds the figures that are not met and are not rows: the offset loop's
-uncancelled current when FAST ends (the budget of design review R24, missed in 8 of 20 runs of
+uncancelled current when FAST ends (the budget of design review R24, missed in 12 of 20 runs of
 `make run-burst-settle`, every payload error-free) and the CI time below.
 
 The schematic-against-extracted comparison of the core that stood here (commit d731c07) was not
