@@ -61,14 +61,51 @@ XM6 VT MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.5
 * the acquisition loop crosses near 7 MHz, where a 10 um pair left 45.0 degrees at tt (ocl_light).
 * Its tail stays on while awake: a switched tail leaves TAILA, MIRA and AOUT held only by
 * leakage, and the operating point then fails at ss_cold.
-XM3 MIRA AP TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XM4 AOUT AN TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM3 DRA3 AP TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM4 DRA4 AN TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+* fade steering: each drain current goes to the mirror while AFADE is above AVB and to VDDA
+* once it is below, so the gain and every error current of the OTA fade together
+* Weak inversion (1 uA/um) so that the split turns by e every 40 mV or so; 36 um2 each, because
+* near the end of the fade their mismatch counts about twice at the input.
+XMAS3 MIRA AFADE DRA3 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=3.48 pd=27 ps=27
+XMAS4 AOUT AFADE DRA4 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=3.48 pd=27 ps=27
+XMAD3 VDDA AVB DRA3 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=3.48 pd=27 ps=27
+XMAD4 VDDA AVB DRA4 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=3.48 pd=27 ps=27
 * wide short mirror at gm/ID 12 (pfet L=0.5, 1.25 uA/um), so that VINT still reaches 1.35 V at ss_cold
 XMA5 MIRA MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMA6 AOUT MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-* output switch
-XMSON VINT AQ_GB AOUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSOP VINT AQ_G AOUT VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output switch, closed while ACQ and for the fade after it
+XMSON VINT AW_GB AOUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSOP VINT AW_G AOUT VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* acquisition fade
+* A cut of the acquisition gain at the end of ACQ froze the PRBS7 ripple that its 1.2 MHz loop
+* follows (about 1 uA at 10 uA pp). Once ACQ falls, AFADE falls from 0.14 VDDA above AVB to
+* 0.14 VDDA below it through RF and CF, about 180 ns, so the loop averages the pattern as its
+* gain fades. Levels from a divider of 4 uA, cut while PD.
+XMAVH AVTOP PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRAV1 AVTOP AVH VSS sky130_fd_pr__res_high_po w=0.35 l=181
+XRAV2 AVH AVB VSS sky130_fd_pr__res_high_po w=0.35 l=67
+XRAV3 AVB AVL VSS sky130_fd_pr__res_high_po w=0.35 l=67
+XRAV4 AVL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=162
+* AFADE at AVH while ACQ, through a transmission gate since AVH is near mid-supply
+XMAFN AVH AQ_GB AFADE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAFP AVH AQ_G AFADE VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 400 kOhm and the tap's 100 kOhm with 0.36 pF
+XMAFL AVLS AQ_G AVL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRAF AFADE AVLS VSS sky130_fd_pr__res_high_po w=0.35 l=424
+XCAF AFADE VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* AHOLD keeps the switch closed after ACQ until SLOW rises (READY), or about 0.7 us at most,
+* 1 MOhm and 1 pF, so that it is open in every steady state with ACQ at 0.
+XMAHP AHOLD AQ_G VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRAH AHOLD VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1060
+XCAH AHOLD VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XMAHS AHOLD SL_G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch gates, L = 0.5 for low leakage while PD
+XMAW1 AW_G AHOLD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAW2 AW_G AHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMAW3 AW_GB AW_G VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAW4 AW_GB AW_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ACQ buffer
 XMAG1 AQ_G ACQ VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -119,6 +119,24 @@ def test_wake_time(tmp_path):
     assert figures["bit_errors"] == 0
 
 
+def test_wake_eye_ignores_the_edge_of_ready(tmp_path):
+    bits = prbs.prbs7(600)
+    data = waveform(bits)
+    release = 100e-9
+    one = next(k for k in range(300, 600) if bits[k] and bits[k - 1] and bits[k + 1])
+    ready = 5e-9 + (one + 0.5) * UNIT
+    pd = np.array([(0, VDD), (release - 50e-12, VDD), (release + 50e-12, 0), (data[-1, 0], 0)])
+    ready_wave = np.array([(0, 0), (ready - 50e-12, 0), (ready + 50e-12, VDD), (data[-1, 0], VDD)])
+    squelched = data.copy()
+    squelched[squelched[:, 0] < ready, 1] = 0
+    squelched = np.vstack([squelched, [(ready, 0), (ready + EDGE, VDD)]])
+    squelched = squelched[np.argsort(squelched[:, 0], kind="stable")]
+    path = write(tmp_path / "wake.txt", squelched, ready_wave, pd)
+    figures = eye.wake_figures(path, UNIT, VDD / 2)
+    assert figures["wake_eye_h_ui"] == pytest.approx(1.0, abs=0.003)
+    assert figures["wake_pwd_ui"] == pytest.approx(0.0, abs=0.003)
+
+
 def run_cli(*arguments):
     return subprocess.run([sys.executable, str(ROOT / "tools" / "eye.py"), *arguments], capture_output=True, text=True)
 

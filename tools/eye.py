@@ -132,7 +132,9 @@ def wake_figures(path, unit, threshold):
     if time[-1] - ready < (MIN_BITS + 2) * unit:
         raise WaveformError(f"the run holds {(time[-1] - ready) / unit:.1f} bits after READY, "
                             f"at least {MIN_BITS} needed")
-    after = time >= ready
+    # The eye starts one bit after READY, as the bit comparison does: a one that is under way
+    # when READY rises reaches DOUT with an edge at READY, not at a bit boundary.
+    after = time >= ready + unit
     edges = crossings(time[after], waves["dout"][after], threshold)
     opening, pwd, centre = eye(edges, unit)
     bits, _ = sample(time, waves["dout"], threshold, centre, unit, ready + unit, time[-1] - unit)
