@@ -7,7 +7,7 @@ RECEIVER_CORNERS := $(CORNERS),ff_lowv
 JOBS ?= 2
 CROSSINGS := ss_cold_lowrc,ff_lowv,sf_lowv_cold,sf_highv_hot,fs_lowv_cold,fs_highv_hot
 
-.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-crossings run-dsc-trip run-pd-glitch run-burst-cid run-burst-top run-burst-settle run-prbs15 plots
+.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-wake-rx run-crossings run-dsc-trip run-pd-glitch run-burst-cid run-burst-top run-burst-settle run-prbs15 plots
 
 all: logic layout
 
@@ -70,6 +70,17 @@ run-offset-wake: all
 # PD released at four points a quarter of the PRBS7 period apart
 run-acq-phase: all
 	signoff sim $(RUNS) wake_stress --corner tt --at ipp=1e-5,2e-4 --at trel=50n,130n,210n,290n --out build/signoff/run-acq-phase
+
+# the eye after READY on cpr_rx with the sequencer's timing: the release phases at tt and both
+# clock ends, the corners at the worst phase, and ten mismatch samples at 55 MHz
+WAKE_RX_PHASE ?= 130n
+run-wake-rx: all
+	signoff sim $(RUNS) wake_rx --corner tt --at ipp=1e-5 --at tclk=18.182n,25n --at trel=50n,130n,210n,290n \
+		--samples 0 -j $(JOBS) --out build/signoff/run-wake-rx-phase
+	signoff sim $(RUNS) wake_rx --corner $(RECEIVER_CORNERS) --at ipp=1e-5,2e-4 --at tclk=18.182n,25n \
+		--at trel=$(WAKE_RX_PHASE) --samples 0 -j $(JOBS) --out build/signoff/run-wake-rx-corners
+	signoff sim $(RUNS) wake_rx --corner tt --at ipp=1e-5 --at tclk=18.182n --at trel=$(WAKE_RX_PHASE) \
+		--samples 10 -j $(JOBS) --out build/signoff/run-wake-rx-mismatch
 
 # each block's shortest bench and the eye, once at each crossing of the supply, temperature and
 # process ranges; a missed row does not stop the later runs, and the target fails at the end

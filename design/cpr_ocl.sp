@@ -3,8 +3,21 @@
 
 * bias, 20 uA in
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2.5:1, acquisition tail 50 uA, enough to slew 25 pF at 2 V/us
-XMTA TAILA IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* acquisition tail, 5:1, 45 uA at tt and 28 uA at ss_cold, where IB is low
+* It runs from its own 10 uA reference, whose current the fade below steers away, at a fifth of
+* the density of IB, so that it keeps 0.05 V of saturation at ss_cold, where TAILA is 0.16 V.
+* The pfet side is at 0.63 uA per square, so that its source keeps 0.1 V of headroom below VDDA
+* and the fade's pair above it fits at 1.62 V and -40 C; a copy of FASTPM needed 0.6 V.
+XMAN APREF IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAPD APREF APREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMAQ TAREF0 APREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* fade: AFADE below AMID sends the reference to the tail's diode, above it to VSS (see below)
+* Weak inversion (0.63 uA per square), so the split turns by e every 40 mV or so. Both sides of
+* the OTA scale together, so these two add no offset.
+XMAFS TAREF AFADE TAREF0 VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMAFD VSS AMID TAREF0 VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMAQD TAREF TAREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMTA TAILA TAREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 * tracking tail, 0.4 uA, or 0.07 uA while SLOW
 * The slow part runs from its own 10 uA reference at half the density of IB, so that no device
 * of the tail is longer than 17 um; a 40 um stack for the same current lost the operating
@@ -55,45 +68,43 @@ XMH VDT PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XM5 MIR MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6 VT MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* acquisition OTA, LVT pair at 25 uA a side, gm/ID 14 (L=0.5 table, 4.2 uA/um), for the 0.78 V
-* common mode at ss_cold
+* acquisition OTA, LVT pair at 25 uA a side, for the 0.78 V common mode at ss_cold
 * The pair is narrow on purpose: at 100 uA of constant light the V-to-I converter is steep and
 * the acquisition loop crosses near 7 MHz, where a 10 um pair left 45.0 degrees at tt (ocl_light).
-* Its tail stays on while awake: a switched tail leaves TAILA, MIRA and AOUT held only by
-* leakage, and the operating point then fails at ss_cold.
-XM3 DRA3 AP TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XM4 DRA4 AN TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-* fade steering: each drain current goes to the mirror while AFADE is above AVB and to VDDA
-* once it is below, so the gain and every error current of the OTA fade together
-* Weak inversion (1 uA/um) so that the split turns by e every 40 mV or so; 36 um2 each, because
-* near the end of the fade their mismatch counts about twice at the input.
-XMAS3 MIRA AFADE DRA3 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=3.48 pd=27 ps=27
-XMAS4 AOUT AFADE DRA4 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=3.48 pd=27 ps=27
-XMAD3 VDDA AVB DRA3 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=3.48 pd=27 ps=27
-XMAD4 VDDA AVB DRA4 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=3.48 pd=27 ps=27
-* wide short mirror at gm/ID 12 (pfet L=0.5, 1.25 uA/um), so that VINT still reaches 1.35 V at ss_cold
-XMA5 MIRA MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMA6 AOUT MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* It keeps the W/L of 6/0.5 at four times the area, because its offset is where the loop stands
+* when ACQ ends.
+* Its tail is on while awake except during the fade after ACQ: a switched tail left TAILA, MIRA
+* and AOUT held only by leakage, and the operating point then failed at ss_cold.
+XM3 MIRA AP TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XM4 AOUT AN TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+* wide mirror at 0.63 uA/um, so that VINT still reaches 1.35 V at ss_cold
+* L = 1 and 40 um2: at L = 0.5 the half-volt between MIRA and AOUT held the acquisition null
+* 4.9 mV off the tracking null at the TIA output at ff_hot, dark.
+XMA5 MIRA MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XMA6 AOUT MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 * output switch, closed while ACQ and for the fade after it
 XMSON VINT AW_GB AOUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSOP VINT AW_G AOUT VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * acquisition fade
 * A cut of the acquisition gain at the end of ACQ froze the PRBS7 ripple that its 1.2 MHz loop
-* follows (about 1 uA at 10 uA pp). Once ACQ falls, AFADE falls from 0.14 VDDA above AVB to
-* 0.14 VDDA below it through RF and CF, about 180 ns, so the loop averages the pattern as its
-* gain fades. Levels from a divider of 4 uA, cut while PD.
+* follows (about 1 uA at 10 uA pp). Once ACQ falls, AFADE rises from 0.14 VDDA below AMID to
+* 0.14 VDDA above it through RF and CF, about 180 ns, so that the tail current, and with it the
+* gain and every error current of the OTA, fades while the loop averages the pattern. When the
+* output switch has opened, AFADE goes back to AFULL and the tail carries its full current, since a
+* tail left off lost the operating point at ss_cold. Levels from a divider of 4 uA, cut while PD.
 XMAVH AVTOP PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRAV1 AVTOP AVH VSS sky130_fd_pr__res_high_po w=0.35 l=181
-XRAV2 AVH AVB VSS sky130_fd_pr__res_high_po w=0.35 l=67
-XRAV3 AVB AVL VSS sky130_fd_pr__res_high_po w=0.35 l=67
-XRAV4 AVL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=162
-* AFADE at AVH while ACQ, through a transmission gate since AVH is near mid-supply
-XMAFN AVH AQ_GB AFADE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAFP AVH AQ_G AFADE VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 400 kOhm and the tap's 100 kOhm with 0.36 pF
-XMAFL AVLS AQ_G AVL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRAF AFADE AVLS VSS sky130_fd_pr__res_high_po w=0.35 l=424
+XRAV1 AVTOP AOFF VSS sky130_fd_pr__res_high_po w=0.35 l=224
+XRAV2 AOFF AMID VSS sky130_fd_pr__res_high_po w=0.35 l=67
+XRAV3 AMID AFULL VSS sky130_fd_pr__res_high_po w=0.35 l=67
+XRAV4 AFULL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=119
+* AFADE at AFULL while ACQ, and once the switch is open
+XMAFN AFULL AQ_GB AFADE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAFR AFULL AW_G AFADE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* towards AOFF in between: 400 kOhm and the tap's 110 kOhm with 0.36 pF
+XMAFL AOFFS AQ_G AOFFW VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAFW AOFFW AW_GB AOFF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRAF AFADE AOFFS VSS sky130_fd_pr__res_high_po w=0.35 l=424
 XCAF AFADE VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * AHOLD keeps the switch closed after ACQ until SLOW rises (READY), or about 0.7 us at most,
 * 1 MOhm and 1 pF, so that it is open in every steady state with ACQ at 0.
@@ -303,6 +314,8 @@ XMP6 MIR PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XMP7 MIRA PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP8 AOUT PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP9 FADE PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP18 APREF PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP17 TAREF PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP15 FASTPM PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP16 TSREF PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP10 FREF PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
