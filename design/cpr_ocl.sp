@@ -68,15 +68,16 @@ XMH VDT PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XM5 MIR MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6 VT MIR VDT VDDA sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* acquisition OTA, LVT pair at 25 uA a side, for the 0.78 V common mode at ss_cold
+* acquisition OTA, LVT pair at 25 uA a side, gm/ID 14 (L=0.5 table, 4.2 uA/um), for the 0.78 V
+* common mode at ss_cold
 * The pair is narrow on purpose: at 100 uA of constant light the V-to-I converter is steep and
 * the acquisition loop crosses near 7 MHz, where a 10 um pair left 45.0 degrees at tt (ocl_light).
-* It keeps the W/L of 6/0.5 at four times the area, because its offset is where the loop stands
-* when ACQ ends.
+* It is also small: its gates load the pre-filter that the fast OTA senses, and a 12/1 pair took
+* the fast loop's margin at ff_hot, 100 uA, from 55.0 to 45.9 degrees.
 * Its tail is on while awake except during the fade after ACQ: a switched tail left TAILA, MIRA
 * and AOUT held only by leakage, and the operating point then failed at ss_cold.
-XM3 MIRA AP TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XM4 AOUT AN TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XM3 MIRA AP TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM4 AOUT AN TAILA VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 * wide mirror at 0.63 uA/um, so that VINT still reaches 1.35 V at ss_cold
 * L = 1 and 40 um2: at L = 0.5 the half-volt between MIRA and AOUT held the acquisition null
 * 4.9 mV off the tracking null at the TIA output at ff_hot, dark.
