@@ -47,9 +47,11 @@ LST xrx.xocl.storep xrx.xocl.storen 1g
 * operating point at ss_cold reached without these hints. VINT sits near 0.7 V in the dark and
 * rises by about 4.4 mV per uA of average current. The fast OTA's output and tail sources are
 * held only by leakage and the switch devices while FAST is 0; without hints for them the
-* operating point at ss_cold, 100 uA, path 1 failed to converge.
+* operating point at ss_cold, 100 uA, path 1 failed to converge. With the acquisition tail on its
+* own reference and the 40/1 mirror, the same run needed hints for MIRA, TAILA and TAREF as well.
 .nodeset v(xrx.xocl.vint)={0.7 + 2200 * ipp} v(xrx.xocl.vt)={0.7 + 2200 * ipp} v(xrx.xocl.fout)={vdd*0.6} v(xrx.xocl.sourcea1)=0.3 v(xrx.xocl.sourcea2)=0.3 v(xrx.xocl.sourceb1)=0.3 v(xrx.xocl.sourceb2)=0.3
 + v(tiap)={vdd/2} v(tian)={vdd/2} v(lap)={vdd - 0.4} v(lan)={vdd - 0.4} v(xrx.xocl.aout)={0.7 + 2200 * ipp}
++ v(xrx.xocl.mira)={vdd - 0.8} v(xrx.xocl.taila)=0.2 v(xrx.xocl.taref)=0.65
 
 .control
 set num_threads=1

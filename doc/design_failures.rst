@@ -357,7 +357,7 @@ The wake eye counted the edge of READY
 --------------------------------------
 ``tools/eye.py wake`` took its crossings from the moment READY rose. A one that is under way then
 reaches DOUT with an edge at READY, at an arbitrary phase of the bit, and the opening took that
-edge as jitter. With CLK at 50 MHz a clock is 8 bits, so READY fell at the same phase of the bit
+edge as jitter. With CLK at 50 MHz a clock is 8 bits, so READY came at the same phase of the bit
 in every run and the error was constant; at 55 MHz it is not. At tt, 10 uA pp and 55 MHz with PD
 released at 50 ns the ``wake_rx`` bench read 0.485 UI of opening, and 0.911 UI without that edge.
 Fix: the eye starts one bit after READY, as the bit comparison already did, and a test holds a
@@ -367,57 +367,66 @@ ACQ froze the PRBS7 ripple into the correction
 ----------------------------------------------
 The acquisition loop crosses near 1.2 MHz, so it follows the low lines of PRBS7 (3.15 MHz and
 up). At tt and 10 uA pp VINT moved by 22 mV peak to peak with the pattern during ACQ, and the
-sample that ACQ left when it fell was up to 5 mV (about 1 uA of correction) off the mean.
+value that ACQ left when it fell was up to 5 mV (about 1 uA of correction) off the mean.
 Tracking removes under a tenth of that before READY. The PWD after READY then read 0.010 to
-0.078 UI at 55 MHz and 0.002 to 0.070 UI at 40 MHz over four release phases (``run-wake-rx`` on
+0.078 UI at 55 MHz and 0.003 to 0.070 UI at 40 MHz over four release phases (``run-wake-rx`` on
 the design of commit 54b6fb5). Fix: the acquisition gain fades after ACQ falls, so that the loop
-averages the pattern as it lets go (the next notes).
+averages the pattern as it lets go (``design/cpr_ocl.sp``, acquisition fade).
 
 A fade at the pair's drains left no headroom at ss_cold
 -------------------------------------------------------
 The first fade steered each drain current of the acquisition pair between the mirror and VDDA
-through a pair of LVT cascodes, with the steering gate on a ramp from 0.62 VDDA. At tt it cut
-the pattern term (0.013 to 0.050 UI over four phases at 55 MHz, commit 3838f3d). At ss_cold the
-cascodes left the pair about 0.1 V while it slewed, and the acquisition, already slow there,
-slowed further: 0.340 UI of PWD after READY at 55 MHz and 10 uA pp, against 0.218 UI without the
-fade (PD released at 210 ns). Raising the cascode gate does not help, because the AOUT side then
-sits at VINT with the cascode in triode and steers unlike the MIRA side. Its 10 mismatch samples
-at tt read up to 0.144 UI. Fix: the fade acts on the tail's reference instead (below).
+through a pair of LVT cascodes, with their gate on a ramp from 0.62 VDDA (commit 3838f3d). At tt
+it cut the pattern term (0.013 to 0.050 UI over four phases at 55 MHz). At ss_cold the cascodes
+left the pair about 0.1 V while it slewed, and the acquisition, already slow there, slowed
+further: 0.340 UI of PWD after READY at 55 MHz and 10 uA pp, against 0.218 UI without the fade
+(PD released at 210 ns). A higher cascode gate does not help, because on the AOUT side the
+cascode then sits in triode at VINT and steers unlike the MIRA side. Its 10 mismatch samples at
+tt read up to 0.144 UI. Fix: the fade acts on the tail's reference instead.
 
 A copy of FASTPM had no room for the fade
 -----------------------------------------
-The tail's reference was first a pfet copy of FASTPM, steered by two pfets. That copy needs about
-0.6 V of source-drain voltage, and the standard pfets of the steering pair about 1.2 V of gate
-drive at ss_cold, so the copy sat in triode: the tail gave 13 uA at ss_cold and 36 uA at tt, and
-the wake at ss_cold and 55 MHz ended with no eye at all. Fix: the reference has its own pfet
-diode at 0.63 uA per square, and the steering pair is LVT; the tail then gives 45 uA at tt and
-28 uA at ss_cold, as it did from IB.
+The tail's reference was first a pfet copy of FASTPM, steered by two standard pfets. The copy
+needs about 0.6 V across it, and the steering pfets about 1.2 V of gate drive at ss_cold, so the
+copy sat in triode: the tail gave 13 uA at ss_cold and 36 uA at tt, and the wake at ss_cold and
+55 MHz ended with no eye at all. Fix: the reference has its own pfet diode at 0.63 uA per square,
+and the steering pair is LVT; the tail then gives 45 uA at tt and 28 uA at ss_cold, as it did
+from IB.
+
+A larger acquisition pair took the fast loop's margin
+-----------------------------------------------------
+With the pair at 12/1 (four times the area of 6/0.5, for half its offset) the fast loop's margin
+under 100 uA of constant light fell from 54.7 to 45.9 degrees at ff_hot and from 59.9 to 53.8
+degrees at tt (``ocl_light``, path 2), because the pair's gates load the pre-filter that the
+fast OTA senses. Its 10 mismatch samples read up to 0.117 UI after READY, against 0.106 UI with
+6/0.5 (commit 34d04cb against b353225, ``run-wake-rx``). Fix: the pair is 6/0.5 again.
 
 The fading tail moves the mirror's charge into VINT
 ---------------------------------------------------
 When the tail current fades, MIRA rises, and the charge that leaves the gates of XMA5 and XMA6
-(about 0.5 pF at 40/1) comes out of XMA6 into VINT while the switch is still closed. In a bench
-with both sense inputs frozen (``build`` only, not kept), VINT rose by 4.0 mV at tt and 2.2 mV at
-ss_cold over the fade. It shows in the wake as a PWD after READY of one sign: -0.020 to -0.056 UI
-at tt over three phases at 55 MHz, and -0.012 to -0.117 UI (mean -0.058 UI) over 10 mismatch
-samples at PD release 130 ns. Not fixed: a compensating charge or a mirror with less gate
-capacitance was not tried. The cut tails of the fast OTA had the same cause (its comment).
+(about 0.5 pF at 40/1) comes out of XMA6 into VINT while the switch is still closed. With both
+sense inputs frozen (``ocl_steps.sp``, commit 34d04cb), VINT moved by 4.0 mV at tt and 2.2 mV at
+ss_cold from the fall of ACQ to the rise of SLOW. In the wake it shows as a PWD after READY of
+one sign, short ones (-0.059 UI on average over 10 mismatch samples at tt). Not fixed: a
+compensating charge, a mirror with less gate capacitance or a fade that keeps the mirror's
+current were not tried.
 
-ACQ is slew-bound at ss_cold and 55 MHz
----------------------------------------
+ACQ was slew-bound at ss_cold and 55 MHz
+----------------------------------------
 IB of cpr_ocl is low at ss_cold, and the acquisition tail carries 28 to 31 uA there. At 10 uA pp
 only 5 uA of average light is to be acquired, so the pair sees about 65 mV and gives about
-10 uA, and VINT climbs at 0.3 to 0.5 V/us from where the wake's FAST left it (0.25 V). The fast
-OTA does not help at wake-up, since its store sits at VSS until ACQ (design review R25). At
-55 MHz ACQ then ends 50 to 100 mV short of the null, and the PWD after READY reads 0.435 UI at
-ss_cold and 10 uA pp with PD released at 50 ns (design of commit 54b6fb5); at 40 MHz and at
-200 uA pp it is within 0.05 UI. A larger tail was not tried, because the acquisition loop keeps
-only 45.6 degrees at ff_hot under 100 uA of constant light (ocl_light, path 1). Not fixed.
+10 uA, and VINT climbs at 0.3 to 0.5 V/us from where the wake's FAST left it (about 0.25 V).
+The fast OTA does not help at wake-up, since its store sits at VSS until ACQ (design review
+R25). At 55 MHz ACQ then ended 50 to 100 mV short of the null, and the PWD after READY read
+0.435 UI at ss_cold and 10 uA pp with PD released at 50 ns, and 0.218 UI at 210 ns (design of
+commit 54b6fb5). Fix: the fade keeps the acquisition loop closed, at falling gain, until READY,
+so it has 16 clocks more; at 55 MHz the four phases then read at most 0.035 UI there (commit
+34d04cb).
 
 SLOW moves the tracking null
 ----------------------------
-With both sense inputs frozen at the normal tracking null, VINT ramps by about 5 mV/us once
-SLOW rises (3.3 mV in 0.8 us at tt, 3.9 mV at ss_cold, -1.0 mV at ff_hot): the tracking OTA at
-its 0.07 uA tail does not balance where the 0.4 uA one did. The eye after READY therefore
-drifts after READY, by about -0.03 UI over its first 300 ns at tt, in the design of commit
-54b6fb5 as well. Not fixed.
+With both sense inputs frozen at the normal tracking null, VINT keeps moving after SLOW rises
+(``ocl_steps.sp``: 4.1 mV at ss_cold and -1.2 mV at ff_hot in the 0.8 us after, on the design
+of commit 54b6fb5): the tracking OTA at its 0.07 uA tail does not balance where the 0.4 uA one
+did. The eye after READY therefore drifts towards short ones by about 0.02 to 0.035 UI over its
+first 300 ns at tt. Not fixed.

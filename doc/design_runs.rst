@@ -808,3 +808,157 @@ The 72 ones (180 ns) are short against the slow tracking loop's time constant wi
 within 0.022 UI of the burst bench's own PWD at the same corner and change (``burst`` rows in
 the sign-off run of commit d25340c, and ``run-burst-settle``).
 
+run-wake-rx
+-----------
+``wake_rx.sp`` wakes cpr_rx alone, with PRBS7 at ``ipp`` already on and PD released at ``trel``.
+The sequencer is not in the deck: PD, FAST, ACQ, READY and SLOW come from kit buffers through
+100 Ohm, each with the 20 fF wire load that cpr_top gives it, and are timed as
+``logic/cpr_wake_seq.sv`` drives them for CLK of period ``tclk`` that rises at 3 ns. The deck
+runs with KLU at the wake bench's 100 ps step ceiling, for 340 ns after READY, and writes
+``wake.txt`` for ``tools/eye.py wake``. A run took 44 CPU seconds at tt (user time of
+``signoff sim`` for four runs), against about 7 minutes for cpr_top with the sequencer on
+transistors.
+
+=====================================  =============================================
+Event                                  Time
+=====================================  =============================================
+First CLK edge that sees PD low        ``tsync``, the first edge after ``trel`` + 0.5 ns
+FAST rises                             ``tsync + tclk + 0.3 ns``
+FAST falls, ACQ rises                  16 ``tclk`` later
+ACQ falls                              32 ``tclk`` later
+READY and SLOW rise                    16 ``tclk`` later
+Run ends                               340 ns after READY
+=====================================  =============================================
+
+The 0.3 ns stands for the clock buffer and the flop's clock-to-output delay. ``trel`` of 50,
+130, 210 and 290 ns puts the fall of ACQ at four points a quarter of the PRBS7 period (317.5 ns)
+apart. ``make run-wake-rx`` runs the four phases at tt and both clock ends (10 uA pp), then the
+five corners at both clock ends and both light levels at ``WAKE_RX_PHASE``, then ten mismatch
+samples at tt, 55 MHz and 10 uA pp at that phase (row ``wake_rx_pwd_mismatch`` of
+``runs/receiver_runs.toml``, which holds the figure to the wake rows' 0.15 UI). Every run has
+the TIA core extracted. The target of design review R26 is at most 0.10 UI of PWD and at least
+0.8 UI of opening after READY in every one of these runs.
+
+The eye after READY is now taken from one bit after READY (``doc/design_failures.rst``, "The
+wake eye counted the edge of READY"). Every figure below is read that way. ``ocl_steps.sp``
+holds both sense inputs of cpr_ocl at their operating point with a 1 GH choke and 1 F, drops
+ACQ at 100 ns and raises SLOW at 400 ns, and prints how far VINT moves after each.
+
+Release phase at tt, 10 uA pp. The design before this section is that of commit 54b6fb5 (the
+acquisition OTA cut when ACQ falls), the design after it that of commit b353225 (the fade).
+A positive PWD means long ones.
+
+=======  ==========  ======================  ======================
+CLK      Release     54b6fb5: opening, PWD   b353225: opening, PWD
+=======  ==========  ======================  ======================
+55 MHz   50 ns       0.911, -0.078           0.972, -0.019
+55 MHz   130 ns      0.939, +0.040           0.926, -0.054
+55 MHz   210 ns      0.957, +0.015           0.947, -0.029
+55 MHz   290 ns      0.978, -0.010           0.974, -0.017
+40 MHz   50 ns       0.915, -0.070           0.956, -0.023
+40 MHz   130 ns      0.933, +0.056           0.944, -0.035
+40 MHz   210 ns      0.979, -0.002           0.942, -0.036
+40 MHz   290 ns      0.940, -0.042           0.944, -0.035
+=======  ==========  ======================  ======================
+
+With the cut, the PWD after READY follows the point of the pattern where ACQ falls and spans
+0.134 UI; with the fade it spans 0.037 UI, all of one sign (the mirror's charge and SLOW's step
+in ``doc/design_failures.rst``). The worst phase is 50 ns for the cut and 130 ns for the fade,
+and the corners run there. wake_us is 1.186 to 1.201 us at 55 MHz and 1.628 to 1.648 us at
+40 MHz, from the sequencer's counts, which did not change.
+
+Corners, each design at its own worst phase (``WAKE_RX_PHASE``):
+
+==========  ========  =======  ======================  ======================
+Corner      Light     CLK      54b6fb5 at 50 ns        b353225 at 130 ns
+==========  ========  =======  ======================  ======================
+tt          10 uA     55 MHz   0.911, -0.078           0.926, -0.054
+tt          10 uA     40 MHz   0.914, -0.070           0.944, -0.035
+tt          200 uA    55 MHz   0.951, -0.045           0.984, -0.012
+tt          200 uA    40 MHz   0.951, -0.043           0.988, -0.009
+ss_cold     10 uA     55 MHz   **0.543, +0.434**       0.965, -0.003
+ss_cold     10 uA     40 MHz   0.941, -0.047           0.950, -0.022
+ss_cold     200 uA    55 MHz   0.968, -0.026           0.959, -0.035
+ss_cold     200 uA    40 MHz   0.942, -0.045           0.941, -0.055
+ss_hot      10 uA     55 MHz   0.904, -0.077           0.949, -0.026
+ss_hot      10 uA     40 MHz   0.944, -0.035           0.977, -0.001
+ss_hot      200 uA    55 MHz   0.981, -0.008           0.985, +0.007
+ss_hot      200 uA    40 MHz   0.979, -0.010           0.976, +0.015
+ff_hot      10 uA     55 MHz   0.867, **-0.117**       0.883, **-0.107**
+ff_hot      10 uA     40 MHz   0.882, **-0.110**       0.891, -0.085
+ff_hot      200 uA    55 MHz   0.942, -0.056           0.970, -0.024
+ff_hot      200 uA    40 MHz   0.958, -0.039           0.985, -0.008
+ff_lowv     10 uA     55 MHz   0.957, -0.032           0.971, -0.018
+ff_lowv     10 uA     40 MHz   0.958, -0.029           0.963, +0.011
+ff_lowv     200 uA    55 MHz   0.987, -0.011           0.973, +0.025
+ff_lowv     200 uA    40 MHz   0.985, -0.013           0.954, +0.043
+==========  ========  =======  ======================  ======================
+
+No run has a bit error. Bold figures miss the target (0.10 UI, 0.8 UI); the one at ss_cold
+misses the row's 0.15 UI as well.
+At ss_cold, 10 uA pp and 55 MHz the fade (commit 34d04cb, the same fade with the 12/1 pair) read
+0.016, 0.035, 0.022 and 0.006 UI of PWD at the four phases, against 0.435 and 0.218 UI at 50
+and 210 ns before it. The row's 3 us wake-up holds with the sequencer's counts unchanged (at most
+1.648 us at 40 MHz).
+
+Mismatch, tt, 10 uA pp, 55 MHz, PD released at 130 ns (opening, PWD):
+
+======  ======================  ======================
+Sample  34d04cb (pair 12/1)     b353225 (pair 6/0.5)
+======  ======================  ======================
+1       0.894, -0.096           0.897, -0.093
+2       0.947, -0.023           0.979, -0.004
+3       0.905, -0.079           0.910, -0.068
+4       0.903, -0.085           0.878, **-0.107**
+5       0.924, -0.065           0.933, -0.055
+6       0.937, -0.039           0.919, -0.070
+7       0.978, -0.012           0.978, -0.005
+8       0.940, -0.040           0.918, -0.071
+9       0.968, -0.025           0.960, -0.028
+10      0.863, **-0.117**       0.880, -0.090
+======  ======================  ======================
+
+Two further designs were run over 10 mismatch samples at their own worst phase: the drain-steered
+fade of commit 3838f3d at 210 ns read 0.002 to 0.144 UI of PWD (opening down to 0.838 UI), and
+the acquisition OTA of commit 54b6fb5 with only its pair and mirror at L = 1, without a fade
+(never committed), read 0.001 to 0.156 UI at 50 ns (opening down to 0.832 UI).
+
+The target of R26 after three recorded designs (3838f3d, 34d04cb, b353225): every opening after
+READY is at least 0.8 UI (lowest 0.878 UI, mismatch sample 4), and the PWD after READY is at most
+0.10 UI in every corner run but one, ff_hot at 10 uA pp and 55 MHz (see the corner table), and in
+9 of the 10 mismatch samples; the best figure over the samples is 0.106 UI (b353225). The target is
+not met. What is left is one-sided: the fade ends with the mirror's charge in VINT, and SLOW then
+moves the tracking null (``doc/design_failures.rst``), together about 0.05 UI of short ones at tt.
+The causes that the fade removed are the pattern that ACQ stopped on and, at ss_cold and 55 MHz,
+an acquisition cut off before it had ended.
+
+Rows held on commit b353225 (``signoff sim signoff/receiver.toml``, TIA core extracted):
+
+==========================================  ==================  ==================
+Row (corner)                                54b6fb5             b353225
+==========================================  ==================  ==================
+ocl_pm, lowest (ff_hot)                     68.09 deg           68.09 deg
+ocl_pm_light, lowest (ff_hot, 100 uA, 1)    47.35 deg           46.20 deg
+fast_pm, lowest (ff_hot)                    74.62 deg           74.69 deg
+fast_pm_light (ff_hot)                      54.68 deg           54.98 deg
+eye, 10 uA pp (tt; ss_cold)                                     0.988, -0.005; 0.930, -0.058
+burst, 10 uA pp after dark (tt; ss_cold)                        0.986; 0.934, PWD 0.053
+burst, after 200 uA pp (tt; ss_cold)                            0.991; 0.933, PWD 0.055
+zt_10meg (ff_hot)                           78.645 dBohm        78.645 dBohm
+sense_offset, 20 samples (ff_hot)           6.62 mV             5.50 mV
+idd_pd (ff_hot)                             1.308 uA            1.406 uA
+model_prbs15_pwd_slow_10u, 200u (tt)                            0.029, 0.0005 UI
+==========================================  ==================  ==================
+
+Every row is met on b353225 and no burst has a bit error. The ocl benches ran at the five corners,
+``ocl_light`` with node sets for MIRA, TAILA and TAREF, without which its operating point at
+ss_cold, 100 uA and path 1 failed (the first column is the bench before that change). The eye,
+burst, ac and pd figures were not run on 54b6fb5 here; the sense-offset samples differ between
+the two columns because the added devices change the draws, and the 20 samples at ff_hot read
+over the 6 mV budget on 54b6fb5 as well. The fade costs 0.1 uA while PD is 1 (the divider's
+head switch and the added parking devices leak).
+
+The target took 36.2 CPU minutes on commit 34d04cb (user and system time of ``make run-wake-rx``
+at ``JOBS=3`` under ``time``, 13.3 minutes of wall time, beside other runs), about 57 CPU seconds
+a run; the phases again on b353225 took 9.5 CPU minutes. The mismatch samples of b353225 ran on
+the same netlist before it was committed.

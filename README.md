@@ -190,7 +190,7 @@ Verilog-A model (`build/model/cpr_rx.osdi`). `make logic-bench` runs the sequenc
 its RTL and netlist, and `make flow` the stock OpenROAD flow on it (`doc/logic.rst`).
 `make tables` writes the gm/ID and inverter-delay tables that the device comments cite into
 `build/tables/`. The design runs (`make run-crossings`, `run-dsc-trip`, `run-pd-glitch`,
-`run-overload`, `run-wake-long`, `run-clock`, `run-powerup`, `run-offset-wake`, `run-acq-phase`,
+`run-overload`, `run-wake-long`, `run-clock`, `run-powerup`, `run-offset-wake`, `run-acq-phase`, `run-wake-rx`,
 `run-model-prbs15`, `run-model-burst`, `run-burst-top`, `run-burst-cid`, `run-burst-settle`,
 `run-prbs15`) use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`.
 `make plots` draws the plots in `doc/` again from fresh runs: the layout, Zt against frequency at
