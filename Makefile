@@ -189,6 +189,11 @@ plots: all
 	$(PYTHON) tools/plot_burst.py build/signoff/plots-burst/spec/burst_settle/tt_ipp_1e-05_ipp_prev_0.0002 \
 		doc/burst_tt_200to10u.png --fast-ns 38.5 183.9 --slow-ns 256.7 --payload-ns 340 \
 		--title "burst_settle bench, tt, 200 to 10 uA pp, 55 MHz, TIA core extracted"
+	signoff sim $(CONFIG) burst_wake --corner ss_cold --at ipp=1e-5 --at ipp_prev=0 --at tclk=2.5e-8 --samples 0 \
+		--out build/signoff/plots-burst-wake
+	$(PYTHON) tools/plot_burst_wake.py \
+		build/signoff/plots-burst-wake/spec/burst_wake/ss_cold_ipp_1e-05_ipp_prev_0.0_tclk_2.5e-08/probe.txt \
+		doc/burst_wake_ss_cold.png --title "burst_wake bench, ss_cold, dark to 10 uA pp, 40 MHz, TIA core extracted"
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/plots-model
 	$(PYTHON) tools/plot_eye.py $(MODEL_RUN)/model_eye_10u.txt doc/model_eye_tt_10u.png --threshold 0 \
 		--settle-ns 50 --title "model, first 1400 bits of PRBS15, tt, 10 uA pp"

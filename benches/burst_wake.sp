@@ -42,7 +42,7 @@ Xdut inp inn dout ready pd clk burst vdda vddd 0 cpr_top_cosim
 .options klu
 .control
 set num_threads=1
-save v(dout) v(ready) v(xdut.fast) v(xdut.xrx.xocl.storep) v(xdut.xrx.xocl.storen)
+save v(dout) v(ready) v(xdut.fast) v(xdut.xrx.xocl.storep) v(xdut.xrx.xocl.storen) v(xdut.xrx.xocl.vint)
 tran 10p $&tend 0 $&tmax
 rusage time
 
@@ -60,6 +60,8 @@ let burst_after_ready_ns = (tburst_run - ready_at) * 1e9
 print store_cm_ready_v store_cm_fast_end_v store_diff_fast_end_mv burst_after_ready_ns
 
 wrdata dout.txt v(dout)
+* for tools/plot_burst_wake.py
+wrdata probe.txt v(xdut.xrx.xocl.storep) v(xdut.xrx.xocl.storen) v(xdut.xrx.xocl.vint) v(dout) v(ready) v(xdut.fast)
 echo $&tpayload_ns > payload_ns.txt
 .endc
 .end

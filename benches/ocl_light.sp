@@ -49,14 +49,12 @@ LST xrx.xocl.storep xrx.xocl.storen 1g
 * held only by leakage and the switch devices while FAST is 0; without hints for them the
 * operating point at ss_cold, 100 uA, path 1 failed to converge. The store sits at the TIA
 * output's common mode, near VDDA/2; without hints for it the same run failed again once the
-* store's precharge was added. The floor's comparator node sits at VDDA above 1 uA of correction,
-* and the node between its two pfets is held by leakage only while FAST is 0. With the
-* acquisition tail on its own reference and the 40/1 mirror, the same run needed hints for MIRA,
-* TAILA and TAREF as well.
+* store's precharge was added. With the acquisition tail on its own reference and the 40/1
+* mirror, the same run needed hints for MIRA, TAILA and TAREF as well, and hints for the floor's
+* two nodes then made it fail again, so the floor has none.
 .nodeset v(xrx.xocl.vint)={0.7 + 2200 * ipp} v(xrx.xocl.vt)={0.7 + 2200 * ipp} v(xrx.xocl.fout)={vdd*0.6} v(xrx.xocl.sourcea1)=0.3 v(xrx.xocl.sourcea2)=0.3 v(xrx.xocl.sourceb1)=0.3 v(xrx.xocl.sourceb2)=0.3
 + v(tiap)={vdd/2} v(tian)={vdd/2} v(lap)={vdd - 0.4} v(lan)={vdd - 0.4} v(xrx.xocl.aout)={0.7 + 2200 * ipp}
 + v(xrx.xocl.storep)={vdd/2} v(xrx.xocl.storen)={vdd/2} v(xrx.xocl.storecm)={vdd/2}
-+ v(xrx.xocl.floorx)={vdd} v(xrx.xocl.floors)={vdd}
 + v(xrx.xocl.mira)={vdd - 0.8} v(xrx.xocl.taila)=0.2 v(xrx.xocl.taref)=0.65
 
 .control

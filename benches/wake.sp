@@ -6,7 +6,9 @@
 .include $ROOT/benches/lib/cpr_top_cosim.sp
 .param ipp=1e-5
 .param tclk=25n
-.param trel=50n
+* PD falls at the worst of three release phases in CLK's low phase at both clock ends: at tt,
+* 55 MHz and 10 uA pp, 145 ns read 0.058 UI of PWD after READY, 50 ns 0.030 and 220 ns 0.042.
+.param trel=145n
 * No ceiling from 50 to 800 ps moved a figure by more than 0.0016 UI from its half at tt or
 * ss_cold; 200 ps ran the wake bench fastest.
 .param ceiling=200p

@@ -3,8 +3,9 @@ Design review
 
 The review of the plan before design found R1 to R7; a second reading of the plan added cases
 S1 to S4. A second round, run on the built receiver at cases that the sign-off configuration
-did not hold, found R8 to R17, and a third round, on the plan for burst mode, found R18 to R24. Each row gives the failing case as found, its severity, the fix in the design, and the
-run that covers it. Figures are schematic runs of ``signoff sim`` unless a row says otherwise.
+did not hold, found R8 to R17, a third round, on the plan for burst mode, found R18 to R24, and
+a fourth, run on burst mode as built, found R25 to R33. Each row gives the failing case as found,
+its severity, the fix in the design, and the run that covers it. Figures are schematic runs of ``signoff sim`` unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -213,8 +214,8 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
      - Each FAST window returned the integrator to the acquisition null and threw away the
        tracking trim of the limiter's offset.
      - serious
-     - The fast OTA compares the acquisition pre-filter's output with a store of it taken while
-       SLOW or ACQ was 1 (1 MOhm and 9.8 pF a side, 10 us). It moves the correction only by the
+     - The fast OTA compares the acquisition pre-filter's output with a store of it that follows
+       while SLOW is 1 (1 MOhm and 9.8 pF a side, 10 us) and is precharged while ACQ is 1 (R25). It moves the correction only by the
        change of the TIA output since the last payload, so the tracking trim survives.
      - burst_eye_h_10u_mismatch and burst_pwd_10u_mismatch (bench ``burst``, 5 mismatch
        samples at tt).
@@ -248,3 +249,80 @@ run that covers it. Figures are schematic runs of ``signoff sim`` unless a row s
        uncancelled current and the AGC level 10 ns after FAST falls, at the five corners for the
        four changes of level (``doc/design_runs.rst``); the figures that miss the budget stand
        in ``signoff/pending``.
+   * - R25
+     - The first burst after a wake-up was lost at ss_cold: BURST 0.32 us after READY at 40 MHz,
+       10 uA pp, 33 payload bit errors and 0.455 UI of PWD; at 55 MHz DOUT stayed high. The
+       store was parked at VSS while PD was 1 and still near VSS at READY (0.077 V against the
+       live 0.78 V).
+     - serious
+     - While ACQ is 1 the two sides of the store are joined and charged to the TIA output's
+       common mode from two 10 kOhm resistors on TIAP and TIAN, through LVT switches; the
+       pre-filter is not loaded. A floor on the correction while FAST is 1 lifts VINT to the
+       V-to-I converter's threshold after a dark wake-up, where the loops saw only the pre-bias.
+       The store is still parked at VSS while PD is 1.
+     - burst_wake rows: dark at every corner at 40 and 55 MHz, 200 uA pp into 10 uA pp at two
+       release phases, 10 uA pp over 5 mismatch samples; ``burst_top`` runs in
+       ``doc/design_runs.rst`` with the store's common mode printed.
+   * - R26
+     - The eye right after READY had no margin: 0.140 UI of PWD over 5 mismatch samples at
+       50 MHz, 0.797 UI of opening at ss_cold, 200 uA pp; 55 MHz and the release phase each move
+       it by about the margin.
+     - serious
+     - The acquisition tail runs from its own reference and fades over about 180 ns after ACQ
+       falls, with the output switch held closed until SLOW rises, so the pattern is not frozen
+       into the correction; the acquisition mirror is 40/1, which brings the acquisition null
+       within about 3 mV of the tracking null. The wake eye is read from one bit after READY.
+       The target of 0.10 UI and 0.8 UI is missed at ff_hot (0.107 UI) and in one mismatch
+       sample (0.107 UI) after three recorded attempts (``doc/design_runs.rst``, run-wake-rx).
+     - wake rows at 40 and 55 MHz at every corner, ``wake_pwd_10u_mismatch`` with 10 samples at
+       55 MHz; ``make run-wake-rx``.
+   * - R27
+     - A switch across the store resistors while ACQ is 1 would put 9.8 pF a side on the
+       acquisition pre-filter, a pole near 0.74 MHz under the acquisition crossover.
+     - serious
+     - The precharge takes the common mode from the TIA output through its own resistors, never
+       from AP and AN.
+     - ocl_loop (acquisition path with the precharge on) and ocl_light at every corner.
+   * - R28
+     - A store sampled fast at the end of ACQ would hold the PRBS7 pattern (1.4 mV rms at 10 uA
+       pp) or the acquisition null.
+     - serious
+     - The two sides of the store are joined while charged, so its difference starts from zero
+       when ACQ falls, and follows slowly through 1 MOhm while SLOW is 1.
+     - burst_wake at 200 uA pp into 10 uA pp at two release phases; burst_wake over 5 mismatch
+       samples.
+   * - R29
+     - The sign-off run took 285 CPU minutes and 38 minutes on 8 cores, about 115 to 140 on
+       two; a cpr_top run spends 80 % of its time in the sequencer's kit cells.
+     - serious
+     - The wake and burst_wake benches co-simulate the sequencer's gate netlist in Icarus
+       (d_cosim), its outputs through kit buffers; one cpr_top run stays at tt (wake_top). The
+       eye and burst benches run at a 30 ps ceiling and the co-simulated benches at 200 ps,
+       each from a halving check.
+     - README, Run time: the CPU and wall minutes of the whole run on 8 cores and pinned to two.
+   * - R30
+     - A DC trip-point row for the drawn DSC cannot fail on a capacitance-only extraction.
+     - serious
+     - The drawn DSC's own row is its PWD at DATA for a limited 400 Mb/s input; the DC trip
+       stays a design run. The DSC is not drawn yet.
+     - Not built yet (the drawn small leaves).
+   * - R31
+     - A one-clock slip of the co-simulated sequencer moves ACQ's end by 8 bits; BURST launched
+       0.3 ns after CLK was not timed for hold.
+     - minor
+     - The comparison holds every edge of ACQ, FAST, SLOW and READY on the same CLK edge; the
+       SDC gives BURST a minimum input delay of 0.3 ns (hold slack 0.372 ns at the fast corner).
+     - ``make run-cosim-compare`` (``doc/design_runs.rst``); flow_hold.
+   * - R32
+     - The step-ceiling check compared only the eye; KLU must stay out of .noise, .ac and the
+       model's noise fit.
+     - minor
+     - The halving check compares opening, PWD and bit errors at tt and ss_cold; KLU is used in
+       the co-simulated transients only (on the eye bench it lost the operating point at
+       200 uA pp).
+     - Step-ceiling sections of ``doc/design_runs.rst``; made again when a layout key is set.
+   * - R33
+     - The drawn blocks' rows lacked their loads and limits (bias lines, output edge).
+     - minor
+     - Written into the plan for the drawn small leaves.
+     - Not built yet (the drawn small leaves).

@@ -53,9 +53,10 @@ one photodiode, so Zt counts both.
        V(pf) is V(lim) through one pole at f_pf, V(ap) is V(tia) through one pole at f_ap
      - k_trk, k_slow, v_trk, f_pf, k_acq, k_fast, v_fast, f_ap, g_vi
    * - Store
-     - tau_store dV(store)/dt = F (V(ap) - V(store)), with F = SLOW + ACQ - SLOW ACQ, so it follows
-       while either is 1 and holds otherwise
-     - tau_store
+     - tau_store dV(store)/dt = SLOW (V(ap) - V(store)) - ACQ (tau_store / tau_precharge) V(store),
+       so it follows while SLOW is 1, its difference is cleared while ACQ is 1 (the precharge
+       joins both sides of the circuit's store), and it holds otherwise
+     - tau_store, tau_precharge
    * - V-to-I slope
      - m(i) = G(i) / G(i_ref), with G(i) = 1 / (r_vi + b_vi / sqrt(i + i_vi))
      - i_ref, r_vi, b_vi, i_vi
@@ -84,9 +85,12 @@ without a curve for the converter itself. Without m the model's correction fell 
 
 g_vi is a fixed scale of 0.1 mA/V, and only its products with the path gains matter. v_sharp is
 fixed at 50 mV, a transition width well under the limiter's swing that keeps the decision smooth
-for the simulator. tau_store is fixed at 10 us (1 MOhm and 9.8 pF in cpr_ocl): the store only
-sets the level that the fast path returns to, and no run of the bench lasts long enough for it to
-move. The bench takes none of the three from a run, and the datasheet states g_vi and v_sharp.
+for the simulator. tau_store is fixed at 10 us (1 MOhm and 9.8 pF in cpr_ocl) and tau_precharge at
+0.1 us (10 kOhm and both sides' 19.6 pF): the store only sets the level that the fast path returns
+to, and no run of the bench lasts long enough for it to move. The model cuts the acquisition path
+when ACQ falls, where the circuit fades it over about 180 ns, and has no floor of the correction
+while FAST is 1. The bench takes none of these from a run, and the datasheet states g_vi and
+v_sharp.
 
 Parameters from block runs
 --------------------------

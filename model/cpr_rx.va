@@ -35,6 +35,7 @@ module cpr_rx(light, acq, fast, slow, tia, lim, dout);
     parameter real v_fast = 0.2 from (0:inf);
     parameter real f_ap = 40e6 from (0:inf);
     parameter real tau_store = 10e-6 from (0:inf);
+    parameter real tau_precharge = 0.1e-6 from (0:inf);
     parameter real g_vi = 1e-4 from [0:inf);
     parameter real g_leak = 1e-12 from (0:inf);
 
@@ -88,10 +89,11 @@ module cpr_rx(light, acq, fast, slow, tia, lim, dout);
         I(filtered) <+ ddt(V(filtered)) / (2 * `M_PI * f_pf) + V(filtered) - V(lim);
         I(sensed) <+ ddt(V(sensed)) / (2 * `M_PI * f_ap) + V(sensed) - V(tia);
 
-        // store: follows while SLOW or ACQ is 1 and holds otherwise
+        // store: follows while SLOW is 1, its difference goes to zero while ACQ is 1 (the
+        // precharge joins both sides), and it holds otherwise
         // The 1e-9 keeps its DC equation whole: at the operating point it equals the sensed level.
-        follow = V(slow) + V(acq) - V(slow) * V(acq);
-        I(store) <+ tau_store * ddt(V(store)) + (follow + 1e-9) * (V(store) - V(sensed));
+        I(store) <+ tau_store * ddt(V(store)) + (V(slow) + 1e-9) * (V(store) - V(sensed))
+            + V(acq) * tau_store / tau_precharge * V(store);
 
         // The path gains hold at i_ref. The V-to-I is steeper at a larger correction, and every
         // path's rate of correction rises with it.

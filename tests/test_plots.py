@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import columns  # noqa: E402
 import plot_ber  # noqa: E402
+import plot_burst_wake  # noqa: E402
 import plot_zt  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -134,3 +135,41 @@ def test_burst_plot_bad_input_fails(tmp_path, name):
     result = run("plot_burst.py", tmp_path / "missing", tmp_path / "burst.png", *BURST_TIMES)
     assert result.returncode != 0 and "is missing" in result.stderr
     assert not (tmp_path / "burst.png").exists()
+
+
+def burst_wake_probe(path, storep=1.0, storen=0.6):
+    time = np.arange(0, 3e-6, 1e-9)
+    fast = ((time > 0.1e-6) & (time < 0.4e-6)) | ((time > 1.8e-6) & (time < 2.0e-6))
+    columns_ = [np.full_like(time, storep), np.full_like(time, storen), 0.7 + 0.01 * time / 3e-6,
+                1.8 * (np.sin(2 * np.pi * time / 5e-9) > 0), 1.8 * (time > 1.7e-6), 1.8 * fast]
+    np.savetxt(path, np.column_stack([value for column in columns_ for value in (time, column)]))
+    return path
+
+
+def test_burst_wake_store_common_mode_in_both_orders(tmp_path):
+    _, store_cm, _ = plot_burst_wake.load(burst_wake_probe(tmp_path / "a.txt", 1.0, 0.6))
+    assert store_cm == pytest.approx(0.8)
+    _, store_cm, _ = plot_burst_wake.load(burst_wake_probe(tmp_path / "b.txt", 0.6, 1.0))
+    assert store_cm == pytest.approx(0.8)
+
+
+def test_burst_wake_plot(tmp_path):
+    png = tmp_path / "burst_wake.png"
+    drawn(run("plot_burst_wake.py", burst_wake_probe(tmp_path / "probe.txt"), png, "--title", "synthetic"), png)
+
+
+@pytest.mark.parametrize("name, message", [("garbled_waveform.txt", "2 columns, expected 12"),
+                                           ("nothing_here.txt", "is missing")])
+def test_burst_wake_plot_bad_input_fails(tmp_path, name, message):
+    result = run("plot_burst_wake.py", CASES / name, tmp_path / "burst_wake.png", "--title", "synthetic")
+    assert result.returncode != 0 and message in result.stderr
+    assert not (tmp_path / "burst_wake.png").exists()
+
+
+def test_burst_wake_plot_garbled_number_fails(tmp_path):
+    probe = burst_wake_probe(tmp_path / "probe.txt")
+    lines = probe.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    probe.write_text("\n".join(lines) + "\n")
+    result = run("plot_burst_wake.py", probe, tmp_path / "burst_wake.png", "--title", "synthetic")
+    assert result.returncode != 0 and "not a row of numbers" in result.stderr

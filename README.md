@@ -153,7 +153,10 @@ The TIA core as drawn (`tools/plot_layout.py`), 109.9 x 126.1 um; see `doc/layou
   loop runs fast acquisition for 16 clocks and acquisition (ACQ) for 32, and READY rises 64
   clocks after the synchronised release, 66 clocks after PD falls: about 1.65 us at 40 MHz and
   1.2 us at 55 MHz.
-  Slow tracking (SLOW) starts with READY.
+  Slow tracking (SLOW) starts with READY. While ACQ is 1 the fast path's store is charged to
+  the TIA output's common mode with its two sides joined, so the first burst after a wake-up
+  finds it at its working level; after ACQ the acquisition gain fades over about 180 ns, so the
+  correction does not keep the PRBS7 pattern that ACQ stopped on.
 - Bursts: with READY at 1, the host raises BURST at the start of a burst's preamble, 128 bits
   of 1010 (320 ns at 400 Mb/s), driven from the same clock as CLK and held for at least one
   clock. The sequencer samples BURST on the rising edge of CLK; on the first edge that sees it
