@@ -1326,3 +1326,58 @@ The target took 36.2 CPU minutes on commit 34d04cb (user and system time of ``ma
 at ``JOBS=3`` under ``time``, 13.3 minutes of wall time, beside other runs), about 57 CPU seconds
 a run; the phases again on b353225 took 9.5 CPU minutes. The mismatch samples of b353225 ran on
 the same netlist before it was committed.
+
+Wake-up after the merged repairs
+--------------------------------
+The store precharge and floor, the acquisition fade and the co-simulated sequencer were first
+run together in a whole ``signoff run signoff/receiver.toml`` on commit bcdb538 (schematic, TIA
+core extracted, 176.4 CPU minutes and 24.0 minutes of wall time on 8 cores). It met 57 of 65 spec
+items. The five pending rows of the first burst after a dark wake-up and of the 55 MHz wake eye
+held nothing that failed any more (ss_cold, 55 MHz, now 0.952 UI and 0.028 UI of PWD after
+READY, 10 uA pp). Three rows failed:
+
+* ``ocl_pm_light`` at ss_cold, 100 uA, path 1 gave no figure. The operating point failed
+  through gmin and source stepping with the node sets of both repairs in the deck. Without the
+  hints for the floor's two nodes, or without those for the store, all 25 runs of ``ocl_light``
+  and the 5 of ``ocl_loop`` converge and read the same figures (lowest margin 46.12 degrees at
+  ff_hot, 100 uA, path 1). The floor's hints were taken out.
+* ``wake_pwd_10u_mismatch``: sample 3 of 10 read 0.153 UI (limit 0.15), the others at most
+  0.060 UI.
+* ``burst_wake_pwd_10u_mismatch``: sample 1 of 5 read 0.152 UI, 0 bit errors.
+
+Sample 3 was run again outside signoff with VINT, AOUT and the switch gate saved (same deck and
+seed, with signoff's ngspice settings). The PWD is -0.144 UI in the first 60 bits after READY and
+-0.159 UI in the last 60, and VINT moves by 1.5 mV over those 0.5 us. An acquisition switch at
+L = 0.5 (0.1526 UI) and an acquisition tail left faded after READY (0.1539 UI) read the same, so
+the drift is not the switch's leakage or the toggling of AOUT. Most of the error is there at
+READY: the acquisition null is not the tracking null in that sample.
+
+Release phase of the wake bench
+-------------------------------
+The wake bench was run at tt, 55 MHz, 10 uA pp with PD released at three points of the PRBS7
+pattern, each in CLK's low phase at both clock ends so that the gated clock takes no edge at the
+release (``signoff sim signoff/receiver.toml wake --at trel=50n,145n,220n``, commit bcdb538's
+circuit):
+
+======  ========================  ========
+trel    Opening after READY (UI)  PWD (UI)
+======  ========================  ========
+50 ns   0.955                     0.030
+145 ns  0.928                     0.058
+220 ns  0.943                     0.042
+======  ========================  ========
+
+The bench now releases PD at 145 ns. Its rows at every corner and both clock ends, run again
+there (commit 2c78b5a's circuit), all have 0 bit errors. The worst corner figure is ff_hot,
+55 MHz, 10 uA pp, with 0.878 UI and 0.105 UI of PWD. Over the 10 mismatch samples at 55 MHz the
+PWD after READY is 0.004 to 0.090 UI, except sample 3 with 0.187 UI and 0.799 UI of opening. That
+row stands in ``signoff/pending``.
+
+The first burst after a wake-up
+-------------------------------
+``doc/burst_wake_ss_cold.png`` is drawn by ``tools/plot_burst_wake.py`` from the burst_wake bench
+at ss_cold, 40 MHz, dark to 10 uA pp (commit 2c78b5a's circuit, schematic, TIA core extracted). The
+store is parked at VSS until ACQ and reaches 0.800 V by READY (the burst_top runs above read 0.803
+V for the pre-filter's common mode at ss_cold). The floor lifts VINT during the wake-up's FAST and
+ACQ brings it back to the dark null. The payload reads 0.923 UI, 0.060 UI of PWD and no bit error,
+and the store's common mode is 0.793 V, with 0.10 mV of difference, when the burst's FAST ends.

@@ -56,69 +56,88 @@ CLK and BURST.
 
 ## Results
 
-Figures from the whole sign-off run that `.ci/run` made on a clean clone of commit d25340c
-(`make test`: `signoff run` of `signoff/receiver.toml` and of `signoff/tia_core.toml`, both
-SIGNOFF PASS, the receiver with its four planted faults caught and the core with its planted
-layout fault caught). The TIA core is simulated from its extracted layout (capacitance only) in
-every row; every other block from its SPICE netlist with junction areas and estimated wire loads.
+Figures from the whole sign-off run that `.ci/run` made on a clean clone of commit 2c78b5a
+(`make test`: `signoff run` of `signoff/receiver.toml` and of `signoff/tia_core.toml`). The
+core ends SIGNOFF PASS with its planted layout fault caught. The receiver ends SIGNOFF OPEN,
+with its four planted faults caught and two rows missed that stand in `signoff/pending` (below).
+The TIA core is simulated from its extracted layout (capacitance only) in every row; every other
+block from its SPICE netlist with junction areas and estimated wire loads. The wake and burst_wake
+benches run the sequencer's gate netlist in Icarus beside the analog chain on transistors;
+wake_top runs cpr_top with the sequencer on transistors.
 The corners are tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and
 ff_lowv (ff, 1.62 V, 85 C, high passives), with mismatch samples at tt where a row asks for them.
 "on the schematic" marks every row that signoff judges in a configuration of kind models, though
 the core in them is the extracted one; the model rows are figures of the Verilog-A model, whose
 parameters the `model` bench took from block runs at the same corner, and the sequencer's bench and
-flow rows are run once. The rows after the specification's are the project's own: the plan's
-budget at the offset loop's sense point, the offset loop's margins under constant light and in
-its fast mode, DOUT when PD rises, the burst rows and the model's PRBS15 PWD in slow tracking.
-The table is written from the run's `spec/values.csv` and the configuration's limits.
+flow rows are run once. The rows after the specification's are the project's own: the eye right
+after READY at both clock ends, the plan's budget at the offset loop's sense point, the offset
+loop's margins under constant light and in its fast mode, DOUT when PD rises, the burst rows, the
+first burst after a wake-up and the model's PRBS15 PWD in slow tracking. The table is the run's
+`spec/table.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 78.645 | dBohm | ff_hot | 78.645 | 80.994 | met on the schematic |
-| -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 261.96 | MHz | ff_lowv | 261.96 | 328.1 | met on the schematic |
-| Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.071961 | uA | ff_hot | 0.056555 | 0.071961 | met on the schematic |
-| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.93089 | UI | ss_cold ipp=1e-05 | 0.93089 | 0.9875 | met on the schematic |
-| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.057981 | UI | ss_cold ipp=1e-05 | 0.0031658 | 0.057981 | met on the schematic |
-| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.93767 | UI | ss_cold ipp=0.0002 | 0.93767 | 0.99567 | met on the schematic |
-| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.056259 | UI | ss_cold ipp=0.0002 | 0.00059816 | 0.056259 | met on the schematic |
-| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.97503 | UI | tt ipp=1e-05 sample 1 | 0.97503 | 0.99143 | met on the schematic |
-| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.017922 | UI | tt ipp=1e-05 sample 1 | 0.00016093 | 0.017922 | met on the schematic |
-| Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.3082 | uA | ff_hot | 0.49877 | 1.3082 | met on the schematic |
-| PD release, light applied, to READY with an open eye | at most 3 | 1.2938 | us | ss_cold ipp=1e-05 | 1.2933 | 1.2938 | met on the schematic |
-| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.9458 | mA | tt ipp=0.0002 | 3.9458 | 3.9458 | met on the schematic |
-| Sensitivity per photodiode, OMA at BER 1e-12, from the model (stretch) | at most -12 | -13.289 | dBm | ff_hot | -15.704 | -13.289 | met on the schematic (stretch) |
+| Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 78.641 | dBohm | ff_hot | 78.641 | 80.991 | met on the schematic |
+| -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 262.33 | MHz | ff_lowv | 262.33 | 329.28 | met on the schematic |
+| Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.072147 | uA | ff_hot | 0.056514 | 0.072147 | met on the schematic |
+| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.9276 | UI | ss_cold ipp=1e-05 | 0.9276 | 0.98733 | met on the schematic |
+| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.058888 | UI | ss_cold ipp=1e-05 | 0.0031926 | 0.058888 | met on the schematic |
+| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.9357 | UI | ss_cold ipp=0.0002 | 0.9357 | 0.9967 | met on the schematic |
+| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.056388 | UI | ss_cold ipp=0.0002 | 0.0010243 | 0.056388 | met on the schematic |
+| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.97459 | UI | tt ipp=1e-05 sample 1 | 0.97459 | 0.99125 | met on the schematic |
+| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.01832 | UI | tt ipp=1e-05 sample 1 | 0.00040059 | 0.01832 | met on the schematic |
+| Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.4063 | uA | ff_hot | 0.49879 | 1.4063 | met on the schematic |
+| PD release, light applied, to READY with an open eye | at most 3 | 1.6333 | us | ss_cold ipp=1e-05 | 1.6333 | 1.6333 | met on the schematic |
+| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.968 | mA | tt ipp=0.0002 | 3.968 | 3.968 | met on the schematic |
+| Sensitivity per photodiode, OMA at BER 1e-12, from the model (stretch) | at most -12 | -13.286 | dBm | ff_hot | -15.732 | -13.286 | met on the schematic (stretch) |
 | Bit errors after READY, whole circuit from PD release, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
 | Bit errors after READY, whole circuit from PD release, every corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
 | Phase margin of the TIA's differential feedback loop | at least 45 | 64.265 | deg | ss_cold | 64.265 | 70.682 | met on the schematic |
 | Phase margin of the TIA's common-mode feedback loop | at least 45 | 64.098 | deg | ff_hot | 64.098 | 80.76 | met on the schematic |
-| Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 68.093 | deg | ff_hot | 68.093 | 75.948 | met on the schematic |
+| Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 68.027 | deg | ff_hot | 68.027 | 75.912 | met on the schematic |
 | Bias start-up to within 2% of final, after PD release and after a supply ramp | at most 500 | 116.02 | ns | ss_cold | 81.688 | 116.02 | met on the schematic |
-| \|model -3 dB bandwidth / transistor -3 dB bandwidth - 1\|, same corner | at most 15 | 3.9383 | % | ss_cold | 0.43179 | 3.9383 | met on the schematic |
+| \|model -3 dB bandwidth / transistor -3 dB bandwidth - 1\|, same corner | at most 15 | 4.1647 | % | ss_cold | 0.39493 | 4.1647 | met on the schematic |
 | Failed checks of the sequencer bench, including any unknown output after reset | at most 0 | 0 | checks | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 11.704 | ns | tt | 11.704 | 11.704 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 11.707 | ns | tt | 11.707 | 11.707 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1229 | ns | tt | 0.1229 | 0.1229 | met |
 | Violations left after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Horizontal eye opening at DOUT from READY to the end of the wake run | at least 0.6 | 0.79658 | UI | ss_cold ipp=0.0002 | 0.79658 | 0.97015 | met on the schematic |
-| Pulse-width distortion at DOUT from READY to the end of the wake run | at most 0.15 | 0.064123 | UI | ss_cold ipp=1e-05 | 0.00089707 | 0.064123 | met on the schematic |
-| Pulse-width distortion right after READY, 10 uA pp, mismatch samples, untrimmed | at most 0.15 | 0.14044 | UI | tt ipp=1e-05 sample 1 | 0.0031402 | 0.14044 | met on the schematic |
-| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 4.864 | mV | tt sample 7 | 0.23059 | 4.864 | met on the schematic |
-| Phase margin of the offset-cancellation loop, lower of both paths, constant light of 30 and 100 uA per photodiode | at least 45 | 47.352 | deg | ff_hot ipp=0.0002 path=1 | 47.352 | 93.53 | met on the schematic |
+| Horizontal eye opening at DOUT from READY to the end of the wake run, CLK at 40 MHz | at least 0.6 | 0.89199 | UI | ff_hot ipp=1e-05 | 0.89199 | 0.9906 | met on the schematic |
+| Pulse-width distortion at DOUT from READY to the end of the wake run, CLK at 40 MHz | at most 0.15 | 0.086648 | UI | ff_hot ipp=1e-05 | 0.0041572 | 0.086648 | met on the schematic |
+| PD release, light applied, to READY with an open eye, CLK at 55 MHz | at most 3 | 1.1856 | us | ss_cold ipp=1e-05 tclk=1.8182e-08 | 1.1856 | 1.1856 | met on the schematic |
+| Bit errors after READY, whole circuit from PD release, every corner, CLK at 55 MHz | at most 0 | 0 | bits | tt ipp=1e-05 tclk=1.8182e-08 | 0 | 0 | met on the schematic |
+| Horizontal eye opening at DOUT from READY to the end of the wake run, CLK at 55 MHz | at least 0.6 | 0.87779 | UI | ff_hot ipp=1e-05 tclk=1.8182e-08 | 0.87779 | 0.9875 | met on the schematic |
+| Pulse-width distortion at DOUT from READY to the end of the wake run, CLK at 55 MHz | at most 0.15 | 0.10524 | UI | ff_hot ipp=1e-05 tclk=1.8182e-08 | 0.0043007 | 0.10524 | met on the schematic |
+| Pulse-width distortion right after READY, 10 uA pp, CLK at 55 MHz, mismatch samples, untrimmed | at most 0.15 | 0.18705 | UI | tt ipp=1e-05 tclk=1.8182e-08 sample 3 | 0.0036513 | 0.18705 | missed on the schematic |
+| Bit errors after READY, cpr_top with the sequencer on transistors, from PD release, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
+| PD release to READY, cpr_top with the sequencer on transistors, typical corner | at most 3 | 1.6283 | us | tt ipp=1e-05 | 1.6283 | 1.6283 | met on the schematic |
+| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 3.4594 | mV | tt sample 12 | 0.19532 | 3.4594 | met on the schematic |
+| Phase margin of the offset-cancellation loop, lower of both paths, constant light of 30 and 100 uA per photodiode | at least 45 | 46.12 | deg | ff_hot ipp=0.0002 path=1 | 46.12 | 82.9 | met on the schematic |
 | Highest DOUT after PD crosses half the supply, where DOUT was low then, data edge at 61 offsets | at most 0.1 | 0.047336 | VDDD | ff_lowv | 0.023205 | 0.047336 | met on the schematic |
 | PD at half the supply to DOUT under a tenth of VDDD, where DOUT was high or rising then | at most 0.25 | 0.15394 | ns | ss_cold | 0.06011 | 0.15394 | met on the schematic |
-| Phase margin of the offset loop's fast path while FAST is 1, dark | at least 45 | 74.617 | deg | ff_hot | 74.617 | 80.013 | met on the schematic |
-| Phase margin of the offset loop's fast path while FAST is 1, constant light of 100 uA per photodiode | at least 45 | 54.683 | deg | ff_hot ipp=0.0002 path=2 | 54.683 | 73.122 | met on the schematic |
+| Phase margin of the offset loop's fast path while FAST is 1, dark | at least 45 | 74.266 | deg | ff_hot | 74.266 | 79.512 | met on the schematic |
+| Phase margin of the offset loop's fast path while FAST is 1, constant light of 100 uA per photodiode | at least 45 | 54.835 | deg | ff_hot ipp=0.0002 path=2 | 54.835 | 72.32 | met on the schematic |
 | Payload bit errors of a burst at 10 uA pp after dark or 200 uA pp, every corner | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=0 | 0 | 0 | met on the schematic |
-| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, every corner | at least 0.6 | 0.9338 | UI | ss_cold ipp=1e-05 ipp_prev=0.0002 | 0.9338 | 0.9915 | met on the schematic |
-| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, every corner | at most 0.15 | 0.054909 | UI | ss_cold ipp=1e-05 ipp_prev=0.0002 | 0.00033228 | 0.054909 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, every corner | at least 0.6 | 0.9309 | UI | ss_cold ipp=1e-05 ipp_prev=0 | 0.9309 | 0.9909 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, every corner | at most 0.15 | 0.055518 | UI | ss_cold ipp=1e-05 ipp_prev=0.0002 | 0.0009243 | 0.055518 | met on the schematic |
 | Payload bit errors of a burst at 10 uA pp after dark or 200 uA pp, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=0 | 0 | 0 | met on the schematic |
 | Payload bit errors of a burst at 200 uA pp after dark or 10 uA pp, typical corner | at most 0 | 0 | bits | tt ipp=0.0002 ipp_prev=0 | 0 | 0 | met on the schematic |
-| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, typical corner | at least 0.6 | 0.98647 | UI | tt ipp=1e-05 ipp_prev=0 | 0.98647 | 0.9915 | met on the schematic |
-| Horizontal eye opening, first 127 payload bits, burst at 200 uA pp after dark or 10 uA pp, typical corner | at least 0.6 | 0.99549 | UI | tt ipp=0.0002 ipp_prev=0 | 0.99549 | 0.99552 | met on the schematic |
-| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, typical corner | at most 0.15 | 0.0053487 | UI | tt ipp=1e-05 ipp_prev=0 | 0.00033228 | 0.0053487 | met on the schematic |
-| Pulse-width distortion, first 127 payload bits, burst at 200 uA pp after dark or 10 uA pp, typical corner | at most 0.15 | 0.00016267 | UI | tt ipp=0.0002 ipp_prev=1e-05 | 8.5025e-05 | 0.00016267 | met on the schematic |
-| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark, mismatch samples, untrimmed | at least 0.6 | 0.94687 | UI | tt ipp=1e-05 ipp_prev=0 sample 2 | 0.94687 | 0.98785 | met on the schematic |
-| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark, mismatch samples, untrimmed | at most 0.15 | 0.043075 | UI | tt ipp=1e-05 ipp_prev=0 sample 2 | 0.0033369 | 0.043075 | met on the schematic |
-| Pulse-width distortion of the model, first 1400 bits of PRBS15, slow tracking, 10 uA pp | at most 0.15 | 0.047798 | UI | ff_hot | 0.018233 | 0.047798 | met on the schematic |
-| Pulse-width distortion of the model, first 1400 bits of PRBS15, slow tracking, 200 uA pp | at most 0.15 | 0.0058929 | UI | ff_lowv | 0.00050049 | 0.0058929 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, typical corner | at least 0.6 | 0.97934 | UI | tt ipp=1e-05 ipp_prev=0 | 0.97934 | 0.9909 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 200 uA pp after dark or 10 uA pp, typical corner | at least 0.6 | 0.99653 | UI | tt ipp=0.0002 ipp_prev=0 | 0.99653 | 0.9966 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, typical corner | at most 0.15 | 0.011146 | UI | tt ipp=1e-05 ipp_prev=0 | 0.0009243 | 0.011146 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 200 uA pp after dark or 10 uA pp, typical corner | at most 0.15 | 0.0013955 | UI | tt ipp=0.0002 ipp_prev=0 | 0.0013298 | 0.0013955 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark, mismatch samples, untrimmed | at least 0.6 | 0.96649 | UI | tt ipp=1e-05 ipp_prev=0 sample 5 | 0.96649 | 0.98335 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark, mismatch samples, untrimmed | at most 0.15 | 0.024048 | UI | tt ipp=1e-05 ipp_prev=0 sample 5 | 0.0079714 | 0.024048 | met on the schematic |
+| Payload bit errors of the first burst after a wake-up in the dark, 10 uA pp, CLK at 40 and 55 MHz, every corner | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=0 tclk=2.5e-08 | 0 | 0 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, first burst after a wake-up in the dark, 10 uA pp, 40 and 55 MHz, every corner | at least 0.6 | 0.91836 | UI | ss_cold ipp=1e-05 ipp_prev=0 tclk=1.8182e-08 | 0.91836 | 0.97555 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, first burst after a wake-up in the dark, 10 uA pp, 40 and 55 MHz, every corner | at most 0.15 | 0.064487 | UI | ss_cold ipp=1e-05 ipp_prev=0 tclk=1.8182e-08 | 0.0036564 | 0.064487 | met on the schematic |
+| Payload bit errors of a 10 uA pp burst after a wake-up at 200 uA pp, two release phases, 55 MHz, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=0.0002 tclk=1.8182e-08 trel=5e-08 | 0 | 0 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, 10 uA pp burst after a wake-up at 200 uA pp, two release phases, 55 MHz, typical corner | at least 0.6 | 0.97468 | UI | tt ipp=1e-05 ipp_prev=0.0002 tclk=1.8182e-08 trel=2.2e-07 | 0.97468 | 0.98021 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, 10 uA pp burst after a wake-up at 200 uA pp, two release phases, 55 MHz, typical corner | at most 0.15 | 0.015307 | UI | tt ipp=1e-05 ipp_prev=0.0002 tclk=1.8182e-08 trel=2.2e-07 | 0.0093768 | 0.015307 | met on the schematic |
+| Payload bit errors of a 10 uA pp burst after a wake-up at 10 uA pp, 55 MHz, mismatch samples, untrimmed | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=1e-05 tclk=1.8182e-08 sample 1 | 0 | 0 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, 10 uA pp burst after a wake-up at 10 uA pp, 55 MHz, mismatch samples, untrimmed | at least 0.6 | 0.8372 | UI | tt ipp=1e-05 ipp_prev=1e-05 tclk=1.8182e-08 sample 1 | 0.8372 | 0.98503 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, 10 uA pp burst after a wake-up at 10 uA pp, 55 MHz, mismatch samples, untrimmed | at most 0.15 | 0.15181 | UI | tt ipp=1e-05 ipp_prev=1e-05 tclk=1.8182e-08 sample 1 | 0.00029341 | 0.15181 | missed on the schematic |
+| Pulse-width distortion of the model, first 1400 bits of PRBS15, slow tracking, 10 uA pp | at most 0.15 | 0.069819 | UI | ff_hot | 0.012638 | 0.069819 | met on the schematic |
+| Pulse-width distortion of the model, first 1400 bits of PRBS15, slow tracking, 200 uA pp | at most 0.15 | 0.0031444 | UI | ff_hot | 0.0002622 | 0.0031444 | met on the schematic |
 
 The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, four corners), same run:
 
@@ -127,9 +146,22 @@ The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, fou
 | -3 dB bandwidth of the transimpedance of the drawn TIA core alone, both photodiode models attached, extracted | at least 250 | 293.75 | MHz | ss_hot | 293.75 | 365.7 | met, extracted |
 | Supply rejection at 100 MHz of the extracted core, VDDA ripple over the differential output, both photodiodes dark | at least 20 | 53.477 | dB | ss_hot | 53.477 | 54.831 | met, extracted |
 
-`signoff/pending` holds the figures that are not met and are not rows: the offset loop's
-uncancelled current when FAST ends (the budget of design review R24, missed in 12 of 20 runs of
-`make run-burst-settle`, every payload error-free) and the CI time below.
+Two rows are missed, both in one mismatch sample, and stand in `signoff/pending` with their
+figures: `wake_pwd_10u_mismatch` (sample 3 of 10, 0.187 UI of PWD after READY at 55 MHz) and
+`burst_wake_pwd_10u_mismatch` (sample 1 of 5, 0.152 UI in the first burst after a wake-up at
+10 uA pp). In both the acquisition null differs from the tracking null by the limiter's offset,
+which the acquisition path cannot see. `signoff/pending` also holds two figures that are not
+rows: the offset loop's uncancelled current when FAST ends (the budget of design review R24,
+missed in 12 of 20 runs of `make run-burst-settle`, every payload error-free) and the CI time
+below.
+
+The eye right after READY has a target of a third of the eye rows' limits as margin: at most
+0.10 UI of PWD and at least 0.8 UI of opening in every corner run and every mismatch sample. It
+is not met. In the run above every corner run meets it except ff_hot at 55 MHz and 10 uA pp
+(0.105 UI, 0.878 UI), and of the 10 mismatch samples at 55 MHz all but sample 3 (0.187 UI,
+0.799 UI) read at most 0.090 UI and at least 0.894 UI. The best of the designs of the acquisition
+fade on the cpr_rx design deck (`make run-wake-rx`, three attempts in `doc/design_runs.rst`)
+read 0.107 UI at ff_hot and in its worst sample.
 
 The schematic-against-extracted comparison of the core that stood here (commit d731c07) was not
 made again on this design and is left out.
@@ -137,8 +169,13 @@ made again on this design and is left out.
 ![eye at tt, 10 uA pp](doc/eye_tt_10u.png) ![eye at tt, 200 uA pp](doc/eye_tt_200u.png)
 
 DOUT eyes of the eye bench at tt with the TIA core extracted, drawn by `tools/plot_eye.py` from
-the eye runs of `make plots` on commit b71558a, whose circuit differs from d25340c's only in
-the bench hints of `ocl_light`.
+the eye runs of `make plots` on commit b71558a. They were not drawn again on the burst repairs.
+
+![first burst after a wake-up](doc/burst_wake_ss_cold.png)
+
+The first burst after a wake-up in the dark at ss_cold and 40 MHz: the store's common mode,
+VINT and DOUT, drawn by `tools/plot_burst_wake.py` from a burst_wake run on commit 2c78b5a's
+circuit (the target of `make plots`), TIA core extracted.
 
 ![TIA core layout](doc/cpr_tia_layout.png)
 
@@ -219,44 +256,43 @@ parameters from `model/cpr_rx.va`.
 
 ## Run time
 
-The whole `.ci/run` of commit d25340c on a clean clone took 38.3 minutes of wall time and 285.4 CPU
-minutes (283.0 user, 2.3 system) on 8 cores, as `/usr/bin/time` printed them for `.ci/run`,
-against the 30 minutes and 200 CPU minutes that the plan allows. **Both are missed**, and
-`signoff/pending` lists it (`ci_time_budget`): on a 2-core machine the run would take about
-143 minutes, over CI's two hours. The run before it, of commit 9d90f61 (its ocl_light run at
-ss_cold failed), took 291.2 CPU minutes and 41.0 minutes of wall time, its first ten minutes
-beside five design runs on the same machine.
+The whole `.ci/run` of commit 2c78b5a on a clean clone took 25.1 minutes of wall time and
+183.8 CPU minutes (181.3 user, 2.5 system) on 8 cores, as `/usr/bin/time` printed them for
+`.ci/run`, against the 25 minutes and 180 CPU minutes that the plan allows. **Both are missed**,
+by 0.1 minute and 3.8 CPU minutes, and `signoff/pending` lists it (`ci_time_budget`). The run
+pinned to two cores (`taskset -c 0,1`), which the plan holds to 90 minutes, was not made; at
+about 92 CPU minutes a core it would not be within 90. The run before the burst repairs, of
+commit d25340c, took 285.4 CPU minutes and 38.3 minutes.
 
 Per bench, the minutes below are the sums over a bench's runs of the time from the creation of
-each run's log to its last write, read from the files of that run (one ngspice thread a run, at
-most eight runs at once on 8 cores, so they stand for CPU minutes). Before burst mode, the plan
-gives 195 CPU minutes for the whole run, of which wake 106, eye 53, pd 19 and model 10.
+each run's deck to its last write, read from the files of those runs (one ngspice thread a run, at
+most eight runs at once on 8 cores, so they stand for CPU minutes).
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| ac | 25 | 1.0 |
-| burst | 17 | 44.1 |
-| cmfb_loop | 5 | 0.1 |
-| eye | 30 | 75.0 |
-| flow | 1 | 1.3 |
-| logic | 1 | 0 |
-| model | 5 | 15.3 |
-| noise | 5 | 0.2 |
-| ocl_light | 25 | 1.1 |
-| ocl_loop | 5 | 0.7 |
-| outbuf_pd | 5 | 2.5 |
-| pd | 5 | 2.3 |
-| start | 5 | 1.7 |
-| tia_loop | 5 | 0.1 |
-| wake | 15 | 136.1 |
+| Bench | Runs before | Minutes before (d25340c) | Runs now | Minutes now (2c78b5a) |
+|---|---|---|---|---|
+| ac | 25 | 1.0 | 25 | 1.4 |
+| burst | 17 | 44.1 | 17 | 24.4 |
+| burst_wake | | | 17 | 26.4 |
+| cmfb_loop | 5 | 0.1 | 5 | 0.1 |
+| eye | 30 | 75.0 | 30 | 44.9 |
+| flow | 1 | 1.3 | 1 | 1.2 |
+| logic | 1 | 0 | 1 | 0 |
+| model | 5 | 15.3 | 5 | 16.6 |
+| noise | 5 | 0.2 | 5 | 0.3 |
+| ocl_light | 25 | 1.1 | 25 | 1.2 |
+| ocl_loop | 5 | 0.7 | 5 | 0.6 |
+| outbuf_pd | 5 | 2.5 | 5 | 2.6 |
+| pd | 5 | 2.3 | 5 | 2.7 |
+| start | 5 | 1.7 | 5 | 1.6 |
+| tia_loop | 5 | 0.1 | 5 | 0.1 |
+| wake | 15 | 136.1 | 30 | 52.8 |
+| wake_top | | | 1 | 6.4 |
 
-The power-down bench now runs 120 ns instead of microseconds, and READY comes 64 clocks after
-the synchronised release instead of 110. Those savings paid for the burst rows in the plan, but
-the wake and eye runs take longer per run than the plan's figures: a run of the eye bench at tt
-took 127 CPU seconds on the design of this run and 122 on that of commit 805f874, two runs at
-once, so the change of the offset loop's fast OTA costs about 4 %, and the remainder is the
-bench's own length at this machine's speed, which was not measured again before burst mode.
-No row, corner or sample was dropped to close the budget.
+The savings are the co-simulated sequencer in the wake and burst_wake benches (about 85 to
+95 CPU seconds a run in place of about 420 for cpr_top), and a 30 ps step ceiling for the eye and
+burst benches in place of 15 ps, from the halving check in `doc/design_runs.rst`. They paid for
+the wake rows at 55 MHz, ten mismatch samples in place of five, the cpr_top run at tt and the
+17 runs of the first burst after a wake-up. No row, corner or sample was dropped.
 
 ## Layout of the repository
 
