@@ -509,3 +509,20 @@ With both sense inputs frozen at the normal tracking null, VINT keeps moving aft
 of commit 54b6fb5): the tracking OTA at its 0.07 uA tail does not balance where the 0.4 uA one
 did. The eye after READY therefore drifts towards short ones by about 0.02 to 0.035 UI over its
 first 300 ns at tt. Not fixed.
+
+KLU lost the eye bench's operating point
+----------------------------------------
+With ``.options klu`` the eye bench at tt and 200 uA pp failed its operating point through gmin
+and source stepping, and the transient's own operating point left DOUT at 1 for the whole run
+(no eye). Cause: the sparse solver's pivoting finds the receiver's operating point here and KLU's
+does not. Fix: the eye and burst benches keep the default solver and save their time with a
+30 ps step ceiling instead; KLU stays in the co-simulated wake benches, where it converged.
+
+Node sets of two repairs together lost ocl_light at ss_cold
+-----------------------------------------------------------
+Each of the store's precharge and the acquisition fade came with node sets that its own runs of
+``ocl_light`` needed. With both sets in the deck, ss_cold at 100 uA and path 1 failed its
+operating point and gave no margin. Cause: the hints for the floor's comparator node and the
+node between its pfets put Newton's start where the acquisition tail's new reference does not
+converge. Fix: the floor has no hints; all 25 runs of ``ocl_light`` and the 5 of ``ocl_loop``
+then converge, with the same margins as with the store's hints taken out instead.
