@@ -261,8 +261,11 @@ The whole `.ci/run` of commit 2c78b5a on a clean clone took 25.1 minutes of wall
 `.ci/run`, against the 25 minutes and 180 CPU minutes that the plan allows. **Both are missed**,
 by 0.1 minute and 3.8 CPU minutes, and `signoff/pending` lists it (`ci_time_budget`). The run
 pinned to two cores (`taskset -c 0,1`), which the plan holds to 90 minutes, was not made; at
-about 92 CPU minutes a core it would not be within 90. The run before the burst repairs, of
-commit d25340c, took 285.4 CPU minutes and 38.3 minutes.
+about 92 CPU minutes a core it would not be within 90. A second clean-clone run of commit a601223, whose
+changes from 2c78b5a are documents only, took 26.6 minutes and 195.2 CPU minutes (192.6 user,
+2.6 system) with the same verdicts and figures, so the run time varies by several percent from
+run to run on this machine; the per-bench table below is from the first. The run before the
+burst repairs, of commit d25340c, took 285.4 CPU minutes and 38.3 minutes.
 
 Per bench, the minutes below are the sums over a bench's runs of the time from the creation of
 each run's deck to its last write, read from the files of those runs (one ngspice thread a run, at
