@@ -109,13 +109,16 @@ run-pd-glitch: all
 	signoff sim $(RUNS) pd_glitch --corner ss_cold,ff_hot --at phase=0,1,2,3,4,5,6,7 --at state=0,1 --samples 0 -j $(JOBS) \
 		--out build/signoff/run-pd-glitch
 
-# cpr_top with its sequencer at both clock ends: a one-clock BURST after the wake-up, BURST held
-# for 30 clocks, a BURST during the wake-up as well, and PD raised inside the fast window
+# cpr_top with its sequencer at both clock ends: a one-clock BURST after the wake-up (at ss_cold
+# too), BURST held for 30 clocks, a BURST during the wake-up as well, and PD raised inside the
+# fast window
 run-burst-top: all
 	signoff sim $(RUNS) burst_top --corner tt --at ipp=1e-5 --at tclk=25n,18.182n --at hold=1,30 --samples 0 -j $(JOBS) \
 		--out build/signoff/run-burst-top
 	signoff sim $(RUNS) burst_top --corner tt --at ipp=1e-5 --at tclk=25n,18.182n --at early=1 --samples 0 -j $(JOBS) \
 		--out build/signoff/run-burst-top-early
+	signoff sim $(RUNS) burst_top --corner ss_cold --at ipp=1e-5 --at tclk=25n,18.182n --at hold=1 --samples 0 -j $(JOBS) \
+		--out build/signoff/run-burst-top-ss-cold
 	signoff sim $(RUNS) burst_top_pd --corner tt --at ipp=1e-5 --at tclk=25n --at pdedge=85 --at tend=2.2u --samples 0 \
 		--out build/signoff/run-burst-top-pd40
 	signoff sim $(RUNS) burst_top_pd --corner tt --at ipp=1e-5 --at tclk=18.182n --at pdedge=115 --at tend=2.2u --samples 0 \
