@@ -176,9 +176,9 @@ plots: all
 		--title "cpr_tia layout (build/layout/cpr_tia.gds)"
 	signoff sim $(CONFIG) eye --corner tt --at ipp=1e-5,2e-4 --samples 0 -j 2 --out build/signoff/plots
 	$(PYTHON) tools/plot_eye.py build/signoff/plots/spec/eye/tt_ipp_1e-05/dout.txt doc/eye_tt_10u.png \
-		--threshold 0.9 --title "eye bench, tt, 10 uA pp, TIA core extracted"
+		--threshold 0.9 --settle-ns 50 --title "eye bench, tt, 10 uA pp, TIA core extracted"
 	$(PYTHON) tools/plot_eye.py build/signoff/plots/spec/eye/tt_ipp_0.0002/dout.txt doc/eye_tt_200u.png \
-		--threshold 0.9 --title "eye bench, tt, 200 uA pp, TIA core extracted"
+		--threshold 0.9 --settle-ns 50 --title "eye bench, tt, 200 uA pp, TIA core extracted"
 	signoff sim $(CONFIG) ac --corner $(PLOT_CORNERS) --samples 0 -j 2 --out build/signoff/plots-ac
 	$(PYTHON) tools/plot_zt.py build/signoff/plots-ac/spec/ac doc/zt_corners.png --corners $(PLOT_CORNERS) \
 		--title "ac bench, cpr_rx at 5 uA average, TIA core extracted"

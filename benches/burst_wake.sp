@@ -15,6 +15,7 @@
 .param ceiling=200p
 .csparam tmax={ceiling}
 .include $ROOT/benches/lib/wake_stimulus.sp
+.include $ROOT/benches/lib/cosim_clock.sp
 * The host launches BURST 0.3 ns after the first CLK edge after READY, and the preamble starts
 * with it; the sequencer samples BURST on the next edge.
 .param tburst={tready + tclk + 0.3n}
@@ -42,6 +43,16 @@ Xdut inp inn dout ready pd clk burst vdda vddd 0 cpr_top_cosim
 .options klu
 .control
 set num_threads=1
+* CLK events up to the run's end, for benches/lib/cosim_clock.sp
+echo "0 0s" > clock.txt
+let edge = 0
+while clock_rise + edge * clock_period lt tend
+  let rise_at = clock_rise + edge * clock_period
+  let fall_at = clock_fall + edge * clock_period
+  echo "$&rise_at 1s" >> clock.txt
+  echo "$&fall_at 0s" >> clock.txt
+  let edge = edge + 1
+end
 save v(dout) v(ready) v(xdut.fast) v(xdut.xrx.xocl.storep) v(xdut.xrx.xocl.storen) v(xdut.xrx.xocl.vint)
 tran 10p $&tend 0 $&tmax
 rusage time

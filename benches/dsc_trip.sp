@@ -43,8 +43,10 @@ Cw_agc agc 0 20f
 Xload dout 0 0 vddd vddd dout_load sky130_fd_sc_hd__inv_2
 Cwire dout 0 30f
 
-* A DC point often needs gmin stepping at the default limit of 50 iterations, which is slow.
-.option itl2=200
+* Nearly every point of both sweeps fails plain Newton and is found by gmin stepping, which
+* starts from zero, so the plain attempt of the fallback is skipped. The sweep's own attempt keeps
+* the default limit, since 200 iterations found no more points.
+.option noopiter
 .control
 set num_threads=1
 * coarse sweep, then 10 uV steps over 1 mV around the trip

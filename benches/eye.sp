@@ -41,9 +41,12 @@ Cwire dout 0 30f
 .control
 set num_threads=1
 save v(dout) i(Vdda) i(Vddd)
-tran 5p 660n 0 $&ceiling
-meas tran idda avg i(Vdda) from=330n to=660n
-meas tran iddd avg i(Vddd) from=330n to=660n
+* The eye (tools/eye.py --settle-ns 50) and the supply current are read over the last 132 bits.
+* Windows that start anywhere from 15 to 330 ns read the same eye within 0.0006 UI.
+tran 5p 380n 0 $&ceiling
+rusage time
+meas tran idda avg i(Vdda) from=50n to=380n
+meas tran iddd avg i(Vddd) from=50n to=380n
 let idd_ma = -(idda + iddd) * 1000
 print idd_ma
 wrdata dout.txt v(dout)

@@ -14,6 +14,7 @@
 .param ceiling=200p
 .csparam tmax={ceiling}
 .include $ROOT/benches/lib/wake_stimulus.sp
+.include $ROOT/benches/lib/cosim_clock.sp
 * about 200 bits of eye after READY
 .csparam tend={tready + 520n}
 
@@ -28,10 +29,23 @@ Xdut inp inn dout ready pd clk burst vdda vddd 0 cpr_top_cosim
 .options klu
 .control
 set num_threads=1
-save v(dout) v(ready) v(pd) v(clk) v(xdut.acq) v(xdut.fast) v(xdut.slow)
+* CLK events up to the run's end, for benches/lib/cosim_clock.sp
+echo "0 0s" > clock.txt
+let edge = 0
+while clock_rise + edge * clock_period lt tend
+  let rise_at = clock_rise + edge * clock_period
+  let fall_at = clock_fall + edge * clock_period
+  echo "$&rise_at 1s" >> clock.txt
+  echo "$&fall_at 0s" >> clock.txt
+  let edge = edge + 1
+end
+save v(dout) v(ready) v(pd) v(xdut.acq) v(xdut.fast) v(xdut.slow)
 tran 10p $&tend 0 $&tmax
 rusage time
 wrdata wake.txt v(dout) v(ready) v(pd)
-wrdata controls.txt v(clk) v(xdut.acq) v(xdut.fast) v(xdut.slow) v(ready)
+* CLK at the saved time points, for tools/cosim_compare.py
+let phase = (time - clock_rise) - clock_period * floor((time - clock_rise) / clock_period)
+let clk = clock_high * (phase lt clock_fall - clock_rise)
+wrdata controls.txt clk v(xdut.acq) v(xdut.fast) v(xdut.slow) v(ready)
 .endc
 .end

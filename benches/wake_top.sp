@@ -15,6 +15,11 @@
 * about 200 bits of eye after READY
 .csparam tend={tready + 520n}
 
+* CLK through a kit buffer
+Vclk clk_src 0 pulse(0 {vdd} {tedge0-0.15n} 300p 300p {tclk/2-0.3n} {tclk})
+Rclk clk_src clk_in 100
+Xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+
 * light and photodiodes, BURST held low
 Xlight light 0 cpr_prbs7_light
 XD1 inp 0 light cpr_photodiode ipp={ipp}

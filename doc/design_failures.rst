@@ -526,3 +526,23 @@ operating point and gave no margin. Cause: the hints for the floor's comparator 
 node between its pfets put Newton's start where the acquisition tail's new reference does not
 converge. Fix: the floor has no hints; all 25 runs of ``ocl_light`` and the 5 of ``ocl_loop``
 then converge, with the same margins as with the store's hints taken out instead.
+
+KLU moved the eye bench's figures
+---------------------------------
+With ``.options klu`` the 380 ns eye deck found its operating point in all 30 runs of the bench,
+but ff_hot at 10 uA pp read 0.0052 UI less opening and 0.0049 UI more PWD than with the default
+solver, and 10 of the 30 runs moved by more than 0.002 UI. Cause: the 30 ps ceiling leaves the
+crossings of DOUT a few ps of numerical freedom, and the other solver's rounding takes a different
+path through it, as a change of ceiling does. Fix: the eye bench keeps the default solver; its
+run was shortened instead (``doc/design_runs.rst``).
+
+The slow-tracking gain of the model's fit depends on the solver's path
+----------------------------------------------------------------------
+With ``.option noopiter`` in ``model/decks/ocl.sp`` the model bench at ss_cold fitted a slow
+tracking crossover of 4.58 kHz against 3.40 kHz before (``k_slow`` 12071 against 8959), while tt
+and every other fitted parameter stayed the same. The option only skips the plain Newton attempt,
+which had failed there, so both runs found their operating point by gmin stepping, and found
+different ones. Cause: most likely the slow path, broken at its sense input, leaves an integrator
+whose DC level the solver can settle on either side. Fix: the deck keeps its default start, and
+``noopiter`` is used only in ``benches/dsc_trip.sp``, whose figures did not move at any corner.
+The operating point of the broken slow path in that deck has not been pinned.

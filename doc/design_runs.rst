@@ -1381,3 +1381,159 @@ store is parked at VSS until ACQ and reaches 0.800 V by READY (the burst_top run
 V for the pre-filter's common mode at ss_cold). The floor lifts VINT during the wake-up's FAST and
 ACQ brings it back to the dark null. The payload reads 0.923 UI, 0.060 UI of PWD and no bit error,
 and the store's common mode is 0.793 V, with 0.10 mV of difference, when the burst's FAST ends.
+
+CPU time of the sign-off run
+----------------------------
+
+The two clean-clone runs of ``.ci/run`` before this section took 183.8 and 195.2 CPU minutes,
+against the 180 that the plan allows, and a run pinned to two cores would not have fitted its 90
+minutes. Four benches now simulate less. Each change was checked against the runs before it on
+the same circuit (that of commit de4b39a, which is 2c78b5a's), schematic with the TIA core
+extracted. Figures before are those of the second clean-clone run (commit a601223) where a table
+does not say otherwise. CPU seconds are ngspice's own count (``rusage``, "Total analysis time")
+or ``/usr/bin/time`` around ``signoff sim``, taken beside the other work trees' runs, so they
+scatter by 20 to 40 % with the machine's load. Newton iterations, which do not depend on the
+load, are given where ngspice printed them.
+
+Settling of the eye bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The eye bench ran 660 ns from the operating point at average light and read the eye and the
+supply current from 330 ns on. Nothing is measured in the first half, and ngspice has one step
+ceiling for a whole ``tran``, so the settling itself was checked. On the 30 waveforms of the
+sign-off run, windows of 330 ns starting at 15, 20, 30, 40, 50, 80, 100, 130, 165 or 200 ns read
+the eye of the window from 330 ns within 0.0002 UI of opening and 0.0006 UI of PWD, with no bit
+error. The light starts at 10 ns. The bench now runs 380 ns and reads both from 50 ns, and
+``signoff sim signoff/receiver.toml eye`` made all 30 runs again:
+
+===========================  ==================  ==================  ==================
+Run                          Opening (UI)        PWD (UI)            Supply (mA)
+                             before, after       before, after       before, after
+===========================  ==================  ==================  ==================
+tt, 10 uA pp                 0.98733, 0.98734    0.00486, 0.00477    3.6832, 3.6876
+tt, 200 uA pp                0.99670, 0.99669    0.00102, 0.00102    3.9680, 3.9726
+ss_cold, 10 uA pp            0.92760, 0.92758    0.05889, 0.05873    2.4146, 2.4178
+ss_cold, 200 uA pp           0.93570, 0.93564    0.05639, 0.05632    2.6641, 2.6672
+sample 1, lowest opening     0.97459, 0.97467    0.01832, 0.01816    3.9081, 3.9123
+sample 19                    0.97799, 0.97796    0.01299, 0.01294    3.6478, 3.6521
+sample 5                     0.98091, 0.98092    0.01059, 0.01047    3.5503, 3.5549
+===========================  ==================  ==================  ==================
+
+Over the 30 runs the opening moved by at most 0.00019 UI, the PWD by at most 0.00023 UI and the
+supply current by +0.10 to +0.14 %, and no run has a bit error. At tt and 10 uA pp the run took
+45.9 CPU seconds, 13,110 time points and 38,689 iterations, against 83.0 s, 22,764 points and
+68,507 iterations for the 660 ns deck run just before it (ss_cold: 53.5 s). The 30 runs took 1532
+CPU seconds, where the 660 ns deck took 84 s at tt in the sign-off run, as it did here.
+
+Two more savings on the eye bench were tried and left out:
+
+* KLU. Its operating point converged in all 30 runs, also at tt and 200 uA pp where it failed
+  before, and it ran about 15 % faster at tt and ss_cold. But ff_hot at 10 uA pp read 0.97523 UI
+  and 0.02007 UI of PWD against 0.98047 and 0.01515 UI with the default solver, a move of
+  0.0052 UI, and 10 of the 30 runs moved by more than 0.002 UI (``doc/design_failures.rst``).
+* A 60 ps ceiling. Against 30 ps it moved the figures by at most 0.0038 UI at tt and ss_cold and
+  saved about a fifth, but at ff_lowv it read 0.96672 UI against 0.95990 at 10 uA pp and 0.95906
+  against 0.96488 at 200 uA pp (0.0068 and 0.0058 UI). The burst bench at 60 ps read 0.0056 UI
+  more opening at ss_cold, after dark and after 200 uA pp. At 45 ps the eye bench read up to
+  0.0045 UI more opening than at 30 ps (ss_cold, 200 uA pp) and saved under a tenth. Both benches
+  keep 30 ps.
+
+CLK as events in the co-simulated benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A wake run averages about 95 ps a step against its 200 ps ceiling. In the run at tt, 40 MHz and
+10 uA pp, 3372 of the 24,194 time points lie within 0.3 ns of one of the 184 CLK edges, three
+times the run's density, and 5602 of 29,796 points were rejected. CLK reaches no analog block of
+cpr_rx, so ``wake`` and ``burst_wake`` now give the sequencer's image its CLK as digital events
+(``doc/logic.rst``), at the times where the kit buffer put its edges at tt. ``wake_top`` keeps the
+analog CLK. Each pair below was run at 40 MHz, ``wake`` at 10 uA pp and ``burst_wake`` at its
+defaults (dark to 10 uA pp, PD released at 50 ns), with the eye of the payload's first 127 bits
+and its bit errors in place of the wake columns:
+
+==========  =======  ==========  =================  ================  =================
+Bench       Corner   CLK         Wake (us), errors  Opening, PWD      Iterations, CPU
+                                                    (UI)
+==========  =======  ==========  =================  ================  =================
+wake        tt       analog      1.63329, 0         0.93646, 0.04695  103,581, 106 s
+wake        tt       events      1.63329, 0         0.93645, 0.04713  85,784, 94 s
+wake        ss_cold  analog      1.63334, 0         0.95825, 0.02201  101,235, 143 s
+wake        ss_cold  events      1.63326, 0         0.95889, 0.02185  87,181, 137 s
+burst_wake  tt       analog      0 errors           0.97365, 0.01393  93,459, 168 s
+burst_wake  tt       events      0 errors           0.97364, 0.01396  74,375, 127 s
+burst_wake  ss_cold  analog      0 errors           0.92287, 0.05953  88,603, 169 s
+burst_wake  ss_cold  events      0 errors           0.92316, 0.05953  72,403, 98 s
+==========  =======  ==========  =================  ================  =================
+
+The figures agree within 0.0007 UI of opening and 0.0002 UI of PWD, and the iterations fall by
+14 to 20 %. The wake bench at 55 MHz, tt and 10 uA pp read 1.18557 us, 0.92743 UI and 0.05815 UI of
+PWD with CLK as events, against 1.18558 us, 0.92764 UI and 0.05800 UI (70 s against 97 s, not
+paired). The 200 ps ceiling was checked again on the new decks
+(``signoff sim runs/receiver_runs.toml wake --corner tt,ss_cold --at ipp=1e-5 --at ceiling=100p,200p``,
+and ``burst_wake`` the same way at its defaults):
+
+==========  =======  ==================  ==================
+Bench       Corner   200 ps: opening,    100 ps: opening,
+                     PWD (UI)            PWD (UI)
+==========  =======  ==================  ==================
+wake        tt       0.93645, 0.04713    0.93692, 0.04658
+wake        ss_cold  0.95889, 0.02185    0.95995, 0.02253
+burst_wake  tt       0.97364, 0.01396    0.97442, 0.01412
+burst_wake  ss_cold  0.92316, 0.05953    0.92296, 0.05982
+==========  =======  ==================  ==================
+
+Halving moves the opening by at most 0.0011 UI and the PWD by at most 0.0007 UI, with no bit
+error and the same wake-up time within 0.02 ns, so both benches keep 200 ps, which was again the
+cheaper ceiling (wake at ss_cold: 137 s against 173 s at 100 ps). The light's own breakpoints cost
+a similar share: the same PRBS7 light as a B source, which sets none, saved 9 % of the iterations
+at tt but moved the opening after READY by 0.008 UI, so the light stays a PWL source.
+
+DC sweeps of the trip point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the model bench, ``benches/dsc_trip.sp`` took 35 to 142 CPU seconds a corner, a third of the
+bench. 181 of its 182 sweep points were found by gmin stepping, which starts from zero whatever
+came before, after the sweep's own Newton attempt (200 iterations with ``itl2=200``) and the plain
+operating-point attempt (100 more) had failed: about 600 iterations a point. The deck now
+skips the plain attempt (``.option noopiter``) and keeps the default sweep limit. At tt it took
+58,483 iterations and 30.1 CPU seconds against 109,076 and 55.7 s (``noopiter`` alone: 91,327).
+``signoff sim runs/receiver_runs.toml dsc_trip`` at the five corners of the receiver configuration
+printed ``trip_error_mv``, ``dout_trip_error_mv`` and ``dsc_input_cm_v`` to all printed digits as
+the model bench did in the sign-off run (``trip_error_mv`` 3.087435, 0.47731, 0.9428748, -8.295358
+and -4.396327 at tt, ss_cold, ss_hot, ff_hot and ff_lowv), and the model bench at tt and ss_cold
+printed the same fitted parameters.
+
+Two more savings in the model bench were tried and left out. ``noopiter`` in the other block
+decks saved little and left the figures at tt and ss_cold as they were, except in
+``model/decks/ocl.sp``, where it moved the slow tracking crossover at ss_cold from 3.40 to
+4.58 kHz (``doc/design_failures.rst``), so only the trip deck has it. A 200 ps ceiling for the
+model's two whole PRBS15 eyes moved the opening at 200 uA pp by 0.017 UI at tt and 0.024 UI at
+ss_cold and saved little, since the light's edges set the step there.
+
+Estimated CPU time of the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench's minutes are its runs in ``signoff run`` times the CPU time of a run. The minutes
+before are those of the first clean-clone run (README, commit 2c78b5a); the minutes after scale
+them by the ratios measured above. The whole run was not made again.
+
+===========================================  ====  ======  ======  =================================
+Bench                                        Runs  Before  After   Ratio
+===========================================  ====  ======  ======  =================================
+eye                                          30    44.9    26.0    0.58, time points of 380 against
+                                                                   660 ns (0.55 in CPU at tt)
+wake                                         30    52.8    44.6    0.845, iterations at tt and
+                                                                   ss_cold
+burst_wake                                   17    26.4    21.4    0.81, iterations at tt and
+                                                                   ss_cold
+burst                                        17    24.4    24.4    unchanged
+model                                        5     16.6    14.2    dsc_trip, 313 s over five
+                                                                   corners, at 0.54
+wake_top                                     1     6.4     6.4     unchanged
+the eleven smaller benches                   87    11.8    11.8    unchanged
+Total                                        187   183.3   148.8
+===========================================  ====  ======  ======  =================================
+
+The smaller benches are pd, outbuf_pd, start, ac, ocl_light, flow, ocl_loop, noise, cmfb_loop,
+tia_loop and logic. With ``make all``, the tests and the core's configuration, the run should take
+about 149 CPU minutes, 35 less than before, or about 158 if it runs as slowly as the second
+clean-clone run. The drawn blocks will add up to 20 CPU minutes to that.

@@ -322,3 +322,21 @@ Not run
   netlist alone with the ``ss_n40C_1v60`` library and no wire load gives a 0.46 ns rising edge
   on ``clock`` (0.31 ns for the eleven flops of the earlier sequencer) and positive hold slack.
   The wake bench runs it on transistors.
+
+CLK in the co-simulated benches
+-------------------------------
+
+In the ``wake`` and ``burst_wake`` benches the image takes CLK as digital events, not through an
+adc bridge. No analog block of cpr_rx takes CLK, yet its pulse source, kit buffer and bridge
+forced small time steps at every edge, about a sixth of a wake run's Newton iterations.
+``benches/lib/cosim_clock.sp`` holds a ``d_source`` that reads ``clock.txt``, which the deck's
+control section writes before its ``tran``, one line for each edge up to the run's end.
+
+The edges sit where the kit buffer of ``wake_top`` crosses half the supply at tt: 0.111 ns after
+the source's rising mid-edge and 0.161 ns after its falling one, plus the bridge's 1 ps. At tt the
+controls therefore move at the same times as before. At the other corners the buffer's own delay
+is no longer followed, which moves every control edge by a few tens of ps against clock periods of
+18 to 25 ns. The file holds six significant digits, so an edge is placed within 5 ps in a 3 us run.
+``wake_top`` keeps its analog CLK through the kit buffer, since the sequencer's transistors need it.
+For ``tools/cosim_compare.py`` the wake bench writes CLK into ``controls.txt`` as a level at its own
+time points, high from each rising edge in ``clock.txt`` to the next falling one.

@@ -1,4 +1,4 @@
-* supplies, CLK of period tclk and PD released at trel, for the benches that wake cpr_top
+* supplies and PD released at trel, for the benches that wake cpr_top (each deck brings its CLK)
 .param tedge0=3n
 * READY rises on the 66th CLK edge after PD falls: 2 to synchronise, 64 to count
 .param ready_edges=66
@@ -13,12 +13,9 @@ Rdda vdda_src vdda 0.5
 Rddd vddd_src vddd 0.5
 Rpd vpd_src vpd 0.5
 
-* clock and PD release, through kit buffers
-Vclk clk_src 0 pulse(0 {vdd} {tedge0-0.15n} 300p 300p {tclk/2-0.3n} {tclk})
+* PD release and BURST, through kit buffers
 Vpdn pd_src 0 pwl(0 {vdd} {trel} {vdd} {trel+0.3n} 0)
-Rclk clk_src clk_in 100
 Rpdn pd_src pd_in 100
-Xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 Xbpd pd_in 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 Rburst_src burst_src burst_in 100
 Xbburst burst_in 0 0 vbench vbench burst sky130_fd_sc_hd__buf_2
