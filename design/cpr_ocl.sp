@@ -27,6 +27,11 @@ XMTD TSREF TSREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 XMTT TAILT TSREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMTU TAILU IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMTS TAILT SL_B TAILU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SLOW's charge return
+* When the tail falls, MIR rises by about 0.15 V, and XM5 would supply the charge of the mirror's
+* gates, which XM6 then copies into VT and VINT. SL_G rises by VDDA at the same time and 52 fF
+* from it puts that charge on MIR instead, so MIR steps to its new level at once.
+XCSK SL_G MIR sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * tracking pre-filter
 * The ladders only shift the common mode to about 0.8 V, where VINT can fall below the V-to-I
@@ -86,6 +91,11 @@ XMA6 AOUT MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 p
 * output switch, closed while ACQ and for the fade after it
 XMSON VINT AW_GB AOUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSOP VINT AW_G AOUT VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror charge return
+* As the tail fades, MIRA rises and the gate charge of XMA5 and XMA6 (about 0.67 pF) comes out
+* of XMA6 into VINT through the closed switch. TAREF falls with the same current, by 0.78 to 0.84
+* of MIRA's move at every corner, and 0.86 pF from it to AOUT takes the same charge back.
+XCAR TAREF AOUT sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 
 * acquisition fade
 * A cut of the acquisition gain at the end of ACQ froze the PRBS7 ripple that its 1.2 MHz loop
