@@ -51,11 +51,12 @@ LST xrx.xocl.storep xrx.xocl.storen 1g
 * output's common mode, near VDDA/2; without hints for it the same run failed again once the
 * store's precharge was added. With the acquisition tail on its own reference and the 40/1
 * mirror, the same run needed hints for MIRA, TAILA and TAREF as well, and hints for the floor's
-* two nodes then made it fail again, so the floor has none.
+* two nodes then made it fail again, so the floor has none. With XCAR from AFADE to MIRA the
+* same run failed again until AFADE had a hint at AFULL, a quarter of the supply.
 .nodeset v(xrx.xocl.vint)={0.7 + 2200 * ipp} v(xrx.xocl.vt)={0.7 + 2200 * ipp} v(xrx.xocl.fout)={vdd*0.6} v(xrx.xocl.sourcea1)=0.3 v(xrx.xocl.sourcea2)=0.3 v(xrx.xocl.sourceb1)=0.3 v(xrx.xocl.sourceb2)=0.3
 + v(tiap)={vdd/2} v(tian)={vdd/2} v(lap)={vdd - 0.4} v(lan)={vdd - 0.4} v(xrx.xocl.aout)={0.7 + 2200 * ipp}
 + v(xrx.xocl.storep)={vdd/2} v(xrx.xocl.storen)={vdd/2} v(xrx.xocl.storecm)={vdd/2}
-+ v(xrx.xocl.mira)={vdd - 0.8} v(xrx.xocl.taila)=0.2 v(xrx.xocl.taref)=0.65
++ v(xrx.xocl.mira)={vdd - 0.8} v(xrx.xocl.taila)=0.2 v(xrx.xocl.taref)=0.65 v(xrx.xocl.afade)={vdd * 0.25}
 
 .control
 set num_threads=1

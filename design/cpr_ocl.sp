@@ -91,11 +91,6 @@ XMA6 AOUT MIRA VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 p
 * output switch, closed while ACQ and for the fade after it
 XMSON VINT AW_GB AOUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSOP VINT AW_G AOUT VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirror charge return
-* As the tail fades, MIRA rises and the gate charge of XMA5 and XMA6 (about 0.67 pF) comes out
-* of XMA6 into VINT through the closed switch. TAREF falls with the same current, by 0.78 to 0.84
-* of MIRA's move at every corner, and 0.86 pF from it to AOUT takes the same charge back.
-XCAR TAREF AOUT sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 
 * acquisition fade
 * A cut of the acquisition gain at the end of ACQ froze the PRBS7 ripple that its 1.2 MHz loop
@@ -112,11 +107,18 @@ XRAV4 AFULL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=119
 * AFADE at AFULL while ACQ, and once the switch is open
 XMAFN AFULL AQ_GB AFADE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAFR AFULL AW_G AFADE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* towards AOFF in between: 400 kOhm and the tap's 110 kOhm with 0.36 pF
+* towards AOFF in between: 400 kOhm and the tap's 110 kOhm with 0.36 pF, of which XCAR below is
+* about half, since MIRA follows a third of AFADE's move
 XMAFL AOFFS AQ_G AOFFW VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAFW AOFFW AW_GB AOFF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRAF AFADE AOFFS VSS sky130_fd_pr__res_high_po w=0.35 l=424
-XCAF AFADE VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCAF AFADE VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* mirror charge return
+* As the tail fades, MIRA rises and XMA5 supplies the charge of the mirror's gates (about
+* 0.67 pF), which XMA6 copies into VINT through the closed switch. AFADE rises by two to four
+* times MIRA's move, and 0.3 pF from it puts most of that charge on MIRA instead. A capacitor from
+* TAREF to AOUT returned it more exactly but took 39 degrees from the acquisition loop at ss_cold.
+XCAR AFADE MIRA sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * AHOLD keeps the switch closed after ACQ until SLOW rises (READY), or about 0.7 us at most,
 * 1 MOhm and 1 pF, so that it is open in every steady state with ACQ at 0.
 XMAHP AHOLD AQ_G VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
