@@ -486,9 +486,11 @@ When the tail current fades, MIRA rises, and the charge that leaves the gates of
 (about 0.5 pF at 40/1) comes out of XMA6 into VINT while the switch is still closed. With both
 sense inputs frozen (``ocl_steps.sp``, commit 34d04cb), VINT moved by 4.0 mV at tt and 2.2 mV at
 ss_cold from the fall of ACQ to the rise of SLOW. In the wake it shows as a PWD after READY of
-one sign, short ones (-0.059 UI on average over 10 mismatch samples at tt). Not fixed: a
-compensating charge, a mirror with less gate capacitance or a fade that keeps the mirror's
-current were not tried.
+one sign, short ones (-0.059 UI on average over 10 mismatch samples at tt). Fix: XCAR, 0.3 pF
+from AFADE to MIRA, puts most of that charge on MIRA as AFADE rises, so XMA5 need not supply it
+and XMA6 does not copy it (``design/cpr_ocl.sp``, commit d3a1404). With the tracking OTA's input
+held at zero (``ocl_kicks.sp``), VINT now moves by -0.47 to +2.11 mV over the fade at the five
+corners, against 1.67 to 5.17 mV before. A capacitor from TAREF to AOUT came first (below).
 
 ACQ was slew-bound at ss_cold and 55 MHz
 ----------------------------------------
@@ -505,10 +507,17 @@ so it has 16 clocks more; at 55 MHz the four phases then read at most 0.035 UI t
 SLOW moves the tracking null
 ----------------------------
 With both sense inputs frozen at the normal tracking null, VINT keeps moving after SLOW rises
-(``ocl_steps.sp``: 4.1 mV at ss_cold and -1.2 mV at ff_hot in the 0.8 us after, on the design
-of commit 54b6fb5): the tracking OTA at its 0.07 uA tail does not balance where the 0.4 uA one
-did. The eye after READY therefore drifts towards short ones by about 0.02 to 0.035 UI over its
-first 300 ns at tt. Not fixed.
+(``ocl_steps.sp``: 4.1 mV at ss_cold and -1.2 mV at ff_hot in the 0.8 us after, on the design of
+commit 54b6fb5): the tracking OTA at its 0.07 uA tail does not balance where the 0.4 uA one did. The
+eye after READY therefore drifts towards short ones by about 0.02 to 0.035 UI over its first 300 ns
+at tt. Fix: the move is not a new null (``ocl_nulls``: 0.02 mV at the TIA output) but the charge of
+the tracking mirror's gates, which XM6 copies into VT as MIR rises by about 0.15 V at the lower tail
+current. XCSK, 52 fF from SL_G to MIR, puts that charge on MIR when SLOW rises, so MIR steps to its
+new level and the mirror carries no transient. With the tracking OTA's input held at zero
+(``ocl_kicks.sp``), VINT moves by -0.35 to +0.28 mV in the 0.8 us after SLOW at the five corners,
+against 1.6 to 3.4 mV before (commit f297d87), and the PWD after READY no longer drifts (within
+0.004 UI from the first to the third 70 bits in every wake run of commit f297d87). Figures of commit
+d3a1404: -0.30 to +0.36 mV in the 0.8 us after SLOW.
 
 KLU lost the eye bench's operating point
 ----------------------------------------
@@ -526,3 +535,49 @@ operating point and gave no margin. Cause: the hints for the floor's comparator 
 node between its pfets put Newton's start where the acquisition tail's new reference does not
 converge. Fix: the floor has no hints; all 25 runs of ``ocl_light`` and the 5 of ``ocl_loop``
 then converge, with the same margins as with the store's hints taken out instead.
+
+ocl_steps read the tracking OTA's drift as steps
+------------------------------------------------
+``ocl_steps.sp`` freezes the tracking inputs at the operating point with ACQ at 1, where the
+tracking OTA sits at the acquisition null's distance from its own null. Once the fade has ended,
+VINT ramps from that at 3.1 mV/us at tt, 8.8 at ss_cold and -11.7 at ff_hot (0.85, 1.46 and
+-1.84 in SLOW), and the deck's two steps carry that ramp: the -1.2 mV at ff_hot after SLOW was a
+ramp of about -1.5 mV on a charge of +2.0 mV. Fix: ``ocl_kicks.sp`` feeds LAP to both tracking
+inputs, so the tracking OTA sees no input, and reads the steps and the node moves that carry
+them. On the design of commit de4b39a it reads 3.65, 1.67 and 5.17 mV over the fade and 2.55,
+1.72 and 3.39 mV in the 0.8 us after SLOW at tt, ss_cold and ff_hot.
+
+A capacitor from TAREF to AOUT cost the acquisition loop its margin
+-------------------------------------------------------------------
+The first return of the fading mirror's charge was 0.86 pF from TAREF to AOUT: TAREF falls with
+the faded current by 0.78 to 0.84 of MIRA's move, and the fade's step in ``ocl_kicks.sp`` fell to
+-0.08 to +0.41 mV at the five corners (commit f297d87). But the acquisition loop under constant
+light lost its margin (``ocl_light``, path 1): 39.3 degrees at ss_cold and 30 uA, against 78.0,
+and 43.9 degrees at ff_hot and 100 uA, against 46.1. The capacitor ties VINT to the tail's gate
+while ACQ is 1; without it, with the SLOW return alone, every margin came back. Fix: the charge
+goes onto MIRA from AFADE (0.3 pF), and XCAF is cut to 0.17 pF so that the fade keeps its speed,
+since MIRA follows a third of AFADE and the new capacitor counts as about half its value.
+
+A filtered SLOW edge into VINT returned the charge too late
+-----------------------------------------------------------
+The first return of the tracking mirror's charge was 46 fF into VINT from SL_B through 1 MOhm and
+0.8 pF. MIR does not settle as one time constant, and VINT still rose by 0.66 mV within a
+microsecond of SLOW at tt and by 1.4 mV at ff_hot before the filter caught up. Fix: 52 fF from
+SL_G to MIR itself. MIR then steps to its new level at once, and what is left of the charge
+settles with the mirror's own response.
+
+The default solver stopped ocl_kicks at the first step at ss_cold
+-----------------------------------------------------------------
+Once the charge returns were in cpr_ocl, the frozen-input decks stopped with a time step too small
+at t below 1e-13 s at ss_cold, with Gear or the trapezoidal rule and a smaller first step alike
+(``ocl_steps.sp`` at ff_lowv stops there on the earlier design as well). Fix: ``ocl_kicks.sp``
+runs with KLU, which converges at all five corners; ``ocl_steps.sp`` is left as it was and
+``ocl_kicks.sp`` takes its place for these steps.
+
+XCAR lost ocl_light's operating point at ss_cold
+------------------------------------------------
+With XCAR from AFADE to MIRA, ``ocl_light`` at ss_cold, 100 uA, path 1 found an operating point
+with no crossover in its loop gain. Fix: a node set for AFADE at AFULL (a quarter of the supply);
+all 25 runs then converge. Against the design of commit de4b39a the acquisition and fast
+margins are at most 0.45 degrees lower and the tracking margins up to 1.1 degrees higher (the
+52 fF on MIR).

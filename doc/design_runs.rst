@@ -1381,3 +1381,135 @@ store is parked at VSS until ACQ and reaches 0.800 V by READY (the burst_top run
 V for the pre-filter's common mode at ss_cold). The floor lifts VINT during the wake-up's FAST and
 ACQ brings it back to the dark null. The payload reads 0.923 UI, 0.060 UI of PWD and no bit error,
 and the store's common mode is 0.793 V, with 0.10 mV of difference, when the burst's FAST ends.
+
+run-nulls
+---------
+The error left after READY had one sign at tt, short ones, from two charges that moved VINT after
+the acquisition null had been reached (``doc/design_failures.rst``): the gate charge of the
+acquisition mirror while its tail fades after ACQ, and that of the tracking mirror when SLOW
+lowers the tracking tail. Commit d3a1404 returns both: XCAR (0.3 pF from AFADE) puts the first on
+MIRA, and XCSK (52 fF from SL_G) puts the second on MIR, so neither mirror copies it into VINT.
+Every run below is on the schematic with the TIA core extracted.
+
+``ocl_kicks.sp`` (``runs/receiver_runs.toml``, bench ``ocl_kicks``) is ``ocl_steps.sp`` with both
+tracking inputs on LAP, so that the tracking OTA sees no input and VINT does not ramp towards the
+tracking null (``doc/design_failures.rst``, "ocl_steps read the tracking OTA's drift as steps").
+It drops ACQ at 100 ns and raises SLOW at 400 ns, and prints how far VINT moves from 95 to 395 ns
+(the fade) and in the 0.8 us after SLOW, with the moves of MIRA, TAREF and MIR. A run takes a few
+CPU seconds. The first column is the design of commit de4b39a, the second commit f297d87 (0.86 pF from TAREF to AOUT, dropped for
+the acquisition loop's margin), the third commit d3a1404.
+
+==========  ==================  ==================  ==================
+Corner      de4b39a: fade,      f297d87             d3a1404
+            SLOW (mV)
+==========  ==================  ==================  ==================
+tt          3.65, 2.55          0.09, -0.13         0.90, -0.05
+ss_cold     1.67, 1.72          -0.08, -0.35        -0.47, -0.30
+ss_hot      2.68, 1.59          0.04, -0.28         0.52, -0.21
+ff_hot      5.17, 3.39          0.41, 0.28          2.11, 0.36
+ff_lowv     2.71, 1.89          0.06, -0.29         0.53, -0.22
+==========  ==================  ==================  ==================
+
+MIRA moves by 0.14 V at tt, 0.06 V at ss_cold and 0.19 V at ff_hot over the fade, as before the
+change (XCAF was cut to 0.17 pF so that the fade keeps its speed), and MIR by 0.12 to 0.17 V
+after SLOW. The fade's residue follows AFADE's swing, which does not track MIRA's move across the
+corners as closely as TAREF did.
+
+The wake bench at tt, 55 MHz, 10 uA pp, PD released at 145 ns (``signoff sim
+signoff/receiver.toml wake --corner tt --at ipp=1e-5 --at tclk=1.8182e-8 --samples 10``), opening
+and signed PWD after READY (negative for short ones). The devices added change the mismatch
+draws, so a sample number does not name the same draw as on commit 2c78b5a, where the row read
+0.004 to 0.090 UI and 0.187 UI in sample 3.
+
+======  ==================  ==================
+Sample  f297d87             d3a1404
+======  ==================  ==================
+none    0.949, -0.021       0.937, -0.034
+1       0.920, -0.052       0.906, -0.065
+2       0.951, -0.021       0.937, -0.033
+3       0.879, -0.091       0.864, **-0.104**
+4       0.862, **-0.110**   0.847, **-0.123**
+5       0.918, -0.052       0.905, -0.064
+6       0.921, +0.069       0.934, +0.056
+7       0.939, +0.051       0.951, +0.039
+8       0.941, -0.029       0.926, -0.041
+9       0.966, +0.022       0.978, +0.011
+10      0.938, -0.033       0.925, -0.045
+======  ==================  ==================
+
+No run has a bit error. The PWD no longer drifts after READY: over the first, second and third
+70 bits it changes by at most 0.004 UI in every run, where sample 3 of commit 2c78b5a went from
+-0.144 to -0.159 UI. The mean over the samples is -0.037 UI (d3a1404) against -0.059 UI on commit
+2c78b5a. The 11 runs took 1215 CPU seconds (user time of ``signoff sim``, about 110 s a run).
+
+The first burst after a wake-up at 10 uA pp, tt, 55 MHz, 5 samples (``burst_wake``, ``--at
+ipp=1e-5 --at ipp_prev=1e-5 --at tclk=1.8182e-8 --samples 5``, which also runs the two release
+phases of the 200 uA pp rows at 10 uA pp), opening and signed PWD of the first 127 payload bits:
+
+======  ==================  ==================
+Sample  f297d87             d3a1404
+======  ==================  ==================
+none    0.991, +0.001       0.991, +0.001
+1       0.946, -0.044       0.947, -0.044
+2       0.959, +0.032       0.959, +0.032
+3       0.937, -0.054       0.937, -0.054
+4       0.945, -0.046       0.945, -0.046
+5       0.991, -0.000       0.991, -0.000
+======  ==================  ==================
+
+Every payload is error-free, against 0.152 UI in sample 1 on commit 2c78b5a. The 8 runs took
+1213 CPU seconds.
+
+The wake bench at the corners that read worst, 10 uA pp, PD at 145 ns, opening and signed PWD:
+
+==========  =======  ==================  ==================
+Corner      CLK      f297d87             d3a1404
+==========  =======  ==================  ==================
+ff_hot      55 MHz   0.920, -0.053       0.898, -0.073
+ff_hot      40 MHz   0.938, -0.032       0.906, -0.061
+ss_cold     55 MHz   0.887, -0.078       0.951, -0.014
+ss_cold     40 MHz   0.906, -0.061       0.962, -0.007
+==========  =======  ==================  ==================
+
+On commit 2c78b5a ff_hot at 55 MHz read 0.878 UI and 0.105 UI. The capacitor from TAREF to AOUT
+(f297d87) cost the acquisition loop its margin at ss_cold, which is the likely cause of its
+figures there. The 4 runs of
+d3a1404 took 493 CPU seconds.
+
+The target of R26 (at most 0.10 UI of PWD and at least 0.8 UI of opening after READY) is met in
+these corner runs and in 8 of the 10 wake samples; samples 3 and 4 read 0.104 and 0.123 UI, the
+best figure over the samples of the four recorded designs is 0.110 UI (f297d87), and the target is
+not met. Every opening is at least 0.847 UI. What is left is the difference between the
+acquisition null and the tracking null with data, 0.055 UI rms over the samples around the
+nominal -0.034 UI, larger than the 2.6 mV rms that ``ocl_nulls`` reads between the dark nulls
+(about 0.02 UI).
+
+Rows held on commit d3a1404 (``signoff sim signoff/receiver.toml``), against the figures of
+commit b353225 recorded under run-wake-rx where they were run:
+
+==========================================  ==================  ==================
+Row (corner)                                before              d3a1404
+==========================================  ==================  ==================
+ocl_pm, lowest (ff_hot)                     68.09 deg           67.49 deg
+fast_pm, lowest (ff_hot)                    74.69 deg           74.25 deg
+ocl_pm_light, lowest (ff_hot, 100 uA, 1)    46.12 deg           45.97 deg
+fast_pm_light (ff_hot)                      54.84 deg           54.77 deg
+eye, 10 uA pp (tt; ss_cold)                 0.988, -0.005;      0.987, -0.005;
+                                            0.930, -0.058       0.928, -0.059
+burst, 10 uA pp after dark (tt; ss_cold)    0.986; 0.934        0.991; 0.937, PWD 0.049
+burst, after 200 uA pp (tt; ss_cold)        0.991; 0.933        0.990; 0.931, PWD 0.055
+burst_wake dark, ss_cold (40; 55 MHz)                           0.918, 0.050; 0.933, 0.051
+zt_10meg (ff_hot)                           78.645 dBohm        78.646 dBohm
+sense_offset, 20 samples (ff_hot)           5.50 mV             5.27 mV
+idd_pd (ff_hot)                             1.406 uA            1.406 uA
+model_prbs15_pwd_slow_10u, 200u (tt)        0.029, 0.0005 UI    0.028, 0.0016 UI
+==========================================  ==================  ==================
+
+Every row is met and no burst or wake run has a bit error. The ``ocl_pm_light`` figures before
+are those of commit de4b39a run again (all 25 runs are compared in ``doc/design_failures.rst``,
+"XCAR lost ocl_light's operating point at ss_cold"), and the deck now has a node set for AFADE.
+The burst runs took 393 CPU seconds for four, the burst_wake runs at ss_cold 619 for six (the
+bench adds the two release phases of the 200 uA pp rows), the eye runs 164 for two and the model
+bench 209. The model (``model/cpr_rx.va``) has neither the acquisition fade nor the two charges;
+it cuts the acquisition gain when ACQ falls and takes the SLOW gain from the loop benches, which
+the 52 fF on MIR moves by about a degree of tracking margin.
