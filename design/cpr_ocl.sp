@@ -27,6 +27,11 @@ XMTD TSREF TSREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 XMTT TAILT TSREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMTU TAILU IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMTS TAILT SL_B TAILU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SLOW's charge return
+* When the tail falls, MIR rises by about 0.15 V, and XM5 would supply the charge of the mirror's
+* gates, which XM6 then copies into VT and VINT. SL_G rises by VDDA at the same time and 52 fF
+* from it puts that charge on MIR instead, so MIR steps to its new level at once.
+XCSK SL_G MIR sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * tracking pre-filter
 * The ladders only shift the common mode to about 0.8 V, where VINT can fall below the V-to-I
@@ -102,11 +107,18 @@ XRAV4 AFULL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=119
 * AFADE at AFULL while ACQ, and once the switch is open
 XMAFN AFULL AQ_GB AFADE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAFR AFULL AW_G AFADE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* towards AOFF in between: 400 kOhm and the tap's 110 kOhm with 0.36 pF
+* towards AOFF in between: 400 kOhm and the tap's 110 kOhm with 0.36 pF, of which XCAR below is
+* about half, since MIRA follows a third of AFADE's move
 XMAFL AOFFS AQ_G AOFFW VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAFW AOFFW AW_GB AOFF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRAF AFADE AOFFS VSS sky130_fd_pr__res_high_po w=0.35 l=424
-XCAF AFADE VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCAF AFADE VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* mirror charge return
+* As the tail fades, MIRA rises and XMA5 supplies the charge of the mirror's gates (about
+* 0.67 pF), which XMA6 copies into VINT through the closed switch. AFADE rises by two to four
+* times MIRA's move, and 0.3 pF from it puts most of that charge on MIRA instead. A capacitor from
+* TAREF to AOUT returned it more exactly but took 39 degrees from the acquisition loop at ss_cold.
+XCAR AFADE MIRA sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * AHOLD keeps the switch closed after ACQ until SLOW rises (READY), or about 0.7 us at most,
 * 1 MOhm and 1 pF, so that it is open in every steady state with ACQ at 0.
 XMAHP AHOLD AQ_G VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
