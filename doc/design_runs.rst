@@ -1538,8 +1538,8 @@ tia_loop and logic. With ``make all``, the tests and the core's configuration, t
 about 149 CPU minutes, 35 less than before, or about 158 if it runs as slowly as the second
 clean-clone run. The drawn blocks will add up to 20 CPU minutes to that.
 
-run-nulls
----------
+Charge returns in the offset loop
+---------------------------------
 The error left after READY had one sign at tt, short ones, from two charges that moved VINT after
 the acquisition null had been reached (``doc/design_failures.rst``): the gate charge of the
 acquisition mirror while its tail fades after ACQ, and that of the tracking mirror when SLOW
