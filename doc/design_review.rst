@@ -271,9 +271,13 @@ its severity, the fix in the design, and the run that covers it. Figures are sch
      - The acquisition tail runs from its own reference and fades over about 180 ns after ACQ
        falls, with the output switch held closed until SLOW rises, so the pattern is not frozen
        into the correction; the acquisition mirror is 40/1, which brings the acquisition null
-       within about 3 mV of the tracking null. The wake eye is read from one bit after READY.
-       The target of 0.10 UI and 0.8 UI is missed at ff_hot (0.107 UI) and in one mismatch
-       sample (0.107 UI) after three recorded attempts (``doc/design_runs.rst``, run-wake-rx).
+       within about 3 mV of the tracking null. Two capacitors return the mirrors' gate charge
+       that the fade and the rise of SLOW put into VINT (0.3 pF from AFADE onto MIRA, 52 fF from
+       SLOW's gate onto MIR). The wake eye is read from one bit after READY. The target of
+       0.10 UI and 0.8 UI is met in the corner runs that read worst before (ff_hot and ss_cold
+       at both clock ends, 10 uA pp), and missed in two of the 10 mismatch samples (0.104 and
+       0.123 UI) after four recorded designs (``doc/design_runs.rst``, run-wake-rx and "Charge
+       returns in the offset loop").
      - wake rows at 40 and 55 MHz at every corner, ``wake_pwd_10u_mismatch`` with 10 samples at
        55 MHz; ``make run-wake-rx``.
    * - R27
@@ -296,9 +300,10 @@ its severity, the fix in the design, and the run that covers it. Figures are sch
        two; a cpr_top run spends 80 % of its time in the sequencer's kit cells.
      - serious
      - The wake and burst_wake benches co-simulate the sequencer's gate netlist in Icarus
-       (d_cosim), its outputs through kit buffers; one cpr_top run stays at tt (wake_top). The
-       eye and burst benches run at a 30 ps ceiling and the co-simulated benches at 200 ps,
-       each from a halving check.
+       (d_cosim), its outputs through kit buffers, with CLK given to it as digital events; one
+       cpr_top run stays at tt (wake_top). The eye and burst benches run at a 30 ps ceiling and
+       the co-simulated benches at 200 ps, each from a halving check, and the eye bench settles
+       for 50 ns instead of 330 ns, from a check of its window.
      - README, Run time: the CPU and wall minutes of the whole run on 8 cores and pinned to two.
    * - R30
      - A DC trip-point row for the drawn DSC cannot fail on a capacitance-only extraction.
@@ -318,8 +323,8 @@ its severity, the fix in the design, and the run that covers it. Figures are sch
        model's noise fit.
      - minor
      - The halving check compares opening, PWD and bit errors at tt and ss_cold; KLU is used in
-       the co-simulated transients only (on the eye bench it lost the operating point at
-       200 uA pp).
+       the co-simulated transients only (on the eye bench it first lost the operating point at
+       200 uA pp, and later moved the opening by 0.005 UI at ff_hot).
      - Step-ceiling sections of ``doc/design_runs.rst``; made again when a layout key is set.
    * - R33
      - The drawn blocks' rows lacked their loads and limits (bias lines, output edge).
