@@ -186,7 +186,7 @@ VMID divider is cut and the offset loop's integrator is shorted. CLK is gated in
 keep running. DOUT and READY are 0, and with light on, both inputs are parked at VSS.
 
 When PD falls, the sequencer synchronises the release to CLK with two flops and starts a count.
-The bias settles to within 2 % in at most 116 ns (``bias_start``, ss_cold, in the sign-off run of commit 2c78b5a).
+The bias settles to within 2 % in at most 116 ns (``bias_start``, ss_cold, in the sign-off run of commit a928784).
 For the first 16 clocks after the synchronised release FAST (internal) is 1, and the offset
 loop's fast path cancels most of the average light from the TIA output. ACQ (internal) then
 takes over for 32 clocks: the acquisition path, slower, averages whatever data pattern is
@@ -231,8 +231,8 @@ The diagram is not to scale, and its clocks count from the synchronised release.
      - acquisition of the average light and the AGC level
    * - READY and SLOW rise
      - 64 clocks after the release
-     - 1.628 us after PD falls at 40 MHz and 1.186 us at 55 MHz (worst over the corners,
-       ``wake`` and ``wake_55m`` rows, limit 3 us, in the sign-off run of commit 2c78b5a).
+     - 1.633 us after PD falls at 40 MHz and 1.186 us at 55 MHz (worst over the corners,
+       ``wake`` and ``wake_55m`` rows, limit 3 us, in the sign-off run of commit a928784).
    * - PD rises to DOUT at 0
      - at most 0.25 ns
      - The last stage of the output driver is a NOR with PD, and READY falls through the reset.
@@ -304,17 +304,17 @@ level, READY at 1, FAST and SLOW driven through kit buffers as the sequencer dri
 the first 127 bits of PRBS7 after the preamble to the limits of the eye rows, for a burst at
 10 uA pp after dark and after 200 uA pp at every corner, for the other two changes of level at
 tt, and over 5 mismatch samples at tt; they are in the tables above. In the sign-off run of
-commit 2c78b5a (schematic, TIA core extracted) the worst opening was 0.931 UI (ss_cold, dark to
-10 uA pp) and the worst PWD 0.056 UI (ss_cold, 200 to 10 uA pp), with no payload bit error. The
-fast path keeps at least 74.3 degrees of margin in the dark and 54.8 degrees at 100 uA of
+commit a928784 (schematic, TIA core extracted) the worst opening was 0.931 UI and the worst PWD
+0.055 UI (both ss_cold, 200 to 10 uA pp), with no payload bit error. The
+fast path keeps at least 74.2 degrees of margin in the dark and 54.7 degrees at 100 uA of
 constant light a photodiode (``fast_pm``, ``fast_pm_light``).
 
 The first burst after a wake-up is held to the same limits (``burst_wake`` bench, the sequencer
 co-simulated, BURST on the first clock after READY): after a wake-up in the dark at every corner
-at 40 and 55 MHz, the worst was 0.918 UI and 0.064 UI of PWD (ss_cold, 55 MHz); after a wake-up
-at 200 uA pp at two release phases, 0.975 UI and 0.015 UI at tt. After a wake-up at 10 uA pp,
-one of 5 mismatch samples reads 0.152 UI of PWD against the 0.15 UI limit, with no bit error,
-which ``signoff/pending`` lists.
+at 40 and 55 MHz, the worst was 0.919 UI (ss_cold, 40 MHz) and 0.051 UI of PWD (ss_cold,
+55 MHz); after a wake-up at 200 uA pp at two release phases, 0.985 UI and 0.005 UI at tt; after a
+wake-up at 10 uA pp over 5 mismatch samples, 0.910 UI and 0.080 UI. No payload has a bit error
+(sign-off run of commit a928784).
 
 .. image:: burst_wake_ss_cold.png
 
@@ -332,8 +332,8 @@ the FOUT park of the later design takes from 5.7 uA to at most 0.43 uA; the plot
 again.
 
 The payload's slow tracking keeps the threshold through long runs of unequal ones density: on
-the first 1400 bits of PRBS15 the model reads at most 0.070 UI of PWD over the corners
-(``model_prbs15_pwd_slow_10u`` and ``_200u``, ff_hot, in the sign-off run of commit 2c78b5a),
+the first 1400 bits of PRBS15 the model reads at most 0.048 UI of PWD over the corners
+(``model_prbs15_pwd_slow_10u``, ff_hot, in the sign-off run of commit a928784),
 and the transistors read at most 0.055 UI on the design before the burst repairs (``make
 run-prbs15`` on commit b71558a, schematic with the TIA core extracted, ``doc/design_runs.rst``),
 a run that was not made again.

@@ -56,10 +56,10 @@ CLK and BURST.
 
 ## Results
 
-Figures from the whole sign-off run that `.ci/run` made on a clean clone of commit 2c78b5a
+Figures from the whole sign-off run that `.ci/run` made on a clean clone of commit a928784
 (`make test`: `signoff run` of `signoff/receiver.toml` and of `signoff/tia_core.toml`). The
-core ends SIGNOFF PASS with its planted layout fault caught. The receiver ends SIGNOFF OPEN,
-with its four planted faults caught and two rows missed that stand in `signoff/pending` (below).
+core ends SIGNOFF PASS with its planted layout fault caught, and the receiver ends SIGNOFF PASS
+with its four planted faults caught.
 The TIA core is simulated from its extracted layout (capacitance only) in every row; every other
 block from its SPICE netlist with junction areas and estimated wire loads. The wake and burst_wake
 benches run the sequencer's gate netlist in Icarus beside the analog chain on transistors;
@@ -77,67 +77,67 @@ first burst after a wake-up and the model's PRBS15 PWD in slow tracking. The tab
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 78.641 | dBohm | ff_hot | 78.641 | 80.991 | met on the schematic |
-| -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 262.33 | MHz | ff_lowv | 262.33 | 329.28 | met on the schematic |
-| Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.072147 | uA | ff_hot | 0.056514 | 0.072147 | met on the schematic |
-| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.9276 | UI | ss_cold ipp=1e-05 | 0.9276 | 0.98733 | met on the schematic |
-| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.058888 | UI | ss_cold ipp=1e-05 | 0.0031926 | 0.058888 | met on the schematic |
-| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.9357 | UI | ss_cold ipp=0.0002 | 0.9357 | 0.9967 | met on the schematic |
-| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.056388 | UI | ss_cold ipp=0.0002 | 0.0010243 | 0.056388 | met on the schematic |
-| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.97459 | UI | tt ipp=1e-05 sample 1 | 0.97459 | 0.99125 | met on the schematic |
-| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.01832 | UI | tt ipp=1e-05 sample 1 | 0.00040059 | 0.01832 | met on the schematic |
+| Transimpedance at 10 MHz, per photodiode, TIA core extracted | at least 76 | 78.646 | dBohm | ff_hot | 78.646 | 80.993 | met on the schematic |
+| -3 dB bandwidth of the transimpedance, TIA core extracted | at least 250 | 262.26 | MHz | ff_lowv | 262.26 | 329.03 | met on the schematic |
+| Output noise 1-400 MHz over midband transimpedance (.noise estimate) | at most 0.2 | 0.072108 | uA | ff_hot | 0.056491 | 0.072108 | met on the schematic |
+| Horizontal eye opening at DOUT, PRBS7 400 Mb/s, 10 uA pp | at least 0.6 | 0.92752 | UI | ss_cold ipp=1e-05 | 0.92752 | 0.98728 | met on the schematic |
+| Pulse-width distortion at DOUT, 10 uA pp | at most 0.15 | 0.05873 | UI | ss_cold ipp=1e-05 | 0.0033841 | 0.05873 | met on the schematic |
+| Horizontal eye opening at DOUT, 200 uA pp | at least 0.6 | 0.93564 | UI | ss_cold ipp=0.0002 | 0.93564 | 0.9967 | met on the schematic |
+| Pulse-width distortion at DOUT, 200 uA pp | at most 0.15 | 0.056312 | UI | ss_cold ipp=0.0002 | 0.0010207 | 0.056312 | met on the schematic |
+| Horizontal eye opening, 10 uA pp, every mismatch sample, untrimmed | at least 0.6 | 0.97497 | UI | tt ipp=1e-05 sample 1 | 0.97497 | 0.99122 | met on the schematic |
+| Pulse-width distortion, 10 uA pp, every mismatch sample, untrimmed | at most 0.15 | 0.017739 | UI | tt ipp=1e-05 sample 1 | 0.0001676 | 0.017739 | met on the schematic |
 | Supply current with PD high, photodiodes dark, clock running (worst at ff_hot) | at most 2 | 1.4063 | uA | ff_hot | 0.49879 | 1.4063 | met on the schematic |
-| PD release, light applied, to READY with an open eye | at most 3 | 1.6333 | us | ss_cold ipp=1e-05 | 1.6333 | 1.6333 | met on the schematic |
-| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.968 | mA | tt ipp=0.0002 | 3.968 | 3.968 | met on the schematic |
-| Sensitivity per photodiode, OMA at BER 1e-12, from the model (stretch) | at most -12 | -13.286 | dBm | ff_hot | -15.732 | -13.286 | met on the schematic (stretch) |
+| PD release, light applied, to READY with an open eye | at most 3 | 1.6333 | us | ff_hot ipp=1e-05 | 1.6333 | 1.6333 | met on the schematic |
+| Supply current, receiving PRBS7 at 200 uA pp | at most 12 | 3.9726 | mA | tt ipp=0.0002 | 3.9726 | 3.9726 | met on the schematic |
+| Sensitivity per photodiode, OMA at BER 1e-12, from the model (stretch) | at most -12 | -13.279 | dBm | ff_hot | -15.734 | -13.279 | met on the schematic (stretch) |
 | Bit errors after READY, whole circuit from PD release, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
 | Bit errors after READY, whole circuit from PD release, every corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
 | Phase margin of the TIA's differential feedback loop | at least 45 | 64.265 | deg | ss_cold | 64.265 | 70.682 | met on the schematic |
 | Phase margin of the TIA's common-mode feedback loop | at least 45 | 64.098 | deg | ff_hot | 64.098 | 80.76 | met on the schematic |
-| Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 68.027 | deg | ff_hot | 68.027 | 75.912 | met on the schematic |
+| Phase margin of the offset-cancellation loop at its highest loop gain (dark) | at least 45 | 67.491 | deg | ff_hot | 67.491 | 75.121 | met on the schematic |
 | Bias start-up to within 2% of final, after PD release and after a supply ramp | at most 500 | 116.02 | ns | ss_cold | 81.688 | 116.02 | met on the schematic |
-| \|model -3 dB bandwidth / transistor -3 dB bandwidth - 1\|, same corner | at most 15 | 4.1647 | % | ss_cold | 0.39493 | 4.1647 | met on the schematic |
+| \|model -3 dB bandwidth / transistor -3 dB bandwidth - 1\|, same corner | at most 15 | 4.1724 | % | ss_cold | 0.42467 | 4.1724 | met on the schematic |
 | Failed checks of the sequencer bench, including any unknown output after reset | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 11.707 | ns | tt | 11.707 | 11.707 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1229 | ns | tt | 0.1229 | 0.1229 | met |
 | Violations left after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Horizontal eye opening at DOUT from READY to the end of the wake run, CLK at 40 MHz | at least 0.6 | 0.89199 | UI | ff_hot ipp=1e-05 | 0.89199 | 0.9906 | met on the schematic |
-| Pulse-width distortion at DOUT from READY to the end of the wake run, CLK at 40 MHz | at most 0.15 | 0.086648 | UI | ff_hot ipp=1e-05 | 0.0041572 | 0.086648 | met on the schematic |
-| PD release, light applied, to READY with an open eye, CLK at 55 MHz | at most 3 | 1.1856 | us | ss_cold ipp=1e-05 tclk=1.8182e-08 | 1.1856 | 1.1856 | met on the schematic |
+| Horizontal eye opening at DOUT from READY to the end of the wake run, CLK at 40 MHz | at least 0.6 | 0.90719 | UI | ff_hot ipp=1e-05 | 0.90719 | 0.98359 | met on the schematic |
+| Pulse-width distortion at DOUT from READY to the end of the wake run, CLK at 40 MHz | at most 0.15 | 0.061367 | UI | ff_hot ipp=1e-05 | 0.0064548 | 0.061367 | met on the schematic |
+| PD release, light applied, to READY with an open eye, CLK at 55 MHz | at most 3 | 1.1856 | us | ff_hot ipp=1e-05 tclk=1.8182e-08 | 1.1855 | 1.1856 | met on the schematic |
 | Bit errors after READY, whole circuit from PD release, every corner, CLK at 55 MHz | at most 0 | 0 | bits | tt ipp=1e-05 tclk=1.8182e-08 | 0 | 0 | met on the schematic |
-| Horizontal eye opening at DOUT from READY to the end of the wake run, CLK at 55 MHz | at least 0.6 | 0.87779 | UI | ff_hot ipp=1e-05 tclk=1.8182e-08 | 0.87779 | 0.9875 | met on the schematic |
-| Pulse-width distortion at DOUT from READY to the end of the wake run, CLK at 55 MHz | at most 0.15 | 0.10524 | UI | ff_hot ipp=1e-05 tclk=1.8182e-08 | 0.0043007 | 0.10524 | met on the schematic |
-| Pulse-width distortion right after READY, 10 uA pp, CLK at 55 MHz, mismatch samples, untrimmed | at most 0.15 | 0.18705 | UI | tt ipp=1e-05 tclk=1.8182e-08 sample 3 | 0.0036513 | 0.18705 | missed on the schematic |
+| Horizontal eye opening at DOUT from READY to the end of the wake run, CLK at 55 MHz | at least 0.6 | 0.89773 | UI | ff_hot ipp=1e-05 tclk=1.8182e-08 | 0.89773 | 0.98949 | met on the schematic |
+| Pulse-width distortion at DOUT from READY to the end of the wake run, CLK at 55 MHz | at most 0.15 | 0.073005 | UI | ff_hot ipp=1e-05 tclk=1.8182e-08 | 0.00048148 | 0.073005 | met on the schematic |
+| Pulse-width distortion right after READY, 10 uA pp, CLK at 55 MHz, mismatch samples, untrimmed | at most 0.15 | 0.12019 | UI | tt ipp=1e-05 tclk=1.8182e-08 sample 9 | 0.0074455 | 0.12019 | met on the schematic |
 | Bit errors after READY, cpr_top with the sequencer on transistors, from PD release, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 | 0 | 0 | met on the schematic |
 | PD release to READY, cpr_top with the sequencer on transistors, typical corner | at most 3 | 1.6283 | us | tt ipp=1e-05 | 1.6283 | 1.6283 | met on the schematic |
-| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 3.4594 | mV | tt sample 12 | 0.19532 | 3.4594 | met on the schematic |
-| Phase margin of the offset-cancellation loop, lower of both paths, constant light of 30 and 100 uA per photodiode | at least 45 | 46.12 | deg | ff_hot ipp=0.0002 path=1 | 46.12 | 82.9 | met on the schematic |
+| Offset at the tracking sense point, limiter output, every mismatch sample (budget of the plan) | at most 6 | 4.4982 | mV | tt sample 20 | 0.010538 | 4.4982 | met on the schematic |
+| Phase margin of the offset-cancellation loop, lower of both paths, constant light of 30 and 100 uA per photodiode | at least 45 | 45.971 | deg | ff_hot ipp=0.0002 path=1 | 45.971 | 82.452 | met on the schematic |
 | Highest DOUT after PD crosses half the supply, where DOUT was low then, data edge at 61 offsets | at most 0.1 | 0.047336 | VDDD | ff_lowv | 0.023205 | 0.047336 | met on the schematic |
 | PD at half the supply to DOUT under a tenth of VDDD, where DOUT was high or rising then | at most 0.25 | 0.15394 | ns | ss_cold | 0.06011 | 0.15394 | met on the schematic |
-| Phase margin of the offset loop's fast path while FAST is 1, dark | at least 45 | 74.266 | deg | ff_hot | 74.266 | 79.512 | met on the schematic |
-| Phase margin of the offset loop's fast path while FAST is 1, constant light of 100 uA per photodiode | at least 45 | 54.835 | deg | ff_hot ipp=0.0002 path=2 | 54.835 | 72.32 | met on the schematic |
+| Phase margin of the offset loop's fast path while FAST is 1, dark | at least 45 | 74.254 | deg | ff_hot | 74.254 | 79.516 | met on the schematic |
+| Phase margin of the offset loop's fast path while FAST is 1, constant light of 100 uA per photodiode | at least 45 | 54.77 | deg | ff_hot ipp=0.0002 path=2 | 54.77 | 72.33 | met on the schematic |
 | Payload bit errors of a burst at 10 uA pp after dark or 200 uA pp, every corner | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=0 | 0 | 0 | met on the schematic |
-| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, every corner | at least 0.6 | 0.9309 | UI | ss_cold ipp=1e-05 ipp_prev=0 | 0.9309 | 0.9909 | met on the schematic |
-| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, every corner | at most 0.15 | 0.055518 | UI | ss_cold ipp=1e-05 ipp_prev=0.0002 | 0.0009243 | 0.055518 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, every corner | at least 0.6 | 0.9307 | UI | ss_cold ipp=1e-05 ipp_prev=0.0002 | 0.9307 | 0.99051 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, every corner | at most 0.15 | 0.054651 | UI | ss_cold ipp=1e-05 ipp_prev=0.0002 | 0.00016934 | 0.054651 | met on the schematic |
 | Payload bit errors of a burst at 10 uA pp after dark or 200 uA pp, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=0 | 0 | 0 | met on the schematic |
 | Payload bit errors of a burst at 200 uA pp after dark or 10 uA pp, typical corner | at most 0 | 0 | bits | tt ipp=0.0002 ipp_prev=0 | 0 | 0 | met on the schematic |
-| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, typical corner | at least 0.6 | 0.97934 | UI | tt ipp=1e-05 ipp_prev=0 | 0.97934 | 0.9909 | met on the schematic |
-| Horizontal eye opening, first 127 payload bits, burst at 200 uA pp after dark or 10 uA pp, typical corner | at least 0.6 | 0.99653 | UI | tt ipp=0.0002 ipp_prev=0 | 0.99653 | 0.9966 | met on the schematic |
-| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, typical corner | at most 0.15 | 0.011146 | UI | tt ipp=1e-05 ipp_prev=0 | 0.0009243 | 0.011146 | met on the schematic |
-| Pulse-width distortion, first 127 payload bits, burst at 200 uA pp after dark or 10 uA pp, typical corner | at most 0.15 | 0.0013955 | UI | tt ipp=0.0002 ipp_prev=0 | 0.0013298 | 0.0013955 | met on the schematic |
-| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark, mismatch samples, untrimmed | at least 0.6 | 0.96649 | UI | tt ipp=1e-05 ipp_prev=0 sample 5 | 0.96649 | 0.98335 | met on the schematic |
-| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark, mismatch samples, untrimmed | at most 0.15 | 0.024048 | UI | tt ipp=1e-05 ipp_prev=0 sample 5 | 0.0079714 | 0.024048 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, typical corner | at least 0.6 | 0.99002 | UI | tt ipp=1e-05 ipp_prev=0.0002 | 0.99002 | 0.99051 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 200 uA pp after dark or 10 uA pp, typical corner | at least 0.6 | 0.99676 | UI | tt ipp=0.0002 ipp_prev=1e-05 | 0.99676 | 0.99677 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark or 200 uA pp, typical corner | at most 0.15 | 0.0021366 | UI | tt ipp=1e-05 ipp_prev=0 | 0.00016934 | 0.0021366 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 200 uA pp after dark or 10 uA pp, typical corner | at most 0.15 | 0.00035266 | UI | tt ipp=0.0002 ipp_prev=0 | 0.00034307 | 0.00035266 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, burst at 10 uA pp after dark, mismatch samples, untrimmed | at least 0.6 | 0.95433 | UI | tt ipp=1e-05 ipp_prev=0 sample 5 | 0.95433 | 0.97256 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, burst at 10 uA pp after dark, mismatch samples, untrimmed | at most 0.15 | 0.038156 | UI | tt ipp=1e-05 ipp_prev=0 sample 5 | 0.019915 | 0.038156 | met on the schematic |
 | Payload bit errors of the first burst after a wake-up in the dark, 10 uA pp, CLK at 40 and 55 MHz, every corner | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=0 tclk=2.5e-08 | 0 | 0 | met on the schematic |
-| Horizontal eye opening, first 127 payload bits, first burst after a wake-up in the dark, 10 uA pp, 40 and 55 MHz, every corner | at least 0.6 | 0.91836 | UI | ss_cold ipp=1e-05 ipp_prev=0 tclk=1.8182e-08 | 0.91836 | 0.97555 | met on the schematic |
-| Pulse-width distortion, first 127 payload bits, first burst after a wake-up in the dark, 10 uA pp, 40 and 55 MHz, every corner | at most 0.15 | 0.064487 | UI | ss_cold ipp=1e-05 ipp_prev=0 tclk=1.8182e-08 | 0.0036564 | 0.064487 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, first burst after a wake-up in the dark, 10 uA pp, 40 and 55 MHz, every corner | at least 0.6 | 0.91928 | UI | ss_cold ipp=1e-05 ipp_prev=0 tclk=2.5e-08 | 0.91928 | 0.9913 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, first burst after a wake-up in the dark, 10 uA pp, 40 and 55 MHz, every corner | at most 0.15 | 0.051033 | UI | ss_cold ipp=1e-05 ipp_prev=0 tclk=1.8182e-08 | 9.5689e-05 | 0.051033 | met on the schematic |
 | Payload bit errors of a 10 uA pp burst after a wake-up at 200 uA pp, two release phases, 55 MHz, typical corner | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=0.0002 tclk=1.8182e-08 trel=5e-08 | 0 | 0 | met on the schematic |
-| Horizontal eye opening, first 127 payload bits, 10 uA pp burst after a wake-up at 200 uA pp, two release phases, 55 MHz, typical corner | at least 0.6 | 0.97468 | UI | tt ipp=1e-05 ipp_prev=0.0002 tclk=1.8182e-08 trel=2.2e-07 | 0.97468 | 0.98021 | met on the schematic |
-| Pulse-width distortion, first 127 payload bits, 10 uA pp burst after a wake-up at 200 uA pp, two release phases, 55 MHz, typical corner | at most 0.15 | 0.015307 | UI | tt ipp=1e-05 ipp_prev=0.0002 tclk=1.8182e-08 trel=2.2e-07 | 0.0093768 | 0.015307 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, 10 uA pp burst after a wake-up at 200 uA pp, two release phases, 55 MHz, typical corner | at least 0.6 | 0.9855 | UI | tt ipp=1e-05 ipp_prev=0.0002 tclk=1.8182e-08 trel=2.2e-07 | 0.9855 | 0.99056 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, 10 uA pp burst after a wake-up at 200 uA pp, two release phases, 55 MHz, typical corner | at most 0.15 | 0.0046879 | UI | tt ipp=1e-05 ipp_prev=0.0002 tclk=1.8182e-08 trel=2.2e-07 | 0.0015524 | 0.0046879 | met on the schematic |
 | Payload bit errors of a 10 uA pp burst after a wake-up at 10 uA pp, 55 MHz, mismatch samples, untrimmed | at most 0 | 0 | bits | tt ipp=1e-05 ipp_prev=1e-05 tclk=1.8182e-08 sample 1 | 0 | 0 | met on the schematic |
-| Horizontal eye opening, first 127 payload bits, 10 uA pp burst after a wake-up at 10 uA pp, 55 MHz, mismatch samples, untrimmed | at least 0.6 | 0.8372 | UI | tt ipp=1e-05 ipp_prev=1e-05 tclk=1.8182e-08 sample 1 | 0.8372 | 0.98503 | met on the schematic |
-| Pulse-width distortion, first 127 payload bits, 10 uA pp burst after a wake-up at 10 uA pp, 55 MHz, mismatch samples, untrimmed | at most 0.15 | 0.15181 | UI | tt ipp=1e-05 ipp_prev=1e-05 tclk=1.8182e-08 sample 1 | 0.00029341 | 0.15181 | missed on the schematic |
-| Pulse-width distortion of the model, first 1400 bits of PRBS15, slow tracking, 10 uA pp | at most 0.15 | 0.069819 | UI | ff_hot | 0.012638 | 0.069819 | met on the schematic |
-| Pulse-width distortion of the model, first 1400 bits of PRBS15, slow tracking, 200 uA pp | at most 0.15 | 0.0031444 | UI | ff_hot | 0.0002622 | 0.0031444 | met on the schematic |
+| Horizontal eye opening, first 127 payload bits, 10 uA pp burst after a wake-up at 10 uA pp, 55 MHz, mismatch samples, untrimmed | at least 0.6 | 0.91032 | UI | tt ipp=1e-05 ipp_prev=1e-05 tclk=1.8182e-08 sample 3 | 0.91032 | 0.97965 | met on the schematic |
+| Pulse-width distortion, first 127 payload bits, 10 uA pp burst after a wake-up at 10 uA pp, 55 MHz, mismatch samples, untrimmed | at most 0.15 | 0.080497 | UI | tt ipp=1e-05 ipp_prev=1e-05 tclk=1.8182e-08 sample 3 | 0.011602 | 0.080497 | met on the schematic |
+| Pulse-width distortion of the model, first 1400 bits of PRBS15, slow tracking, 10 uA pp | at most 0.15 | 0.047977 | UI | ff_hot | 0.017116 | 0.047977 | met on the schematic |
+| Pulse-width distortion of the model, first 1400 bits of PRBS15, slow tracking, 200 uA pp | at most 0.15 | 0.0031664 | UI | ss_cold | 0.00032481 | 0.0031664 | met on the schematic |
 
 The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, four corners), same run:
 
@@ -146,22 +146,19 @@ The drawn core alone (`signoff/tia_core.toml`: DRC and LVS clean, extracted, fou
 | -3 dB bandwidth of the transimpedance of the drawn TIA core alone, both photodiode models attached, extracted | at least 250 | 293.75 | MHz | ss_hot | 293.75 | 365.7 | met, extracted |
 | Supply rejection at 100 MHz of the extracted core, VDDA ripple over the differential output, both photodiodes dark | at least 20 | 53.477 | dB | ss_hot | 53.477 | 54.831 | met, extracted |
 
-Two rows are missed, both in one mismatch sample, and stand in `signoff/pending` with their
-figures: `wake_pwd_10u_mismatch` (sample 3 of 10, 0.187 UI of PWD after READY at 55 MHz) and
-`burst_wake_pwd_10u_mismatch` (sample 1 of 5, 0.152 UI in the first burst after a wake-up at
-10 uA pp). In both the acquisition null differs from the tracking null by the limiter's offset,
-which the acquisition path cannot see. `signoff/pending` also holds two figures that are not
-rows: the offset loop's uncancelled current when FAST ends (the budget of design review R24,
-missed in 12 of 20 runs of `make run-burst-settle`, every payload error-free) and the CI time
-below.
+Every row is met. `signoff/pending` holds one figure that is not a row: the offset loop's
+uncancelled current when FAST ends, against the budget of design review R24, missed in 12 of 20
+runs of `make run-burst-settle` with every payload error-free.
 
 The eye right after READY has a target of a third of the eye rows' limits as margin: at most
 0.10 UI of PWD and at least 0.8 UI of opening in every corner run and every mismatch sample. It
-is not met. In the run above every corner run meets it except ff_hot at 55 MHz and 10 uA pp
-(0.105 UI, 0.878 UI), and of the 10 mismatch samples at 55 MHz all but sample 3 (0.187 UI,
-0.799 UI) read at most 0.090 UI and at least 0.894 UI. The best of the designs of the acquisition
-fade on the cpr_rx design deck (`make run-wake-rx`, three attempts in `doc/design_runs.rst`)
-read 0.107 UI at ff_hot and in its worst sample.
+is met in every corner run above at both clock ends and both light levels (the worst is ff_hot at
+55 MHz and 10 uA pp, 0.073 UI and 0.898 UI), and missed in three of the 10 mismatch samples at
+55 MHz, which read 0.109, 0.110 and 0.120 UI of PWD (lowest opening 0.848 UI). Four designs are
+recorded in `doc/design_runs.rst` (run-wake-rx and "Charge returns in the offset loop"). What is
+left is the difference between the acquisition null, at the TIA output, and the tracking null,
+after the limiter, which the limiter's offset and the acquisition OTA's own offset set in each
+sample.
 
 The schematic-against-extracted comparison of the core that stood here (commit d731c07) was not
 made again on this design and is left out.
