@@ -1669,3 +1669,40 @@ bench adds the two release phases of the 200 uA pp rows), the eye runs 164 for t
 bench 209. The model (``model/cpr_rx.va``) has neither the acquisition fade nor the two charges;
 it cuts the acquisition gain when ACQ falls and takes the SLOW gain from the loop benches, which
 the 52 fF on MIR moves by about a degree of tracking margin.
+
+run-burst-top after the charge returns
+--------------------------------------
+``make run-burst-top`` was run again on commit a928784 (the charge returns of the previous
+section, CLK in the co-simulated benches as events, which ``burst_top`` does not use), schematic
+with the TIA core extracted, now with the first burst after a wake-up at ss_cold at both clock ends
+as well. The burst comes 0.32 us after READY at 40 MHz and 0.76 us after it at 55 MHz. The ten
+runs took 103.8 CPU minutes (the sums of each run's time from its deck to its last write, six runs
+at once on six cores). A negative PWD means short ones.
+
+=======  ========  =========  ==========  ==========  ==========  ==========  =======  =========  ======
+CLK      Corner    Case       Store CM    Pre-filter  Store CM    Store diff  Opening  PWD        Bit
+                              at READY    CM at       at FAST     at FAST     (UI)     (UI)       errors
+                              (V)         READY (V)   end (V)     end (mV)
+=======  ========  =========  ==========  ==========  ==========  ==========  =======  =========  ======
+40 MHz   tt        hold 1     0.893       0.894       0.883       0.01        0.971    +0.0020    0
+40 MHz   tt        hold 30    0.893       0.894       0.883       0.01        0.971    +0.0020    0
+40 MHz   tt        early      0.893       0.894       0.883       0.01        0.971    +0.0020    0
+40 MHz   ss_cold   hold 1     0.800       0.803       0.793       0.17        0.924    -0.0455    0
+55 MHz   tt        hold 1     0.889       0.895       0.880       -0.01       0.979    +0.0015    0
+55 MHz   tt        hold 30    0.889       0.895       0.880       -0.01       0.979    +0.0013    0
+55 MHz   tt        early      0.889       0.895       0.880       -0.01       0.979    +0.0015    0
+55 MHz   ss_cold   hold 1     0.792       0.803       0.785       0.24        0.931    -0.0462    0
+=======  ========  =========  ==========  ==========  ==========  ==========  =======  =========  ======
+
+READY came 1.679 us after PD fell at 40 MHz and 1.240 us at 55 MHz (1.679 and 1.241 us at
+ss_cold). The wake-up FAST lasted 399.9 and 290.8 ns, the burst's 199.9 and 145.4 ns, and BURST to
+FAST took 25.4 and 18.6 ns at tt. BURST held for 30 clocks gives one window, and the BURST during
+the wake-up changes nothing. With PD raised inside the burst's window FAST lasted 100.4 ns at
+40 MHz and 73.2 ns at 55 MHz, and DOUT stayed below 0.19 mV and 0.55 mV from 1 ns after PD to the
+run's end.
+
+The same two ss_cold runs on commit de4b39a, before the charge returns, read 0.918 UI and -0.056 UI
+at 40 MHz and 0.918 UI and -0.059 UI at 55 MHz with no bit error and the same common modes (25.0
+CPU minutes for the two), and the tt runs of the first burst after a wake-up on commit 8e90093
+read -0.006 UI at both clock ends (section "First burst after a wake-up"). The first burst after a
+wake-up now reads at most 0.046 UI of PWD at tt and ss_cold at both clock ends.
