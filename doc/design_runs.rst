@@ -1706,3 +1706,16 @@ at 40 MHz and 0.918 UI and -0.059 UI at 55 MHz with no bit error and the same co
 CPU minutes for the two), and the tt runs of the first burst after a wake-up on commit 8e90093
 read -0.006 UI at both clock ends (section "First burst after a wake-up"). The first burst after a
 wake-up now reads at most 0.046 UI of PWD at tt and ss_cold at both clock ends.
+
+Nulls of the offset loop in the dark
+------------------------------------
+``benches/ocl_nulls.sp`` (bench ``ocl_nulls`` of ``runs/receiver_runs.toml``) runs cpr_rx in the
+dark from PD release, with ACQ from 0.1 to 3 us, tracking alone to 8 us and SLOW from then to
+24 us, and prints the TIA output's difference at the end of each. A run takes about 18 CPU
+seconds. On commit de4b39a (schematic, TIA core extracted) the nominal circuit at tt holds all
+three nulls within 0.02 mV of each other. Over 10 mismatch samples at tt the acquisition null lies
+at -5.7 to +4.3 mV (3.1 mV rms, the acquisition OTA's own offset), the tracking null differs from
+it by -3.6 to +5.7 mV (2.6 mV rms, the limiter's offset against the acquisition OTA's), and SLOW
+moves the null by -0.02 to -0.01 mV. Design review R20 budgets 2.8 mV for that difference, so
+it is exceeded in about a third of the samples. The samples of this deck are not those of the
+wake bench, whose netlist draws in another order.
