@@ -125,14 +125,14 @@ run-burst-top: all
 		--out build/signoff/run-burst-top-pd55
 
 # cpr_top with the sequencer on transistors against the co-simulated sequencer, wake bench at tt,
-# 10 uA pp, both clock ends: every edge of ACQ, FAST, SLOW and READY on the same CLK edge, and the
-# eyes after READY within 0.02 UI
-COMPARE_POINTS := tt_ipp_1e-05_tclk_2.5e-08 tt_ipp_1e-05_tclk_1.8182e-08
+# 10 uA pp, both clock ends, PD released at 50 ns in both (wake_top's own release): every edge
+# of ACQ, FAST, SLOW and READY on the same CLK edge, and the eyes after READY within 0.02 UI
+COMPARE_POINTS := tt_ipp_1e-05_tclk_2.5e-08_trel_50n tt_ipp_1e-05_tclk_1.8182e-08_trel_50n
 
 run-cosim-compare: all
-	signoff sim $(RUNS) wake_top --corner tt --at ipp=1e-5 --at tclk=2.5e-8,1.8182e-8 --samples 0 -j $(JOBS) \
+	signoff sim $(RUNS) wake_top --corner tt --at ipp=1e-5 --at tclk=2.5e-8,1.8182e-8 --at trel=50n --samples 0 -j $(JOBS) \
 		--out build/signoff/run-cosim-compare-top
-	signoff sim $(RUNS) wake --corner tt --at ipp=1e-5 --at tclk=2.5e-8,1.8182e-8 --samples 0 -j $(JOBS) \
+	signoff sim $(RUNS) wake --corner tt --at ipp=1e-5 --at tclk=2.5e-8,1.8182e-8 --at trel=50n --samples 0 -j $(JOBS) \
 		--out build/signoff/run-cosim-compare
 	status=0; for point in $(COMPARE_POINTS); do \
 		$(PYTHON) tools/cosim_compare.py build/signoff/run-cosim-compare-top/spec/wake_top/$$point \

@@ -44,8 +44,9 @@ tran 10p $&tend 0 $&tmax
 rusage time
 wrdata wake.txt v(dout) v(ready) v(pd)
 * CLK at the saved time points, for tools/cosim_compare.py
+* The vector is not called clk: wrdata then took the event node's own 370 points instead.
 let phase = (time - clock_rise) - clock_period * floor((time - clock_rise) / clock_period)
-let clk = clock_high * (phase lt clock_fall - clock_rise)
-wrdata controls.txt clk v(xdut.acq) v(xdut.fast) v(xdut.slow) v(ready)
+let clock_level = clock_high * (phase lt clock_fall - clock_rise)
+wrdata controls.txt clock_level v(xdut.acq) v(xdut.fast) v(xdut.slow) v(ready)
 .endc
 .end

@@ -601,3 +601,12 @@ with no crossover in its loop gain. Fix: a node set for AFADE at AFULL (a quarte
 all 25 runs then converge. Against the design of commit de4b39a the acquisition and fast
 margins are at most 0.45 degrees lower and the tracking margins up to 1.1 degrees higher (the
 52 fF on MIR).
+
+The wake bench wrote CLK's events in place of its level
+-------------------------------------------------------
+With CLK given to the sequencer as events, the wake bench computed CLK's level at its own time
+points into a vector named ``clk`` for ``controls.txt``. The top level also has the event node
+``clk``, and ``wrdata`` wrote that node's 370 events instead, so the columns of the file had
+unequal lengths and ``tools/cosim_compare.py`` refused it ("8 columns, expected 10") in ``make
+run-cosim-compare`` on commit cfdc8d9. The wake rows read ``wake.txt`` and were not touched. Fix:
+the vector is named ``clock_level``.

@@ -1719,3 +1719,65 @@ it by -3.6 to +5.7 mV (2.6 mV rms, the limiter's offset against the acquisition 
 moves the null by -0.02 to -0.01 mV. Design review R20 budgets 2.8 mV for that difference, so
 it is exceeded in about a third of the samples. The samples of this deck are not those of the
 wake bench, whose netlist draws in another order.
+
+run-burst-settle after the charge returns
+-----------------------------------------
+``make run-burst-settle`` was run again on commit cfdc8d9's circuit (schematic, TIA core
+extracted), 49.1 CPU minutes for the 20 runs (user time of the two ``signoff sim`` commands). The
+current is the uncancelled current per photodiode (5 ns mean), read when FAST has faded
+(193.9 ns), as its largest magnitude over the payload and at the run's end; the AGC level is read
+at 193.9 ns less its final value.
+
+==========  ============  ===========  ===========  ===========  ===========  ==========  ===========  ======
+Corner      Change        At 193.9 ns  AGC less     Largest in   At the end   Opening     PWD          Bit
+            (uA pp)       (uA)         final (mV)   payload (uA) (uA)         (UI)        (UI)         errors
+==========  ============  ===========  ===========  ===========  ===========  ==========  ===========  ======
+tt          dark to 10          -0.19         +1.3         0.09        +0.02  0.991           -0.0019  0
+tt          200 to 10           -0.12         +1.1         0.08        +0.06  0.990           -0.0000  0
+tt          dark to 200         +0.06         +0.8         0.72        -0.08  0.996           -0.0005  0
+tt          10 to 200           +0.09         +0.6         0.71        -0.07  0.996           -0.0005  0
+ss_cold     dark to 10          +0.06         +0.2         0.12        +0.09  0.937           -0.0489  0
+ss_cold     200 to 10           -0.29         +3.1         0.07        +0.05  0.932           -0.0538  0
+ss_cold     dark to 200         +4.09         -5.6         1.70        +0.82  0.941           -0.0513  0
+ss_cold     10 to 200           +2.31         -2.7         1.37        +0.49  0.940           -0.0528  0
+ss_hot      dark to 10          +0.49         -3.1         0.13        +0.09  0.970           +0.0134  0
+ss_hot      200 to 10           -0.20         +1.7         0.05        +0.02  0.977           +0.0057  0
+ss_hot      dark to 200         +1.99         -1.1         2.22        +1.23  0.977           +0.0160  0
+ss_hot      10 to 200           +1.68         -0.5         2.22        +1.24  0.977           +0.0160  0
+ff_hot      dark to 10          -0.92         +1.8         0.59        -0.57  0.960           -0.0341  0
+ff_hot      200 to 10           -0.93         +2.2         0.59        -0.51  0.962           -0.0310  0
+ff_hot      dark to 200         -0.91         -0.8         1.48        -1.17  0.982           +0.0154  0
+ff_hot      10 to 200           -0.91         -0.6         1.47        -1.16  0.982           +0.0154  0
+ff_lowv     dark to 10          -0.24         -0.4         0.30        -0.28  0.984           -0.0040  0
+ff_lowv     200 to 10           -0.36         +1.0         0.27        -0.22  0.985           +0.0026  0
+ff_lowv     dark to 200         +1.12         -0.7         1.44        +0.53  0.961           +0.0359  0
+ff_lowv     10 to 200           +0.89         -0.3         1.46        +0.56  0.961           +0.0361  0
+==========  ============  ===========  ===========  ===========  ===========  ==========  ===========  ======
+
+The budget of design review R24 (0.3 uA at 10 uA pp, 0.5 uA above 20 uA of correction) is again
+missed in twelve runs, the same ones as on commit d74a5a3 with figures within 0.3 uA of those, so
+the charge returns, which act after ACQ and when SLOW rises, did not change the end of FAST. The
+AGC level is within 5.6 mV everywhere, every payload is error-free, with at least 0.932 UI of
+opening and at most 0.054 UI of PWD. The wrong-way column of the earlier table was not read again.
+
+run-cosim-compare after the charge returns
+------------------------------------------
+``make run-cosim-compare`` on commit cfdc8d9's circuit first failed: the wake bench's
+``controls.txt`` had columns of unequal length (``doc/design_failures.rst``, "The wake bench
+wrote CLK's events in place of its level"), and the wake bench now released PD at 145 ns against
+wake_top's 50 ns, so every control edge came four or five CLK edges later. Both benches now run
+at ``trel=50n`` in the target, with the vector renamed:
+
+=====  =========  ======================  ======================  ============  ========  ======
+CLK    Run        ACQ (rise, fall)        FAST (rise, fall)       SLOW, READY   Opening   PWD
+(MHz)                                                             rise          (UI)      (UI)
+=====  =========  ======================  ======================  ============  ========  ======
+40     cpr_top    20, 52                  4, 20                   68            0.9499    0.0084
+40     co-sim.    20, 52                  4, 20                   68            0.9527    0.0149
+55     cpr_top    21, 53                  5, 21                   69            0.9707    0.0024
+55     co-sim.    21, 53                  5, 21                   69            0.9670    0.0015
+=====  =========  ======================  ======================  ============  ========  ======
+
+Every edge falls on the same CLK edge, and the eyes agree within 0.0037 UI of opening and
+0.0064 UI of PWD, against 0.02 UI allowed, with no bit error and the same wake-up times (1.6283
+and 1.1897 us). The two cpr_top runs took 11.5 CPU minutes and the two co-simulated ones 2.5.

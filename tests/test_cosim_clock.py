@@ -28,9 +28,9 @@ def run_clock(folder, tclk, tend, write_clock=True, clk_vector=False):
     before = clock_loop("wake.sp") if write_clock else ""
     after = ""
     if clk_vector:
-        lines = block(wake, "* CLK at the saved time points", "wrdata controls.txt clk v(xdut.acq) v(xdut.fast) "
-                      "v(xdut.slow) v(ready)").splitlines()
-        after = "\n".join(lines[:-1]) + "\nwrdata clk.txt clk"
+        lines = block(wake, "* CLK at the saved time points", "wrdata controls.txt clock_level v(xdut.acq) "
+                      "v(xdut.fast) v(xdut.slow) v(ready)").splitlines()
+        after = "\n".join(lines[:-1]) + "\nwrdata clk.txt clock_level"
     deck = f"""* cosim clock
 .param vdd=1.8
 .param tclk={tclk}

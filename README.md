@@ -253,46 +253,46 @@ parameters from `model/cpr_rx.va`.
 
 ## Run time
 
-The whole `.ci/run` of commit 2c78b5a on a clean clone took 25.1 minutes of wall time and
-183.8 CPU minutes (181.3 user, 2.5 system) on 8 cores, as `/usr/bin/time` printed them for
-`.ci/run`, against the 25 minutes and 180 CPU minutes that the plan allows. **Both are missed**,
-by 0.1 minute and 3.8 CPU minutes, and `signoff/pending` lists it (`ci_time_budget`). The run
-pinned to two cores (`taskset -c 0,1`), which the plan holds to 90 minutes, was not made; at
-about 92 CPU minutes a core it would not be within 90. A second clean-clone run of commit a601223, whose
-changes from 2c78b5a are documents only, took 26.6 minutes and 195.2 CPU minutes (192.6 user,
-2.6 system) with the same verdicts and figures, so the run time varies by several percent from
-run to run on this machine; the per-bench table below is from the first. The run before the
-burst repairs, of commit d25340c, took 285.4 CPU minutes and 38.3 minutes.
+The whole `.ci/run` of commit cfdc8d9 on a clean clone took 19.4 minutes of wall time and
+143.4 CPU minutes (141.1 user, 2.3 system) on 8 cores, as `/usr/bin/time` printed them for
+`.ci/run`, within the 25 minutes and 180 CPU minutes that the plan allows. PINNED_TEXT
+
+The runs before it, for comparison: commit 2c78b5a took 25.1 minutes and 183.8 CPU minutes on
+8 cores, and a second run of the same circuit 26.6 minutes and 195.2 CPU minutes, so the run time
+varies by several percent from run to run on this machine. The run of commit a928784, whose code
+is that of cfdc8d9, took 144.8 CPU minutes on the six cores left beside a pinned run (27.0 minutes).
 
 Per bench, the minutes below are the sums over a bench's runs of the time from the creation of
 each run's deck to its last write, read from the files of those runs (one ngspice thread a run, at
 most eight runs at once on 8 cores, so they stand for CPU minutes).
 
-| Bench | Runs before | Minutes before (d25340c) | Runs now | Minutes now (2c78b5a) |
-|---|---|---|---|---|
-| ac | 25 | 1.0 | 25 | 1.4 |
-| burst | 17 | 44.1 | 17 | 24.4 |
-| burst_wake | | | 17 | 26.4 |
-| cmfb_loop | 5 | 0.1 | 5 | 0.1 |
-| eye | 30 | 75.0 | 30 | 44.9 |
-| flow | 1 | 1.3 | 1 | 1.2 |
-| logic | 1 | 0 | 1 | 0 |
-| model | 5 | 15.3 | 5 | 16.6 |
-| noise | 5 | 0.2 | 5 | 0.3 |
-| ocl_light | 25 | 1.1 | 25 | 1.2 |
-| ocl_loop | 5 | 0.7 | 5 | 0.6 |
-| outbuf_pd | 5 | 2.5 | 5 | 2.6 |
-| pd | 5 | 2.3 | 5 | 2.7 |
-| start | 5 | 1.7 | 5 | 1.6 |
-| tia_loop | 5 | 0.1 | 5 | 0.1 |
-| wake | 15 | 136.1 | 30 | 52.8 |
-| wake_top | | | 1 | 6.4 |
+| Bench | Runs | Minutes before (2c78b5a) | Minutes now (cfdc8d9) |
+|---|---|---|---|
+| ac | 25 | 1.4 | 1.0 |
+| burst | 17 | 24.4 | 22.1 |
+| burst_wake | 17 | 26.4 | 24.7 |
+| cmfb_loop | 5 | 0.1 | 0.1 |
+| eye | 30 | 44.9 | 23.8 |
+| flow | 1 | 1.2 | 1.2 |
+| logic | 1 | 0 | 0 |
+| model | 5 | 16.6 | 13.9 |
+| noise | 5 | 0.3 | 0.2 |
+| ocl_light | 25 | 1.2 | 1.1 |
+| ocl_loop | 5 | 0.6 | 0.7 |
+| outbuf_pd | 5 | 2.6 | 2.0 |
+| pd | 5 | 2.7 | 2.2 |
+| start | 5 | 1.6 | 1.3 |
+| tia_loop | 5 | 0.1 | 0.1 |
+| wake | 30 | 52.8 | 40.3 |
+| wake_top | 1 | 6.4 | 5.7 |
 
-The savings are the co-simulated sequencer in the wake and burst_wake benches (about 85 to
-95 CPU seconds a run in place of about 420 for cpr_top), and a 30 ps step ceiling for the eye and
-burst benches in place of 15 ps, from the halving check in `doc/design_runs.rst`. They paid for
-the wake rows at 55 MHz, ten mismatch samples in place of five, the cpr_top run at tt and the
-17 runs of the first burst after a wake-up. No row, corner or sample was dropped.
+The savings are the eye bench's settling (it reads its 132 bits after 50 ns of a 380 ns run in
+place of 330 ns of a 660 ns run), CLK given to the co-simulated sequencer as digital events in the
+wake and burst_wake benches, and the DC trip sweep of the model bench without the plain Newton
+attempt. Each was checked against the runs before it (`doc/design_runs.rst`, "CPU time of the
+sign-off run"). No row, corner or sample was dropped. Before that, the co-simulated sequencer and
+the 30 ps ceiling of the eye and burst benches had taken the run from 285.4 CPU minutes and 38.3
+minutes (commit d25340c) to the figures of 2c78b5a.
 
 ## Layout of the repository
 
