@@ -253,9 +253,15 @@ parameters from `model/cpr_rx.va`.
 
 ## Run time
 
-The whole `.ci/run` of commit cfdc8d9 on a clean clone took 19.4 minutes of wall time and
-143.4 CPU minutes (141.1 user, 2.3 system) on 8 cores, as `/usr/bin/time` printed them for
-`.ci/run`, within the 25 minutes and 180 CPU minutes that the plan allows. PINNED_TEXT
+The whole `.ci/run` of commit cfdc8d9 on a clean clone took 19.4 minutes of wall time and 143.4 CPU
+minutes (141.1 user, 2.3 system) on 8 cores, as `/usr/bin/time` printed them for `.ci/run`, within
+the 25 minutes and 180 CPU minutes that the plan allows. The same commit on a clean clone pinned to
+two cores (`taskset -c 0,1 .ci/run`) took 72.4 minutes and 141.8 CPU minutes, within the 90 minutes
+that the plan allows, with the same verdicts (SIGNOFF PASS for the receiver and the core). A run
+pinned to two cores of commit 5b18815, before the charge returns of the offset loop, took 77.4
+minutes and 151.9 CPU minutes. Commit 368bd0c, which renames a vector that the wake bench writes for
+the co-simulation comparison only, ran on the six cores left free beside the pinned run: 27.7
+minutes, 151.1 CPU minutes, and the same verdicts.
 
 The runs before it, for comparison: commit 2c78b5a took 25.1 minutes and 183.8 CPU minutes on
 8 cores, and a second run of the same circuit 26.6 minutes and 195.2 CPU minutes, so the run time
