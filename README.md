@@ -261,7 +261,9 @@ that the plan allows, with the same verdicts (SIGNOFF PASS for the receiver and 
 pinned to two cores of commit 5b18815, before the charge returns of the offset loop, took 77.4
 minutes and 151.9 CPU minutes. Commit 368bd0c, which renames a vector that the wake bench writes for
 the co-simulation comparison only, ran on the six cores left free beside the pinned run: 27.7
-minutes, 151.1 CPU minutes, and the same verdicts.
+minutes, 151.1 CPU minutes, and the same verdicts. The final clean-clone run, of commit 4a55364 (README and pending
+changed since 368bd0c), took 21.3 minutes and 156.7 CPU minutes (154.2 user, 2.5 system) on 8
+cores, with the same verdicts.
 
 The runs before it, for comparison: commit 2c78b5a took 25.1 minutes and 183.8 CPU minutes on
 8 cores, and a second run of the same circuit 26.6 minutes and 195.2 CPU minutes, so the run time
