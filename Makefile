@@ -43,7 +43,7 @@ light-burst:
 	$(PYTHON) tools/prbs.py benches/lib/burst_light.sp --pattern burst --start-ns 20 --bits 160
 	$(PYTHON) tools/prbs.py benches/lib/burst_cid_light.sp --pattern burst --identical 72 --start-ns 20 --bits 240
 	$(PYTHON) tools/prbs.py benches/lib/burst_top_light.sp --pattern burst --start-ns 2003 --bits 160
-	$(PYTHON) tools/prbs.py benches/lib/burst_wake_light.sp --pattern burst --start-ns 20 --bits 160 --delayed
+	$(PYTHON) tools/prbs.py benches/lib/burst_light_delayed.sp --pattern burst --start-ns 20 --bits 160 --delayed
 
 # every configuration in signoff/, each to its own verdict; .ci/run counts one verdict for
 # each configuration that stands there

@@ -1,20 +1,44 @@
-* burst into cpr_rx: from the operating point at the previous light level, a preamble and PRBS7 at {ipp} pp
+* burst into cpr_rx: from the operating point at the previous light level, after {tgap} of dark, a
+* preamble and PRBS7 at {ipp} pp
 .include $ROOT/benches/lib/photodiode.sp
-.include $ROOT/benches/lib/burst_light.sp
+.include $ROOT/benches/lib/burst_light_delayed.sp
 .include $ROOT/design/cpr_la.sp
 .include $ROOT/design/cpr_rx.sp
 .param ipp=1e-5
 .param ipp_prev=0
+.param tgap=0
 .param tclk=18.182n
 .param fast_cycles=8
 .param track_cycles=4
 * Halving the 30 ps step ceiling moves the figures by under 0.002 UI at tt and ss_cold.
 .param ceiling=30p
 .csparam ceiling={ceiling}
-* the preamble's start in benches/lib/burst_light.sp
-.param tburst=20n
+.param gap_ceiling=1n
+.csparam gap_ceiling={gap_ceiling}
+.csparam tgap_run={tgap}
+
+* restart after the gap
+* A dark gap runs first, to 20 ns before the preamble, at the coarse gap_ceiling, since nothing is
+* measured there. The burst then runs from a new operating point (resumed = 1) in which the slow
+* nodes of the offset loop are held at their values at the gap's end, with the light dark until
+* the preamble at 20 ns. Without a gap the burst runs at once, from the operating point at the
+* previous level.
+.param resumed=0
+.param held_vint=0
+.param held_storep=0
+.param held_storen=0
+.param held_mir=0
+.ic v(xdut.xocl.vint)={held_vint} v(xdut.xocl.storep)={held_storep} v(xdut.xocl.storen)={held_storen}
++ v(xdut.xocl.mir)={held_mir}
+
+* burst timing, the same in every run that measures
+.param tdark=20n
+.param tburst={tdark+tgap*(1-resumed)}
 .param tfast={tburst+tclk+0.3n}
 .param tslow={tfast+(fast_cycles+track_cycles)*tclk}
+.csparam tfast_run={tdark+tclk+0.3n}
+.csparam tpayload_ns={(tdark+320n)*1e9}
+.csparam tend={tdark+650n}
 
 * supplies
 Vdda vdda_src 0 {vdd}
@@ -26,10 +50,11 @@ Rddd vddd_src vddd 0.5
 Rpd vpd_src vpd 0.5
 
 * light and photodiodes
-* Vprev holds the previous level's average in units of the new pp and steps to 0 across the
-* preamble's first edge, so the light ramps straight from the old average to the first one.
-Vprev light burst pwl(0 {ipp_prev/(2*ipp)} {tburst-0.125n} {ipp_prev/(2*ipp)} {tburst+0.125n} 0)
-Xlight burst 0 cpr_burst_light
+* Vprev holds the previous level's average in units of the new pp and steps to 0 at tdark. With
+* no gap that is the preamble's first edge, so the light ramps straight from the old average to
+* the first one.
+Vprev light burst pwl(0 {ipp_prev/(2*ipp)*(1-resumed)} {tdark-0.125n} {ipp_prev/(2*ipp)*(1-resumed)} {tdark+0.125n} 0)
+Xlight burst 0 cpr_burst_light_delayed delay={tburst-tdark}
 XD1 inp 0 light cpr_photodiode ipp={ipp}
 XD2 vpd inn light cpr_photodiode ipp={ipp}
 
@@ -57,10 +82,48 @@ Cwire dout 0 30f
 
 .control
 set num_threads=1
-save v(dout) v(xdut.agc)
-* The run ends once the payload's first 127 bits (340 to 657.5 ns) have reached DOUT.
-tran 5p 670n 0 $&ceiling
+save v(dout) v(xdut.agc) v(xdut.xocl.vint) v(xdut.xocl.storep) v(xdut.xocl.storen) v(xdut.xocl.mir)
+
+* the held nodes at the operating point, so that the first run starts from it unchanged
+op
+let vint_now = v(xdut.xocl.vint)
+let storep_now = v(xdut.xocl.storep)
+let storen_now = v(xdut.xocl.storen)
+let mir_now = v(xdut.xocl.mir)
+alterparam held_vint = $&vint_now
+alterparam held_storep = $&storep_now
+alterparam held_storen = $&storen_now
+alterparam held_mir = $&mir_now
+reset
+
+if tgap_run > 0
+  tran 10p $&tgap_run 0 $&gap_ceiling
+  let last = length(time) - 1
+  let vint_now = v(xdut.xocl.vint)[last]
+  let storep_now = v(xdut.xocl.storep)[last]
+  let storen_now = v(xdut.xocl.storen)[last]
+  let mir_now = v(xdut.xocl.mir)[last]
+  let store_diff_gap_end_mv = (storep_now - storen_now) * 1e3
+  print store_diff_gap_end_mv
+  alterparam held_vint = $&vint_now
+  alterparam held_storep = $&storep_now
+  alterparam held_storen = $&storen_now
+  alterparam held_mir = $&mir_now
+  alterparam resumed = 1
+  reset
+end
+
+* The run ends once the payload's first 127 bits have reached DOUT.
+tran 5p $&tend 0 $&ceiling
+
+* the store's difference when FAST rises
+let store_diff = v(xdut.xocl.storep) - v(xdut.xocl.storen)
+meas tran store_diff_fast find store_diff at=$&tfast_run
+let store_diff_fast_mv = store_diff_fast * 1e3
+print store_diff_fast_mv
+
 wrdata dout.txt v(dout)
 wrdata agc.txt v(xdut.agc)
+echo $&tpayload_ns > payload_ns.txt
 .endc
 .end

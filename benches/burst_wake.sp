@@ -2,7 +2,7 @@
 * PRBS7 at {ipp_prev} pp, then a burst at {ipp} pp that BURST announces on the first clock after READY
 .include $ROOT/benches/lib/photodiode.sp
 .include $ROOT/benches/lib/prbs7_light.sp
-.include $ROOT/benches/lib/burst_wake_light.sp
+.include $ROOT/benches/lib/burst_light_delayed.sp
 .include $ROOT/design/cpr_la.sp
 .include $ROOT/design/cpr_rx.sp
 .include $ROOT/benches/lib/cpr_top_cosim.sp

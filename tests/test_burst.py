@@ -98,7 +98,7 @@ def light_levels(path, times):
 
 
 @pytest.mark.parametrize("name, identical", [("burst_light.sp", 0), ("burst_cid_light.sp", 72),
-                                             ("burst_wake_light.sp", 0)])
+                                             ("burst_light_delayed.sp", 0)])
 def test_committed_burst_light_holds_the_pattern(name, identical):
     path = ROOT / "benches" / "lib" / name
     assert path.read_text().startswith("* Burst light, 0 to 1, written by make light-burst")
@@ -124,7 +124,7 @@ def test_every_light_file_is_what_make_writes(tmp_path):
     assert {output for output, _ in commands} == {
         "benches/lib/prbs7_light.sp", "benches/lib/prbs15_light.sp",
         "benches/lib/burst_light.sp", "benches/lib/burst_cid_light.sp", "benches/lib/burst_top_light.sp",
-        "benches/lib/burst_wake_light.sp"}
+        "benches/lib/burst_light_delayed.sp"}
     for output, arguments in commands:
         written = tmp_path / Path(output).name
         subprocess.run([sys.executable, str(ROOT / "tools" / "prbs.py"), str(written), *arguments], check=True)
@@ -133,16 +133,17 @@ def test_every_light_file_is_what_make_writes(tmp_path):
 
 def test_deck_light_and_measurement_agree_on_the_payload_start():
     deck = (ROOT / "benches" / "burst.sp").read_text()
-    tburst = float(re.search(r"(?m)^\.param tburst=(\S+)n$", deck)[1]) * 1e-9
-    assert ".include $ROOT/benches/lib/burst_light.sp" in deck
-    pairs = light_pairs(ROOT / "benches" / "lib" / "burst_light.sp")
+    tdark = float(re.search(r"(?m)^\.param tdark=(\S+)n$", deck)[1]) * 1e-9
+    assert ".include $ROOT/benches/lib/burst_light_delayed.sp" in deck
+    assert "delay={tburst-tdark}" in deck
+    pairs = light_pairs(ROOT / "benches" / "lib" / "burst_light_delayed.sp")
     lit = pairs[np.argmax(pairs[:, 1] > 0)]
-    assert lit[0] == pytest.approx(tburst + 125e-12, abs=1e-15)
+    assert lit[0] == pytest.approx(tdark + 125e-12, abs=1e-15)
+    assert f".csparam tpayload_ns={{(tdark+{prbs.PREAMBLE_BITS * UNIT * 1e9:g}n)*1e9}}" in deck
+    assert "echo $&tpayload_ns > payload_ns.txt" in deck
     configuration = tomllib.loads((ROOT / "signoff" / "receiver.toml").read_text())
     post = next(bench["post"] for bench in configuration["bench"] if bench["name"] == "burst")
-    payload_ns = float(re.search(r"--payload-ns (\S+)", post)[1])
-    assert payload_ns * 1e-9 == pytest.approx(tburst + prbs.PREAMBLE_BITS * UNIT, abs=1e-15)
-
+    assert "--payload-file $SIGNOFF_DIR/payload_ns.txt" in post
 
 
 def test_top_deck_light_and_measurement_agree_on_the_payload_start():
@@ -159,7 +160,7 @@ def test_top_deck_light_and_measurement_agree_on_the_payload_start():
     assert payload_ns * 1e-9 == pytest.approx(start + prbs.PREAMBLE_BITS * UNIT, abs=1e-15)
 
 def test_delayed_light_takes_its_delay():
-    text = (ROOT / "benches" / "lib" / "burst_wake_light.sp").read_text()
+    text = (ROOT / "benches" / "lib" / "burst_light_delayed.sp").read_text()
     assert ".subckt cpr_burst_light_delayed light vss params: delay=0\n" in text
     assert "\n+ ) td={delay}\n" in text
     plain = (ROOT / "benches" / "lib" / "burst_light.sp").read_text()
@@ -168,8 +169,8 @@ def test_delayed_light_takes_its_delay():
 
 def test_wake_deck_burst_starts_with_its_light_and_payload():
     deck = (ROOT / "benches" / "burst_wake.sp").read_text()
-    assert ".include $ROOT/benches/lib/burst_wake_light.sp" in deck
-    pairs = light_pairs(ROOT / "benches" / "lib" / "burst_wake_light.sp")
+    assert ".include $ROOT/benches/lib/burst_light_delayed.sp" in deck
+    pairs = light_pairs(ROOT / "benches" / "lib" / "burst_light_delayed.sp")
     start = pairs[np.argmax(pairs[:, 1] > 0)][0] - 125e-12
     assert f"delay={{tburst - {start * 1e9:g}n}}" in deck
     assert f".param tpayload={{tburst + {prbs.PREAMBLE_BITS * UNIT * 1e9:g}n}}" in deck
