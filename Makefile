@@ -7,7 +7,7 @@ RECEIVER_CORNERS := $(CORNERS),ff_lowv
 JOBS ?= 2
 CROSSINGS := ss_cold_lowrc,ff_lowv,sf_lowv_cold,sf_highv_hot,fs_lowv_cold,fs_highv_hot
 
-.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-wake-rx run-crossings run-dsc-trip run-pd-glitch run-burst-cid run-burst-top run-burst-settle run-prbs15 run-cosim-compare run-ceilings run-burst-wake plots
+.PHONY: all logic layout tables light light-burst test demo signoff clean run-overload run-wake-long run-clock run-powerup run-offset-wake run-acq-phase run-wake-rx run-crossings run-dsc-trip run-pd-glitch run-burst-cid run-burst-top run-burst-settle run-prbs15 run-cosim-compare run-ceilings run-burst-wake run-ocl-window plots
 
 all: logic layout
 
@@ -150,6 +150,10 @@ run-ceilings: all
 run-burst-wake: all
 	signoff sim $(RUNS) burst_wake --corner $(RECEIVER_CORNERS) --at ipp=1e-5 --at ipp_prev=0 --at tclk=2.5e-8,1.8182e-8 \
 		--samples 0 -j $(JOBS) --out build/signoff/run-burst-wake
+
+# the store's null window: its edges and the pinned level at the window's input, DC sweep
+run-ocl-window: all
+	signoff sim $(RUNS) ocl_window --corner $(RECEIVER_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/run-ocl-window
 
 # the offset loop's settling in a burst at the five corners, for the four changes of level:
 # the uncancelled current and the AGC level when FAST has ended (193.9 ns at 55 MHz)

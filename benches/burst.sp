@@ -94,6 +94,8 @@ alterparam held_vint = $&vint_now
 alterparam held_storep = $&storep_now
 alterparam held_storen = $&storen_now
 alterparam held_mir = $&mir_now
+let store_diff_op = storep_now - storen_now
+set store_diff_op = $&store_diff_op
 reset
 
 if tgap_run > 0
@@ -103,8 +105,8 @@ if tgap_run > 0
   let storep_now = v(xdut.xocl.storep)[last]
   let storen_now = v(xdut.xocl.storen)[last]
   let mir_now = v(xdut.xocl.mir)[last]
-  let store_diff_gap_end_mv = (storep_now - storen_now) * 1e3
-  print store_diff_gap_end_mv
+  let store_gap_move_mv = (storep_now - storen_now - $store_diff_op) * 1e3
+  print store_gap_move_mv
   alterparam held_vint = $&vint_now
   alterparam held_storep = $&storep_now
   alterparam held_storen = $&storen_now

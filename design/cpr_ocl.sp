@@ -152,20 +152,64 @@ XMSG3 SL_G SL_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 XMSG4 SL_G SL_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * store of the pre-filtered TIA output, 1 MOhm and 9.8 pF a side, 10 us
-* It follows only while SLOW, so it holds the level from before the burst. Each side has its own
-* capacitor to VSS: the stored pair's sources fall by about 0.5 V when its tail starts, and a
-* differential capacitor alone let that edge pull the store down through Cgs.
+* It follows while ACQ, and while SLOW only as long as the null window below finds the loop at its
+* null, so that it holds the null of the light before a burst. Following whenever SLOW was 1, it
+* drifted towards the railed TIA output in a dark gap after a bright burst, where the correction
+* stays on, and the next weak burst was nulled to that. Each side has its own capacitor to VSS:
+* the stored pair's sources fall by about 0.5 V when its tail starts, and a differential
+* capacitor alone let that edge pull the store down through Cgs.
 * The branches stay on AP and AN while ACQ as well, where the precharge below holds both sides
 * together: the acquisition loop's margin at 100 uA (ocl_light, ff_hot) counts on their 1 MOhm,
 * and read 0.8 degrees less without it.
 XRS1 AP STOREPR VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRS2 AN STORENR VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XMS1 STOREPR SL_G STOREP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 STOREPR AQ_GB STOREP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3 STORENR SL_G STOREN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS4 STORENR AQ_GB STOREN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L = 0.5 for low leakage while the store holds, LVT for 0.8 V on the channel at ss_cold
+XMS1 STOREPR FOLLOW STOREP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS3 STORENR FOLLOW STOREN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCS1 STOREP VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCS2 STOREN VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* null window
+* Away from its null the limiter output sits at one rail, and the mean of its two sides leaves a
+* window of about 0.4 of that pinned level; PRBS7 at the null stays within a third of it. The
+* window has ladders of its own, 6 uA a side, that put DP and DN near 0.9 V, and a 0.5 pF filter
+* of about 60 ns, so the store stops following within some 50 ns of a step and takes about 2 mV of
+* the railed output on the way (burst rows after a dark gap). The tracking pre-filter (SP, SN) is
+* two to three times slower at ss_cold.
+XRD1 LAP DP VSS sky130_fd_pr__res_high_po w=0.35 l=87
+XRD2 DP DGB VSS sky130_fd_pr__res_high_po w=0.35 l=163
+XRD3 LAN DN VSS sky130_fd_pr__res_high_po w=0.35 l=87
+XRD4 DN DGB VSS sky130_fd_pr__res_high_po w=0.35 l=163
+XMDG DGB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD DP DN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Degenerated pair, a 4.2 uA tail on each side and about 42 kOhm between the sources. Each side's
+* current, copied by an LVT mirror, is held against a sink of half a tail, so both copies win
+* within about 0.5 x 4.2 uA x 42 kOhm plus the pair's own split. The window scales with the
+* limited swing, since both are a bias current times res_high_po (ocl_window: 131 to 238 mV against
+* 346 to 549 mV pinned). A standard pfet mirror, whose threshold is near 1 V, left the pair's
+* drain about 0.3 V above its source at 1.62 V, and the window fell to 64 mV at ss_hot.
+XMWT1 WS1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMWT2 WS2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRW WS1 WS2 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XMW1 WDA DP WS1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW2 WDB DN WS2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWD1 WDA WDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWD2 WDB WDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWC1 WXA WDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWC2 WXB WDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWS1 WXA IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMWS2 WXB IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* FOLLOW = ACQ or (SLOW and WXA and WXB)
+XMWN1 WZ SL_G WN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWN2 WN1 WXA WN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWN3 WN2 WXB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWP1 WZ SL_G VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWP2 WZ WXA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWP3 WZ WXB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWN4 FOLLOW WZ WN4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWN5 WN4 AQ_G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWP4 FOLLOW WZ VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWP5 FOLLOW AQ_G VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * store precharge while ACQ
 * Both sides are joined at STORECM and charged to the TIA output's common mode, taken from two
@@ -371,4 +415,8 @@ XMP11 MIRF PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 XMP12 CASN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP13 STOREP PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP14 STOREN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP19 WDA PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP20 WDB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP21 WXA PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP22 WXB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cpr_ocl

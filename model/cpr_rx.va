@@ -5,7 +5,7 @@
 module cpr_rx(light, acq, fast, slow, tia, lim, dout);
     inout light, acq, fast, slow, tia, lim, dout;
     electrical light, acq, fast, slow, tia, lim, dout;
-    electrical sum, slope, filtered, sensed, store, vint, noise_i;
+    electrical sum, slope, filtered, window, sensed, store, vint, noise_i;
 
     // light and input
     parameter real ipp = 10e-6 from [0:inf);
@@ -36,6 +36,8 @@ module cpr_rx(light, acq, fast, slow, tia, lim, dout);
     parameter real f_ap = 40e6 from (0:inf);
     parameter real tau_store = 10e-6 from (0:inf);
     parameter real tau_precharge = 0.1e-6 from (0:inf);
+    parameter real f_null = 2.6e6 from (0:inf);
+    parameter real r_null = 0.4 from (0:1);
     parameter real g_vi = 1e-4 from [0:inf);
     parameter real g_leak = 1e-12 from (0:inf);
 
@@ -50,7 +52,7 @@ module cpr_rx(light, acq, fast, slow, tia, lim, dout);
     parameter real en_white = 0 from [0:inf);
     parameter real cin = 1.5e-12 from [0:inf);
 
-    real w0, iin, drive, limited, follow, k_track, correction, steep;
+    real w0, iin, drive, limited, near, k_track, correction, steep;
 
     analog begin
         w0 = 2 * `M_PI * f0;
@@ -89,10 +91,13 @@ module cpr_rx(light, acq, fast, slow, tia, lim, dout);
         I(filtered) <+ ddt(V(filtered)) / (2 * `M_PI * f_pf) + V(filtered) - V(lim);
         I(sensed) <+ ddt(V(sensed)) / (2 * `M_PI * f_ap) + V(sensed) - V(tia);
 
-        // store: follows while SLOW is 1, its difference goes to zero while ACQ is 1 (the
-        // precharge joins both sides), and it holds otherwise
+        // store: follows while SLOW is 1 and the limited output's mean is within r_null of its
+        // swing (the null window), its difference goes to zero while ACQ is 1 (the precharge
+        // joins both sides), and it holds otherwise
         // The 1e-9 keeps its DC equation whole: at the operating point it equals the sensed level.
-        I(store) <+ tau_store * ddt(V(store)) + (V(slow) + 1e-9) * (V(store) - V(sensed))
+        I(window) <+ ddt(V(window)) / (2 * `M_PI * f_null) + V(window) - V(lim);
+        near = 0.5 * (1 - tanh((abs(V(window)) - r_null * v_lim) / (0.1 * r_null * v_lim)));
+        I(store) <+ tau_store * ddt(V(store)) + (V(slow) * near + 1e-9) * (V(store) - V(sensed))
             + V(acq) * tau_store / tau_precharge * V(store);
 
         // The path gains hold at i_ref. The V-to-I is steeper at a larger correction, and every

@@ -42,6 +42,7 @@ FAST_END = FAST_START + 8 * CLOCK
 SLOW_START = FAST_START + 12 * CLOCK
 PAYLOAD = BURST_START + prbs.PREAMBLE_BITS * UNIT
 BURST_END = 670e-9
+GAP = 1e-6
 # The fast gain fades over about 10 ns once FAST falls (design/cpr_ocl.sp); the model's FAST input
 # ramps down over that time.
 FADE = 10e-9
@@ -303,11 +304,14 @@ print average
     return abs(averages[0] - averages[1]) / (2 * DELTA)
 
 
-def model_wave(bench, name, title, card, points, end, sources, step=100e-12):
+def model_wave(bench, name, title, card, points, end, sources, step=100e-12, store=False):
     """Run the model on a light pattern and return its time, TIA output, decision-point voltage and integrator.
 
-    sources holds the control sources and the model's instance, from controls().
+    sources holds the control sources and the model's instance, from controls(). With store, the
+    fast path's store follows as a fifth array.
     """
+    extra = " v(nrx#store)" if store else ""
+    columns = 5 if store else 4
     text = f"""* model: {title}
 {model_card(card)}
 {light_source(points)}
@@ -317,12 +321,12 @@ def model_wave(bench, name, title, card, points, end, sources, step=100e-12):
 .option method=gear
 .control
 set num_threads=1
-save v(tia) v(lim) v(nrx#vint)
+save v(tia) v(lim) v(nrx#vint){extra}
 tran {step:.3g} {end:.6e} 0 {step:.3g}
-linearize v(tia) v(lim) v(nrx#vint)
+linearize v(tia) v(lim) v(nrx#vint){extra}
 let decision = v(lim) - {card['v_os']:.6g}
 set wr_singlescale
-wrdata {name}_wave.txt v(tia) decision v(nrx#vint)
+wrdata {name}_wave.txt v(tia) decision v(nrx#vint){extra}
 .endc
 .end
 """
@@ -332,13 +336,13 @@ wrdata {name}_wave.txt v(tia) decision v(nrx#vint)
         data = np.array(path.read_text().split(), dtype=float)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: {error}") from None
-    if data.size % 4 or data.size < 400:
-        raise BenchError(f"{path}: not four columns of a whole run")
-    data = data.reshape(-1, 4)
+    if data.size % columns or data.size < 100 * columns:
+        raise BenchError(f"{path}: not {columns} columns of a whole run")
+    data = data.reshape(-1, columns)
     if data[-1, 0] < end * (1 - 1e-6):
         raise BenchError(f"{path}: the run ends at {data[-1, 0]:.4g} s, short of {end:.4g} s")
     path.unlink()
-    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    return tuple(data[:, column] for column in range(columns))
 
 
 def model_eye(bench, parameters, ipp, label):
@@ -402,6 +406,18 @@ def model_burst(bench, parameters, ipp, previous, label):
     times, mean = burst.running_mean(time, uncancelled)
     figures["unc_fast_end_ua"] = float(np.interp(FAST_END + FADE, times, mean)) * 1e6
     return figures, note
+
+
+def model_gap_store(bench, parameters):
+    """How far the store moves in a dark gap of GAP after the average light of 200 uA pp, in slow tracking.
+
+    The correction of the bright light stays on through the gap, so the TIA output is railed there.
+    """
+    points = prbs.light_points([0], BURST_START, UNIT, 250e-12, rest=IPP_HIGH / (2 * IPP_LOW))
+    end = BURST_START + GAP
+    *_, store = model_wave(bench, "model_gap", f"dark gap of {GAP * 1e6:g} us after 200 uA pp",
+                           dict(parameters, ipp=IPP_LOW), points, end, controls(slow=1), store=True)
+    return (store[-1] - store[0]) * 1e3
 
 
 def main():
@@ -534,6 +550,9 @@ def run(bench):
         show(f"model_unc_payload_{label}_ua", figures["unc_payload_ua"])
         show(f"model_unc_payload_max_{label}_ua", figures["unc_payload_max_ua"])
         show(f"model_unc_end_{label}_ua", figures["unc_end_ua"])
+
+    # the store across a dark gap after a bright burst
+    show("model_gap_store_move_mv", model_gap_store(bench, parameters))
 
 
 if __name__ == "__main__":

@@ -590,7 +590,8 @@ def test_slow_scales_the_tracking_rate(tmp_path, slow, ratio):
 
 
 def test_store_holds_without_slow_or_acq_and_follows_with_slow(tmp_path):
-    card = f"{QUIET} ipp=1e-6 zt=1e4 k_fast=0 tau_store=1e-6"
+    # a_la = 1 keeps the limited output within the null window, so SLOW alone decides
+    card = f"{QUIET} ipp=1e-6 zt=1e4 a_la=1 k_fast=0 tau_store=1e-6"
     pieces = []
     for slow in (0, 1):
         sources = f"Vlight light 0 pwl(0 0 10n 0 10.1n 1)\nVacq acq 0 0\nVfast fast 0 0\nVslow slow 0 {slow}"
@@ -599,6 +600,19 @@ def test_store_holds_without_slow_or_acq_and_follows_with_slow(tmp_path):
     # 1 uA into 10 kOhm is 10 mV at the TIA output
     assert abs(pieces[0]) < 1e-7
     assert pieces[1] == pytest.approx(10e-3 * (1 - math.exp(-1)), rel=0.02)
+
+
+@pytest.mark.parametrize("light, cancel", [("0 10n 0 10.1n 1", 0.0), ("1 10n 1 10.1n 0", 1e-6)])
+def test_store_holds_outside_the_null_window(tmp_path, light, cancel):
+    # The same 10 mV step of either sign rails the limiter (a_la = 50), whose filtered output
+    # leaves the window of 0.4 v_lim within some 30 ns; following, the store would reach 6.3 mV.
+    card = f"{QUIET} ipp=1e-6 i_cancel={cancel:g} zt=1e4 a_la=50 k_fast=0 tau_store=1e-6"
+    sources = f"Vlight light 0 pwl(0 {light})\nVacq acq 0 0\nVfast fast 0 0\nVslow slow 0 1"
+    time, (store, window) = run_model(tmp_path, card, sources, "tran 1n 1.01u 0 1n",
+                                      ["v(nrx#store)", "v(nrx#window)"])
+    assert abs(np.interp(1.01e-6, time, window)) > 0.4 * 0.6
+    assert abs(np.interp(1.01e-6, time, store)) < 1e-3
+    assert np.sign(np.interp(1.01e-6, time, store)) == (1 if cancel == 0 else -1)
 
 
 def test_steeper_vtoi_speeds_the_fast_path(tmp_path):
