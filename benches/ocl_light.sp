@@ -37,14 +37,15 @@ VAN INJAN 0 dc 0 ac 0.5 180
 
 * The fast OTA compares the pre-filtered TIA output with its store. A choke joins the store's two
 * sides at DC only, so the operating point is the fast loop's own null, as at the end of a window,
-* and the store holds at every frequency shown. Two more across the store's follow switches let it
-* follow the pre-filtered TIA output through its 1 MOhm at DC, as it did before the window: with
-* the store's difference forced to zero the limiter can sit outside the null window, which then
-* opens the switches and leaves the store's common mode to leakage. The chokes are shorts at DC
-* and open above a few hertz in every path; outside the fast loop the store's pair is off.
+* and the store holds at every frequency shown. The choke is a short at DC and open above a few
+* hertz in every path; outside the fast loop the store's pair is off.
 LST xrx.xocl.storep xrx.xocl.storen 1g
-LSFP xrx.xocl.storepr xrx.xocl.storep 1g
-LSFN xrx.xocl.storenr xrx.xocl.storen 1g
+* In the fast loop two resistors of 1 Ohm across the store's follow switches let it follow the
+* pre-filtered TIA output through its 1 MOhm, as SLOW did before the null window: with the store's
+* difference forced to zero the limiter can sit outside the window, which then opens the switches
+* and leaves the store's common mode to leakage. In the other paths they are 1 TOhm.
+RSFP xrx.xocl.storepr xrx.xocl.storep {path == 2 ? 1 : 1e12}
+RSFN xrx.xocl.storenr xrx.xocl.storen {path == 2 ? 1 : 1e12}
 
 * start Newton near the working point
 * The closed loop also has a DC solution with VINT near VSS and the limiter railed, which an

@@ -24,8 +24,8 @@ CAN1 STNB INJNB 1
 VAP INJPB 0 dc 0 ac 0.5
 VAN INJNB 0 dc 0 ac 0.5 180
 
-* fast loop, FAST at 1: broken as the acquisition path, with the store's sides joined and its
-* follow switches closed at DC only (see benches/ocl_light.sp)
+* fast loop, FAST at 1: broken as the acquisition path, with the store's sides joined at DC only and
+* its follow switches shorted by 1 Ohm (see benches/ocl_light.sp)
 XFST LAPC LANC TIAPC TIANC LAPC LANC STPC STNC ocl_chain acq=0 fast={vdd} slow={vdd}
 LAP2 TIAPC STPC 1g
 LAN2 TIANC STNC 1g
@@ -34,8 +34,8 @@ CAN2 STNC INJNC 1
 VFP INJPC 0 dc 0 ac 0.5
 VFN INJNC 0 dc 0 ac 0.5 180
 LST xfst.xocl.storep xfst.xocl.storen 1g
-LSFP xfst.xocl.storepr xfst.xocl.storep 1g
-LSFN xfst.xocl.storenr xfst.xocl.storen 1g
+RSFP xfst.xocl.storepr xfst.xocl.storep 1
+RSFN xfst.xocl.storenr xfst.xocl.storen 1
 
 .control
 set num_threads=1

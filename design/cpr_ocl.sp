@@ -153,11 +153,10 @@ XMSG4 SL_G SL_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.1
 
 * store of the pre-filtered TIA output, 1 MOhm and 9.8 pF a side, 10 us
 * It follows while ACQ, and while SLOW only as long as the null window below finds the loop at its
-* null, so that it holds the null of the light before a burst. Following whenever SLOW was 1, it
-* drifted towards the railed TIA output in a dark gap after a bright burst, where the correction
-* stays on, and the next weak burst was nulled to that. Each side has its own capacitor to VSS:
-* the stored pair's sources fall by about 0.5 V when its tail starts, and a differential
-* capacitor alone let that edge pull the store down through Cgs.
+* null, so that it holds the null of the light before a burst. In a dark gap after a bright burst
+* the correction stays on and the TIA output is railed, and the store must not follow that. Each
+* side has its own capacitor to VSS: the stored pair's sources fall by about 0.5 V when its tail
+* starts, and a differential capacitor alone let that edge pull the store down through Cgs.
 * The branches stay on AP and AN while ACQ as well, where the precharge below holds both sides
 * together: the acquisition loop's margin at 100 uA (ocl_light, ff_hot) counts on their 1 MOhm,
 * and read 0.8 degrees less without it.
@@ -186,8 +185,8 @@ XCD DP DN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * current, copied by an LVT mirror, is held against a sink of half a tail, so both copies win
 * within about 0.5 x 4.2 uA x 42 kOhm plus the pair's own split. The window scales with the
 * limited swing, since both are a bias current times res_high_po (ocl_window: 131 to 238 mV against
-* 346 to 549 mV pinned). A standard pfet mirror, whose threshold is near 1 V, left the pair's
-* drain about 0.3 V above its source at 1.62 V, and the window fell to 64 mV at ss_hot.
+* 346 to 549 mV pinned). The mirror is LVT because a standard pfet's threshold, near 1 V, leaves
+* the pair out of saturation at 1.62 V.
 XMWT1 WS1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMWT2 WS2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRW WS1 WS2 VSS sky130_fd_pr__res_high_po w=0.35 l=45

@@ -610,3 +610,47 @@ points into a vector named ``clk`` for ``controls.txt``. The top level also has 
 unequal lengths and ``tools/cosim_compare.py`` refused it ("8 columns, expected 10") in ``make
 run-cosim-compare`` on commit cfdc8d9. The wake rows read ``wake.txt`` and were not touched. Fix:
 the vector is named ``clock_level``.
+
+The fast path's store followed a railed TIA output through a dark gap
+---------------------------------------------------------------------
+A burst at 10 uA pp after 200 uA pp and a dark gap of 1 or 3 us was lost at every corner: DOUT
+stayed low through the payload in 9 of the 10 runs, and ff_lowv after 1 us read 32 bit errors,
+0.810 UI and 0.152 UI of PWD (burst rows after a dark gap, commit 5d03719). Cause: the store
+followed the pre-filtered TIA output whenever SLOW was 1. In the gap the correction of the bright
+light stays on, the TIA output is railed, and the tracking loop slews VINT by a few millivolts a
+microsecond, so the store drifted towards the railed output and read -49 to -231 mV when FAST
+rose. The fast path then nulled the weak burst to that. The burst rows had always started from an
+operating point, so the store held the last null. Fix: the store follows while SLOW only as long
+as a null window finds the limiter output's mean within about 0.4 of its pinned level; it then
+takes about 2 mV at the start of a gap and holds.
+
+A null window on the tracking pre-filter was late at ss_cold
+------------------------------------------------------------
+The first window compared SP and SN, the tracking path's own pre-filtered sense. At ss_cold it
+closed the store 60 to 80 ns after the light fell, by when the store had taken 3 mV, and the burst
+after a 1 us gap read 0.907 UI and 0.079 UI of PWD. Cause: that pre-filter is made slow for the
+tracking loop. Fix: ladders and a filter of the window's own. At 0.3 pF (about 35 ns) PRBS7 at the
+null reached 143 mV at the window's input against a 123 mV window at tt, and only the
+comparator's own delay kept the store following; 0.5 pF (about 60 ns) keeps PRBS7 within a third
+of the pinned level.
+
+The window's pfet mirror squeezed its pair at 1.62 V
+----------------------------------------------------
+With a standard pfet mirror of 1/1 on the window pair, ``make run-ocl-window`` read a window of
+64 mV at ss_hot against 116 mV at tt. Cause: the standard pfet's threshold is near 1 V, so at
+1.62 V the pair's drains sat about 0.3 V above its sources, and with the inputs near 0.7 V the
+pair and its tails left saturation. Fix: an LVT mirror of 4/1 and ladders that put the inputs
+near 0.9 V; the window is then 0.38 to 0.44 of the pinned level at every corner.
+
+The fast-loop benches lost the store's operating point
+------------------------------------------------------
+Once the null window gated the store, ``ocl_loop`` at ff_hot read a fast-loop margin of 367
+degrees. Cause: the fast-loop decks hold FAST and SLOW at 1 and join the store's sides at DC. At
+the fast loop's own null the limiter sat at the edge of the window (the store's difference is
+forced to zero there, not to the tracking null), the follow switches half opened, and the store's
+common mode fell to 0.63 V on leakage. Chokes across the follow switches mended that, but in
+``ocl_light``, whose one chain serves every path, the acquisition path at ss_cold and 100 uA then
+found no operating point (sign-off run of commit 507cb24). Fix: 1 Ohm across each follow switch
+in the fast-loop decks (``ocl_loop.sp``, the model's ``ocl.sp`` and ``ocl_fast.sp``), and in
+``ocl_light.sp`` 1 Ohm in the fast path and 1 TOhm in the others, which closes the switches as
+SLOW did before; ff_hot reads 74.3 degrees, as it did before the window.

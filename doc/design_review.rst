@@ -331,3 +331,8 @@ its severity, the fix in the design, and the run that covers it. Figures are sch
      - minor
      - Written into the plan for the drawn small leaves.
      - Not built yet (the drawn small leaves).
+   * - R34
+     - A 10 uA pp burst after 200 uA pp and 1 or 3 us of dark was lost.
+     - serious
+     - The store follows only while a null window finds the limiter at its null.
+     - burst_gap rows, every corner.

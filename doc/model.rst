@@ -53,10 +53,12 @@ one photodiode, so Zt counts both.
        V(pf) is V(lim) through one pole at f_pf, V(ap) is V(tia) through one pole at f_ap
      - k_trk, k_slow, v_trk, f_pf, k_acq, k_fast, v_fast, f_ap, g_vi
    * - Store
-     - tau_store dV(store)/dt = SLOW (V(ap) - V(store)) - ACQ (tau_store / tau_precharge) V(store),
-       so it follows while SLOW is 1, its difference is cleared while ACQ is 1 (the precharge
+     - tau_store dV(store)/dt = SLOW n (V(ap) - V(store)) - ACQ (tau_store / tau_precharge) V(store),
+       with n = (1 - tanh((abs(V(w)) - r_null v_lim) / (0.1 r_null v_lim))) / 2 and V(w) being
+       V(lim) through one pole at f_null, so it follows while SLOW is 1 and the limited output's
+       mean is inside the null window, its difference is cleared while ACQ is 1 (the precharge
        joins both sides of the circuit's store), and it holds otherwise
-     - tau_store, tau_precharge
+     - tau_store, tau_precharge, f_null, r_null
    * - V-to-I slope
      - m(i) = G(i) / G(i_ref), with G(i) = 1 / (r_vi + b_vi / sqrt(i + i_vi))
      - i_ref, r_vi, b_vi, i_vi
@@ -73,8 +75,14 @@ The fast path is cpr_ocl's differential-difference OTA. It integrates the pre-fi
 against the store while FAST is 1, so it servoes the TIA output back to the level that it had
 before the burst, not to zero. Its current saturates like a tanh, so the integrator slews at
 k_fast v_fast at most. The store is a copy of the pre-filtered TIA output that follows with its
-10 us time constant while SLOW or ACQ is 1 and holds otherwise. At the operating point it equals
-the TIA output, as the circuit's store does after a long time at one light level.
+10 us time constant while ACQ is 1, or while SLOW is 1 and the loop is at its null, and holds
+otherwise. At the operating point it equals the TIA output, as the circuit's store does after a
+long time at one light level. The null window is cpr_ocl's: away from its null the limiter
+output sits at one rail, and the store stops following once its filtered mean passes 0.4 of the
+limited swing. In a dark gap after a bright burst the correction stays on and the TIA output is
+railed; the model bench prints how far the store moves in 1 us of such a gap after 200 uA pp
+(``model_gap_store_move_mv``), -2.45 mV at tt on commit 507cb24, where a store that followed with
+SLOW alone would take the TIA output's railed level in with its 10 us time constant.
 
 cpr_ocl's V-to-I converter is about two and a half times steeper at 100 uA of correction than at
 5 uA, and half as steep or less with no correction. Every path gain of the model is taken at 5 uA
@@ -87,7 +95,10 @@ g_vi is a fixed scale of 0.1 mA/V, and only its products with the path gains mat
 fixed at 50 mV, a transition width well under the limiter's swing that keeps the decision smooth
 for the simulator. tau_store is fixed at 10 us (1 MOhm and 9.8 pF in cpr_ocl) and tau_precharge at
 0.1 us (10 kOhm and both sides' 19.6 pF): the store only sets the level that the fast path returns
-to, and no run of the bench lasts long enough for it to move. The model cuts the acquisition path
+to, and no run of the bench lasts long enough for it to move. f_null is fixed at 2.6 MHz, the
+pole of the window's filter in cpr_ocl (a 63 % rise 61 ns after the light fell, in a transient
+at tt that was not kept), and r_null at 0.4, the window over the pinned level at the window's
+input, which ``make run-ocl-window`` reads as 0.38 to 0.44 at the five corners. The model cuts the acquisition path
 when ACQ falls, where the circuit fades it over about 180 ns, and has no floor of the correction
 while FAST is 1. The bench takes none of these from a run, and the datasheet states g_vi and
 v_sharp.

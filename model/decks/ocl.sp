@@ -61,9 +61,9 @@ VSP INJPD 0 dc 0 ac 0.5
 VSN INJND 0 dc 0 ac 0.5 180
 
 * fast path, FAST at 1, broken as the acquisition path
-* SLOW is held at 1, and chokes join the store's two sides and close its follow switches at DC
-* only, as in benches/ocl_light.sp, so the operating point is the fast loop's own null and the
-* store holds at every frequency shown.
+* SLOW is held at 1, a choke joins the store's two sides at DC only and 1 Ohm shorts each of its
+* follow switches, as in benches/ocl_light.sp, so the operating point is the fast loop's own null
+* and the store holds at every frequency shown.
 XFST LAPC LANC TIAPC TIANC LAPC LANC STPC STNC CPC CNC model_ocl_chain acq=0 fast={vdd} slow={vdd}
 LAP2 TIAPC STPC 1g
 LAN2 TIANC STNC 1g
@@ -72,8 +72,8 @@ CAN2 STNC INJNC 1
 VFP INJPC 0 dc 0 ac 0.5
 VFN INJNC 0 dc 0 ac 0.5 180
 LST xfst.xocl.storep xfst.xocl.storen 1g
-LSFP xfst.xocl.storepr xfst.xocl.storep 1g
-LSFN xfst.xocl.storenr xfst.xocl.storen 1g
+RSFP xfst.xocl.storepr xfst.xocl.storep 1
+RSFN xfst.xocl.storenr xfst.xocl.storen 1
 
 .control
 set num_threads=1

@@ -1,9 +1,9 @@
 * fast path of cpr_ocl: the rate at which the fast OTA charges the integrator, against a step at its sense input
 * The receiver chain sits at the average light of 10 uA pp with FAST at 1, at the fast loop's own
-* null: SLOW is held at 1 and chokes join the store's two sides and close its follow switches, as
-* in ocl.sp. Each short
-* run steps the sense input at 1 ns and reads the integrator's rate from 10 to 20 ns, while the
-* chokes hold the TIA outputs apart from the sense input, so the loop stays open.
+* null: SLOW is held at 1, a choke joins the store's two sides and 1 Ohm shorts each of its follow
+* switches, as in ocl.sp. Each short run steps the sense input at 1 ns and reads the integrator's
+* rate from 10 to 20 ns, while the chokes hold the TIA outputs apart from the sense input, so the
+* loop stays open.
 * The chokes are 1 mH and the injection 1 nF, which pass under 10 nA of the step in 20 ns. With
 * the 1 GH and 1 F of ocl.sp, each run took thirty Newton iterations a time step.
 .include $ROOT/benches/lib/photodiode.sp
@@ -17,8 +17,8 @@ LAN1 TIAN STN 1m
 CAP1 STP STEPP 1n
 CAN1 STN STEPN 1n
 LST xrx.xocl.storep xrx.xocl.storen 1m
-LSFP xrx.xocl.storepr xrx.xocl.storep 1m
-LSFN xrx.xocl.storenr xrx.xocl.storen 1m
+RSFP xrx.xocl.storepr xrx.xocl.storep 1
+RSFN xrx.xocl.storenr xrx.xocl.storen 1
 
 * differential step of v(level) from 1 ns, 0.2 ns long
 Vlevel level 0 0
