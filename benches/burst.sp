@@ -13,7 +13,9 @@
 * Halving the 30 ps step ceiling moves the figures by under 0.002 UI at tt and ss_cold.
 .param ceiling=30p
 .csparam ceiling={ceiling}
-.param gap_ceiling=1n
+* Against 1 ns the gap's 2 ns ceiling moved the figures by at most 0.0001 UI and the store by
+* 0.01 mV at tt and ss_cold; 4 ns moved the store by 0.14 mV and ran no faster.
+.param gap_ceiling=2n
 .csparam gap_ceiling={gap_ceiling}
 .csparam tgap_run={tgap}
 

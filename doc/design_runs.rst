@@ -1781,3 +1781,78 @@ CLK    Run        ACQ (rise, fall)        FAST (rise, fall)       SLOW, READY   
 Every edge falls on the same CLK edge, and the eyes agree within 0.0037 UI of opening and
 0.0064 UI of PWD, against 0.02 UI allowed, with no bit error and the same wake-up times (1.6283
 and 1.1897 us). The two cpr_top runs took 11.5 CPU minutes and the two co-simulated ones 2.5.
+
+Bursts after a dark gap
+-----------------------
+The burst bench takes a dark gap (``tgap``) between the previous level and the preamble. The gap
+runs first, to 20 ns before the preamble, at a coarse step ceiling; the burst then restarts from
+an operating point in which VINT, the store's two sides and the tracking mirror are held by
+``.ic`` at their values at the gap's end and every other node is solved from them, and runs at
+the bench's 30 ps ceiling. Without a gap the burst runs at once, as before.
+
+The restart against one transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On commit 5d03719's circuit at tt, 200 to 10 uA pp after 1 us of dark, the restart read the
+store's difference when FAST rose as -68.331 mV, and one transient of the whole run at a 30 ps
+ceiling read -68.329 mV, with DOUT low through the payload in both. The single transient took
+463 s of wall time against 137 s, five runs at once. Without a gap the bench read 0.99002 UI and
+0.00017 UI of PWD at tt, 200 to 10 uA pp, as in the sign-off run of commit a928784. On commit
+507cb24's circuit a burst after dark with a gap of 1 or 3 us of further dark read 0.99043 UI and
+0.00036 UI, the same to five digits as the burst after dark without a gap.
+
+The gap's step ceiling
+~~~~~~~~~~~~~~~~~~~~~~
+``signoff sim signoff/receiver.toml burst --corner tt,ss_cold --at ipp=1e-5 --at ipp_prev=2e-4
+--at tgap=1e-6,3e-6 --at gap_ceiling=5e-10,1e-9,2e-9,4e-9`` on commit 507cb24's circuit. The
+store's move is its difference at the gap's end less that at the operating point; the eye is the
+payload's, after 1 us of gap (3 us reads within 0.0007 UI of it).
+
+=======  =======  ================  ==============  ==========  ======
+Corner   Ceiling  Store's move      Opening (UI)    PWD (UI)    Bit
+                  (mV)                                          errors
+=======  =======  ================  ==============  ==========  ======
+tt       0.5 ns   -1.750            0.98151         0.0088      0
+tt       1 ns     -1.752            0.98150         0.0088      0
+tt       2 ns     -1.741            0.98162         0.0087      0
+tt       4 ns     -1.602            0.98288         0.0076      0
+ss_cold  0.5 ns   -2.314            0.91795         0.0668      0
+ss_cold  1 ns     -2.300            0.91807         0.0667      0
+ss_cold  2 ns     -2.301            0.91806         0.0667      0
+ss_cold  4 ns     -2.383            0.91742         0.0673      0
+=======  =======  ================  ==============  ==========  ======
+
+The gap runs at 2 ns: against 1 ns it moves the opening by at most 0.0001 UI and the store by
+0.01 mV. 4 ns against 2 ns moved the opening by 0.0013 UI, within the halving check's 0.005 UI,
+but the store by 0.14 mV, and a run took no less time (162 to 167 s against 154 to 174 s).
+
+The null window
+~~~~~~~~~~~~~~~
+``make run-ocl-window`` (``benches/ocl_window.sp``) sweeps the limiter's input about VMID with
+cpr_la driving cpr_ocl, SLOW at 1, and reads the window's input DP - DN where FOLLOW crosses half
+the supply, and at the ends of the sweep, where the limiter is pinned. Commit 507cb24's circuit:
+
+=======  ===========  ===========  ========  ===============
+Corner   Window       Pinned       Ratio     DP, DN common
+         (mV)         (mV)                   mode (V)
+=======  ===========  ===========  ========  ===============
+tt       +-184.6      +-447.0      0.41      0.943
+ss_cold  +-130.5      +-345.7      0.38      0.876
+ss_hot   +-171.7      +-489.2      0.35      0.807
+ff_hot   +-237.7      +-549.2      0.43      1.007
+ff_lowv  +-202.2      +-457.6      0.44      0.821
+=======  ===========  ===========  ========  ===============
+
+An earlier run of the same deck, with a standard pfet mirror of 1/1 and ladders that put the
+inputs near 0.7 V, read 116 mV at tt and 64 mV at ss_hot (``doc/design_failures.rst``). With
+PRBS7 at the null, the eye deck with DP and DN saved (a copy that was not kept), on the same
+circuit, read DP - DN within -109 to +128 mV at tt, -71 to +87 mV at ss_cold and -160 to +182 mV
+at ff_hot, at 10 and 200 uA pp alike, and FOLLOW never fell; its eyes are those of the eye bench
+in the sign-off run of commit 1e1e404 to five digits. A transient of the burst deck at tt with 0.3 us of gap and DP, DN and FOLLOW
+saved (also not kept) read DP - DN rising to 63 % of its pinned level 61 ns after the light fell
+(72 ns at ss_cold), and FOLLOW falling 45 ns after it (53 ns at ss_cold).
+
+CPU time
+~~~~~~~~
+In the clean-clone run of commit 1e1e404 (``.ci/run`` on 8 cores of this machine, see README, Run
+time) the ten runs of the gap rows took 28.8 minutes, 149 to 194 s each, against 40.4 minutes for
+the burst bench's other 17 runs (134 to 151 s each): a gap run costs 1.1 to 1.3 burst runs.

@@ -81,8 +81,10 @@ long time at one light level. The null window is cpr_ocl's: away from its null t
 output sits at one rail, and the store stops following once its filtered mean passes 0.4 of the
 limited swing. In a dark gap after a bright burst the correction stays on and the TIA output is
 railed; the model bench prints how far the store moves in 1 us of such a gap after 200 uA pp
-(``model_gap_store_move_mv``), -2.45 mV at tt on commit 507cb24, where a store that followed with
-SLOW alone would take the TIA output's railed level in with its 10 us time constant.
+(``model_gap_store_move_mv``): -2.25 to -2.80 mV at the five corners in the sign-off run of commit
+1e1e404, against -1.58 to -2.30 mV for the circuit's store in the burst rows after a dark gap of the
+same run. A store that followed with SLOW alone would take the railed level in with its 10 us time
+constant.
 
 cpr_ocl's V-to-I converter is about two and a half times steeper at 100 uA of correction than at
 5 uA, and half as steep or less with no correction. Every path gain of the model is taken at 5 uA

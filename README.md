@@ -209,7 +209,10 @@ The TIA core as drawn (`tools/plot_layout.py`), 109.9 x 126.1 um; see `doc/layou
   FAST rises one clock later and ends inside the preamble at either clock end; a BURST raised
   later was not run. Between bursts the
   light may be dark or at any level from 10 to 200 uA pp; READY stays 1, and DOUT follows
-  whatever light there is, also during the preamble.
+  whatever light there is, also during the preamble. The fast path returns to the null of the
+  last light at which the loop had settled: its store follows in slow tracking only while the
+  limiter output's mean is near its null, so a dark gap after a bright burst, where the
+  correction stays on, does not move it.
 - When PD rises, DOUT falls within 0.25 ns and shows no pulse, whatever the data is doing: the
   output driver's last stage takes PD itself.
 - `doc/datasheet.rst` is the datasheet for an integrator.
@@ -230,7 +233,7 @@ its RTL and netlist, and `make flow` the stock OpenROAD flow on it (`doc/logic.r
 `build/tables/`. The design runs (`make run-crossings`, `run-dsc-trip`, `run-pd-glitch`,
 `run-overload`, `run-wake-long`, `run-clock`, `run-powerup`, `run-offset-wake`, `run-acq-phase`, `run-wake-rx`,
 `run-model-prbs15`, `run-model-burst`, `run-burst-top`, `run-burst-cid`, `run-burst-settle`,
-`run-prbs15`, `run-cosim-compare`, `run-ceilings`, `run-burst-wake`) use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`.
+`run-prbs15`, `run-cosim-compare`, `run-ceilings`, `run-burst-wake`, `run-ocl-window`) use `runs/receiver_runs.toml` and are recorded in `doc/design_runs.rst`.
 `make plots` draws the plots in `doc/` again from fresh runs: the layout, Zt against frequency at
 the five corners, the eyes, the wake-up, a burst and the model's eyes and BER (it needs matplotlib, which
 CI does not install). `make datasheet RUN_NAME="..."` writes the tables of the datasheet
